@@ -1,0 +1,153 @@
+.. ===========================================================================
+.. design_review.rst   plan review findings and their coverage
+.. ===========================================================================
+
+=======================
+Rudquench plan review
+=======================
+
+1. Findings
+===========
+
+The plan was reviewed before design work by reviewers who had only the
+specification and the plan. Each finding below was shown on a concrete case
+and checked by hand calculation. The table gives the case, its severity, the
+fix taken and the run that covers it. A run marked *not built yet* is listed
+in ``signoff/pending`` until its part lands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run
+   * - R1
+     - An NMOS-only pair gives (2/π)·I·R_diff on the tank, half the
+       complementary-pair law. A 5.5 mA end current gives -4.5 dBm and a
+       7 mA clamp -2.4 dBm.
+     - high
+     - Tail clamped near 12 mA, at least 11 mA at every corner. A one-shot
+       ends the slow window and the fast source lifts the tail to the clamp.
+       A linear V-to-I feeds the tail mirror.
+     - ``burst`` pout_dbm at every corner; ``bench/core_tank.sp`` port power
+       against tail current
+   * - R2
+     - The comparator overshoot (fast slope times delay) lifts every real
+       breakpoint. At ff_cold code 0 plus overshoot sits at onset, so onset
+       falls in the fast segment.
+     - high
+     - DAC span quoted in real breakpoint current, overshoot included. The
+       search subtracts a margin and flags range_err at either end.
+     - ``onset`` at ff_cold, printing break_ma, onset_ma and the code
+   * - R3
+     - break_ma taken at a DC point with the ramp at vbrk leaves the
+       overshoot out, so a breakpoint above onset can pass.
+     - medium
+     - break_ma and end_ma are read from the run transient at the searched
+       code, where the tail's slope changes.
+     - ``onset``; ``tests/test_measure.py`` knee finder on a synthetic ramp
+       and margins with the knee before and after onset
+   * - R4
+     - Judging the first burst by its step from the previous burst needs a
+       reference from another cycle, and the counted burst ends at 1.48 to
+       1.57 µs in the worst release phase.
+     - medium
+     - Each burst is judged against its own cycle's input phase and timed to
+       its 0 dBm point. Two releases, 150 ns before and 5 ns after an
+       on-time starts, and the later counts.
+     - ``burst`` first_burst_us at every corner
+   * - R5
+     - Bias settling of 300 ns after pd leaves the next on-time with its bias
+       16% off, and that burst is lost.
+     - medium
+     - pd opens series switches in the output branches and leaves the mirror
+       gate lines biased.
+     - ``burst`` first_burst_us; ``bench/bias_settle.sp`` settling to 1%
+   * - R6
+     - A two-flop synchroniser on start costs two quench periods, so the
+       search ends in the 9th or 10th cycle.
+     - high
+     - start's rising edge is sampled once. The last decision also subtracts
+       the margin, so the code settles within 7 cycles of the start edge.
+     - ``burst`` search_cycles with start 1 ns after a clk_ctrl edge;
+       ``bench/ctrl_cosim.sp``
+   * - R7
+     - pd and start seen only at clk_ctrl edges: a short pd pulse leaves a
+       decision made on recovering bias, and start held high restarts the
+       search.
+     - medium
+     - pd is seen asynchronously, aborts a search and restores the previous
+       code. The first on-time after pd makes no decision. start acts on its
+       edge and is ignored during a search.
+     - logic bench with pd pulses of 50 to 550 ns at every search state
+       (not built yet)
+   * - R8
+     - A bank spanning exactly 10% at typical falls to 9.3 to 9.7% at
+       ff_cold, and the LSB at the capacitor high corner breaks ±8 MHz.
+     - medium
+     - Span about 11.5% at typical. Budget ±10.8 MHz of residual and
+       ±14 MHz of supply and temperature drift.
+     - ``trim`` span_pct at ff_cold; ``trim`` freq_ghz at ss_hot and
+       ss_cold with the neighbouring codes printed
+   * - R9
+     - A 10% to 90% rise time is mostly ramp, so a factor-2 error of the
+       model's regenerative slope passes the 15% row.
+     - medium
+     - Rise time from the -40 dBm to the -10 dBm crossing at the port.
+     - ``model`` at tt and a planted gm/ID fault (not built yet)
+   * - R10
+     - A whole run was estimated at 35 to 60 minutes on 8 cores and the
+       burst run at 11 to 36 minutes.
+     - medium
+     - One ngspice session per command bench, short trim reads from a kick,
+       the onset search driven by the input alone.
+     - CI wall time and the longest run in the README's results table
+   * - R11
+     - The -95 dBm stretch is out of reach as planned, and the burst SNR
+       gives 7.5° rms of phase step.
+     - medium
+     - Slower slope for a wider window, a longer pair for lower γ, sigma_ns
+       and nf_db printed, the stretch recorded as an analysed miss if short.
+     - ``model`` sensitivity_dbm and a ten-seed burst target (not built yet)
+
+2. Second review
+================
+
+A later reading of the plan raised three more cases. Each is entered here as
+it stands in this design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run
+   * - S1
+     - The DAC stopped at 4.7 mA while onset at ss_hot needs about 5.1 mA
+       with the flag margin. Every trial kept its bit, the result 63 set
+       range_err, and no figure read it.
+     - high
+     - DAC span moved to about 1.6 to 5.7 mA of real breakpoint current.
+       The burst and onset benches fail when range_err is set.
+     - ``onset`` and ``burst`` at ss_hot
+   * - S2
+     - A code searched at 27 C is reused after the part cools to -40 C,
+       where onset falls into the first fast segment.
+     - medium
+     - The datasheet tells the user to search again at the operating
+       conditions and gives the drift a held code tolerates.
+     - held-code run at the drift limits (not built yet)
+   * - S3
+     - ngspice draws mismatch again at every reset, so one sample's search,
+       run and DC points could come from different chips.
+     - medium
+     - The onset bench restores the sample's seed before every load and
+       keeps one device order, and fails unless a mismatch-dependent value
+       reads the same in each analysis.
+     - ``onset`` in the 20 mismatch samples

@@ -1,0 +1,101 @@
+.. ===========================================================================
+.. failures.rst   design failures met, with cause and fix
+.. ===========================================================================
+
+=========================
+Rudquench design failures
+=========================
+
+Each entry names the failure as it was seen, its cause and the fix taken. An
+entry whose fix is still open says so and points to its row in
+``signoff/pending``.
+
+1. Circuits
+===========
+
+1.1 Resistor sheet value
+------------------------
+
+The first sizing of the RC strobe delay and the V-to-I degeneration assumed
+about 2 kΩ/sq for res_high_po. The kit's model gives about 320 Ω/sq at
+w = 0.35 µm plus the heads (358 Ω/sq measured on a 98 µm body). Both
+resistors were resized from simulated values.
+
+1.2 No headroom for an NMOS V-to-I into a PMOS mirror
+-----------------------------------------------------
+
+A degenerated NMOS V-to-I whose drain current is folded by a PMOS mirror into
+the tail diode needs a PMOS gate drive of about 1 V plus the V-to-I's own
+headroom, which the 1.71 V supply does not give at ss_cold. The quench now
+feeds vtg from a fixed PMOS source of 26 units (I_max) and lets the V-to-I
+subtract from it. The ramp falls, discharged by NMOS unit sinks, and the
+clamp is reached when the V-to-I cuts off, so no clamp comparator is needed.
+
+1.3 Slope ratio in tail current
+-------------------------------
+
+The ramp voltage has a slope ratio of 24.6, but the tail current read in
+``bench/quench_ramp.sp`` shows 33.5. The single mirror input diode on vtg
+drives the gates of 48 tail units (about 0.9 pF), a pole of 1.5 to 3 ns. The
+tail lags the ramp by about 0.5 mA at the breakpoint and catches up during
+the fast segment, which inflates the measured fast slope. Open: a faster
+mirror input (a source follower or a larger diode with a scaled ratio).
+
+1.4 Clamp shorter than budget
+-----------------------------
+
+The clamp lasts 47 ns at typical against the 50 ns budget, because the knee
+into the clamp is soft (about 8 ns to 99%) and the tail starts late by the
+vtg pole of 1.3. The last 20 ns of the on-time are still at the clamp. Open,
+with 1.3.
+
+1.5 Tail headroom at ss_cold
+----------------------------
+
+The tail node sits at 0.476 V at ss_cold with 12 mA, against 0.5 V in the
+budget. The pair's gate-source voltage at 6 mA a side, with the pair sized
+for gm/ID of about 8 at onset, sets it. The tail still carries its full
+current there. Open: a wider pair trades gm/ID at onset for headroom.
+
+1.6 StrongARM decision tied to the time step
+--------------------------------------------
+
+With a strong tail the StrongARM resolved within one or two simulator steps,
+so its decision near threshold changed with the step size. The tail was made
+deliberately weak (w = 0.42, l = 1), and the decision now holds at 10 ps and
+60 ps steps.
+
+1.7 Offset from the SR latch
+----------------------------
+
+Driving the NAND latch straight from the StrongARM outputs loaded them
+unequally with the latch state, which gave about 6 mV of state-dependent
+offset and hysteresis at the detector threshold. Two inverters on each
+output now isolate the latch, leaving about 1 mV of systematic offset.
+
+2. Benches
+==========
+
+2.1 Floating ground in the first top-level bench
+------------------------------------------------
+
+The first free-running read of the whole macro gave nodes above the supply
+(iref at 3.0 V, vtg at 2.3 V) and no oscillation. The bench had left the
+macro's vss port unconnected. The benches now tie vss to ground.
+
+2.2 No DC state at a breakpoint
+-------------------------------
+
+The onset rows need the tail at chosen currents in DC. With hold high the
+quench stops its sources at the comparator trip, but in an operating point
+the ramp is not held by anything and falls to the clamp. The conductance
+points therefore hold the quench high and scale the reference current, since
+the clamp is a fixed multiple of iref.
+
+2.3 Noise source stopping the transient
+---------------------------------------
+
+The burst transient stopped at 50 ns with a timestep too small. The seeded
+noise source of the antenna places a breakpoint every 50 ps, and its
+accumulated time lands within rounding of the reset edge at 50 ns. Its
+samples are now offset by 0.37 ps from the round-number breakpoints.

@@ -1,0 +1,235 @@
+# ============================================================================
+# burst.py   search, power-down and coherent bursts on the whole macro
+# ============================================================================
+
+import math
+import sys
+
+import numpy as np
+
+from rudquench import measure, testbench, trim
+from rudquench.spice import SpiceError
+from rudquench.testbench import QUENCH_HIGH_NS, QUENCH_PERIOD_NS
+
+# ----------------------------------------------------------------------------
+# Timeline, in ns and in quench periods
+# ----------------------------------------------------------------------------
+
+FIRST_ON_NS      = 100
+RESET_NS         = 50
+SEARCH_EDGE      = 0          # start rises 1 ns after this clk_ctrl edge
+PD1_ON_TIME      = 8          # release 150 ns before this on-time
+PD1_WIDTH_NS     = 240
+PD2_ON_TIME      = 10         # release 5 ns after this on-time starts
+PD2_WIDTH_NS     = 300
+BURSTS           = (11, 12, 13, 14, 15)
+POWER_PERIODS    = (11, 15)
+MAX_STEP_PS      = 20
+FIT_NS           = 10
+LAST_NS          = 20
+BOLTZMANN        = 1.380649e-23
+NOISE_STEP_PS    = 200
+SAVED            = ("ant_p ant_n vsupply#branch clk_ctrl onset hold done range_err start pd "
+                    "code0 code1 code2 code3 code4 code5 xdut.vtg xdut.tank_p xdut.tank_n "
+                    "l.xdut.xcoil.l_half_p#branch l.xdut.xcoil.l_half_n#branch")
+
+
+def on_start(index):
+    return (FIRST_ON_NS + QUENCH_PERIOD_NS * index) * 1e-9
+
+
+def on_end(index):
+    return on_start(index) + QUENCH_HIGH_NS * 1e-9
+
+
+def pd_source():
+    release1 = on_start(PD1_ON_TIME) * 1e9 - 150
+    release2 = on_start(PD2_ON_TIME) * 1e9 + 5
+    points = [(0, 0)]
+    for release, width in ((release1, PD1_WIDTH_NS), (release2, PD2_WIDTH_NS)):
+        rise = release - width
+        points += [(rise, 0), (rise + 0.1, 1), (release, 1), (release + 0.1, 0)]
+    text = " ".join(f"{t}n {{{level}*vdd}}" for t, level in points)
+    return f"pwl({text})", release1 * 1e-9, release2 * 1e-9
+
+
+def source_noise_rms(temp_c, frequency):
+    """Held-sample noise whose density at the carrier is 4kTR of the 100 ohm source.
+
+    A sequence held for T has the one-sided density 2 sigma^2 T sinc^2(f T).
+    """
+    kelvin = temp_c + 273.15
+    hold = NOISE_STEP_PS * 1e-12
+    shape = np.sinc(frequency * hold) ** 2
+    return math.sqrt(2 * BOLTZMANN * kelvin * 100.0 / (hold * shape))
+
+
+def bench_body(code, frequency, temp_c):
+    pd_text, release1, release2 = pd_source()
+    step_start = FIRST_ON_NS + QUENCH_HIGH_NS + (QUENCH_PERIOD_NS - QUENCH_HIGH_NS) / 2
+    body = (testbench.supplies(pd_text, ramp_ns=20)
+            + testbench.bank_pins(code)
+            + testbench.quench_clock(FIRST_ON_NS)
+            + testbench.antenna_source(testbench.EMF_75DBM, frequency, 90.0, step_start,
+                                       source_noise_rms(temp_c, frequency), NOISE_STEP_PS)
+            + testbench.logic(RESET_NS)
+            + testbench.top())
+    return body, release1, release2, step_start * 1e-9
+
+
+# ----------------------------------------------------------------------------
+# Measurement
+# ----------------------------------------------------------------------------
+
+def input_phase(index, step_start):
+    """Phase of the input during on-time index, in degrees."""
+    steps = math.floor((on_start(index) - step_start) / (QUENCH_PERIOD_NS * 1e-9) + 1)
+    return 90.0 * steps
+
+
+def burst_figures(time, port, frequency, index, step_start):
+    grid, env = measure.envelope(time, port, frequency)
+    window = (grid >= on_start(index)) & (grid <= on_end(index) + 5e-9)
+    level = measure.peak_from_dbm(-20.0)
+    t20 = measure.crossing(grid[window], env[window], level, "rise")
+    _, phase = measure.phase_fit(time, port, frequency, t20, FIT_NS * 1e-9)
+    last = (grid >= on_end(index) - LAST_NS * 1e-9) & (grid <= on_end(index))
+    power = float(measure.dbm_from_peak(env[last].max()))
+    try:
+        t0 = measure.crossing(grid[window], env[window], measure.peak_from_dbm(0.0), "rise")
+    except measure.MeasureError:
+        t0 = float("nan")
+    return {"t20": t20, "t0": t0, "phase": phase, "offset": measure.wrap_degrees(
+        phase - input_phase(index, step_start)), "power": power}
+
+
+def digital_code(session, time):
+    bits = [session.vector(f"v(code{bit})") for bit in range(6)]
+    threshold = 0.5 * max(bits[0].max(), 1e-3)
+    return sum((bits[bit] > threshold).astype(int) << bit for bit in range(6)), threshold
+
+
+def tail_current(session):
+    """Tail current as the common-mode current of the two coil halves."""
+    return (session.vector("l.xdut.xcoil.l_half_n#branch")
+            - session.vector("l.xdut.xcoil.l_half_p#branch"))
+
+
+def clk_edge(time, clk, after):
+    return measure.crossing(time, clk, 0.5 * clk.max(), "rise", after=after)
+
+
+def first_coherent(bursts, release, settled):
+    for index in sorted(bursts):
+        figures = bursts[index]
+        if on_end(index) <= release:
+            continue
+        if figures and measure.is_coherent(figures["offset"], settled, figures["power"]):
+            return figures["t0"] - release
+    raise measure.MeasureError(f"no coherent burst after the release at {release * 1e9:.0f} ns")
+
+
+def run(corner):
+    testbench.require_logic()
+    session = testbench.open_session("trim", testbench.free_running_bench())
+    trimmed = trim.run_in(session, corner, span=False)
+    code, frequency = trimmed["bank_code"], trimmed["freq_ghz"] * 1e9
+    print(f"bank code {code}, input at {frequency / 1e9:.4f} GHz")
+
+    body, release1, release2, step_start = bench_body(code, frequency, corner.temp)
+    testbench.load(session, "burst", body)
+
+    session.checked("save " + SAVED)
+
+    # clk_ctrl edge of this corner, for the start edge
+    session.checked(f"tran {MAX_STEP_PS}p {FIRST_ON_NS + QUENCH_PERIOD_NS - 150}n 0 {MAX_STEP_PS}p")
+    first_edge = clk_edge(session.vector("time"), session.vector("v(clk_ctrl)"), on_end(0))
+    start_ns = first_edge * 1e9 + 1.0
+    print(f"clk_ctrl edge {first_edge * 1e9:.2f} ns, start at {start_ns:.2f} ns")
+
+    session.checked(f"alterparam start_ns={start_ns}")
+    session.checked("reset")
+    session.checked(f"option temp={corner.temp}")
+    session.checked("save " + SAVED)
+    stop = on_end(max(BURSTS)) + 20e-9
+    session.checked(f"tran {MAX_STEP_PS}p {stop * 1e9:.1f}n 0 {MAX_STEP_PS}p")
+
+    time = session.vector("time")
+    port = session.vector("v(ant_p)") - session.vector("v(ant_n)")
+    supply = -session.vector("vsupply#branch")
+    codes, threshold = digital_code(session, time)
+    done = session.vector("v(done)")
+    range_err = session.vector("v(range_err)")
+
+    # search
+    before_pd = time < release1 - PD1_WIDTH_NS * 1e-9
+    changes = np.nonzero(np.diff(codes[before_pd]) != 0)[0]
+    if changes.size == 0:
+        raise measure.MeasureError("the code never changed in the search")
+    last_change = time[changes[-1] + 1]
+    search_cycles = measure.cycles_between(start_ns * 1e-9, last_change, QUENCH_PERIOD_NS * 1e-9)
+    at_end = np.nonzero(before_pd)[0][-1]
+    searched = int(codes[at_end])
+    print(f"searched code {searched}, done {done[at_end] > threshold}, "
+          f"range_err {range_err[at_end] > threshold}")
+    if not done[at_end] > threshold:
+        raise measure.MeasureError("the search did not finish before the first power-down")
+    if range_err[at_end] > threshold:
+        raise measure.MeasureError("the search ended with range_err set")
+    if int(codes[-1]) != searched:
+        raise measure.MeasureError(f"power-down changed the code from {searched} to {int(codes[-1])}")
+
+    # bursts
+    bursts = {}
+    for index in range(PD1_ON_TIME, max(BURSTS) + 1):
+        try:
+            bursts[index] = burst_figures(time, port, frequency, index, step_start)
+        except measure.MeasureError as error:
+            if index in BURSTS:
+                raise
+            print(f"on-time {index}: no burst ({error})")
+            bursts[index] = None
+    for index, figures in bursts.items():
+        if figures:
+            print(f"on-time {index}: phase {figures['phase']:8.2f} deg, offset "
+                  f"{figures['offset']:8.2f} deg, {figures['power']:6.2f} dBm, "
+                  f"-20 dBm at {figures['t20'] * 1e9:.2f} ns")
+
+    keep = time >= on_start(PD1_ON_TIME) - 50e-9
+    np.savez_compressed(corner.folder / "burst_waveforms.npz", time=time[keep], port=port[keep],
+                        tail=tail_current(session)[keep], start=on_start(PD1_ON_TIME))
+
+    judged = [bursts[index] for index in BURSTS]
+    steps = measure.phase_steps([b["phase"] for b in judged])
+    powers = [b["power"] for b in judged]
+    settled = measure.circular_mean([b["offset"] for b in judged])
+    first = max(first_coherent(bursts, release1, settled), first_coherent(bursts, release2, settled))
+    power = measure.average_power(time, supply, corner.vdd, on_start(POWER_PERIODS[0]),
+                                  on_start(POWER_PERIODS[1]))
+    return {
+        "search_cycles":      search_cycles,
+        "searched_code":      searched,
+        "bank_code":          code,
+        "phase_step_min_deg": measure.worst(steps, "min"),
+        "phase_step_max_deg": measure.worst(steps, "max"),
+        "pout_dbm":           measure.worst(powers, "min"),
+        "first_burst_us":     first * 1e6,
+        "power_mw":           power * 1e3,
+        "coherent_bursts":    measure.coherent_count(steps, powers[1:]),
+    }
+
+
+def main():
+    corner = testbench.Corner.from_environment()
+    try:
+        result = run(corner)
+    except (SpiceError, measure.MeasureError) as error:
+        print(f"burst failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

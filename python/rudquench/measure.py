@@ -1,0 +1,264 @@
+# ============================================================================
+# measure.py   waveform measurements of the Rudquench benches
+# ============================================================================
+
+import math
+
+import numpy as np
+
+PORT_OHMS = 100.0
+
+
+class MeasureError(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Input checks
+# ----------------------------------------------------------------------------
+
+def _trace(time, value):
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape:
+        raise MeasureError("time and value must be 1-D arrays of one length")
+    if time.size < 4:
+        raise MeasureError("trace has fewer than 4 points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasureError("trace holds a non-finite value")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time does not increase")
+    return time, value
+
+
+def _window(time, value, start, stop):
+    if stop <= start:
+        raise MeasureError(f"empty window {start:g} to {stop:g}")
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} is outside the trace")
+    keep = (time >= start) & (time <= stop)
+    if np.count_nonzero(keep) < 4:
+        raise MeasureError("window holds fewer than 4 points")
+    return time[keep], value[keep]
+
+
+def resample(time, value, step, start=None, stop=None):
+    time, value = _trace(time, value)
+    start = time[0] if start is None else start
+    stop = time[-1] if stop is None else stop
+    grid = np.arange(start, stop, step)
+    return grid, np.interp(grid, time, value)
+
+
+# ----------------------------------------------------------------------------
+# Power and level
+# ----------------------------------------------------------------------------
+
+def dbm_from_peak(volts_peak, ohms=PORT_OHMS):
+    volts_peak = np.asarray(volts_peak, dtype=float)
+    with np.errstate(divide="ignore"):
+        return 10.0 * np.log10(volts_peak ** 2 / (2.0 * ohms) / 1e-3)
+
+
+def peak_from_dbm(dbm, ohms=PORT_OHMS):
+    return math.sqrt(2.0 * ohms * 1e-3 * 10.0 ** (dbm / 10.0))
+
+
+def average_power(time, current, volts, start, stop):
+    """Mean of volts * current over [start, stop]; current drawn from the supply is positive."""
+    time, current = _trace(time, current)
+    t, i = _window(time, current, start, stop)
+    return volts * np.trapezoid(i, t) / (t[-1] - t[0])
+
+
+# ----------------------------------------------------------------------------
+# Crossings
+# ----------------------------------------------------------------------------
+
+def crossing(time, value, level, edge="rise", after=None):
+    """Time of the first crossing of level by value, by linear interpolation."""
+    time, value = _trace(time, value)
+    if edge not in ("rise", "fall"):
+        raise MeasureError(f"edge must be rise or fall, not {edge!r}")
+    start = time[0] if after is None else after
+    above = value >= level
+    if edge == "rise":
+        hits = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        hits = np.nonzero(above[:-1] & ~above[1:])[0]
+    hits = hits[time[hits + 1] > start]
+    if hits.size == 0:
+        raise MeasureError(f"no {edge} through {level:g} after {start:g}")
+    k = hits[0]
+    fraction = (level - value[k]) / (value[k + 1] - value[k])
+    found = time[k] + fraction * (time[k + 1] - time[k])
+    return max(found, start)
+
+
+def frequency(time, value, start, stop):
+    """Mean frequency from the rising zero crossings of value in [start, stop]."""
+    time, value = _trace(time, value)
+    t, v = _window(time, value, start, stop)
+    v = v - 0.5 * (v.max() + v.min())
+    rising = np.nonzero((v[:-1] < 0) & (v[1:] >= 0))[0]
+    if rising.size < 3:
+        raise MeasureError("fewer than 3 rising crossings in the window")
+    edges = t[rising] - v[rising] * (t[rising + 1] - t[rising]) / (v[rising + 1] - v[rising])
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+# ----------------------------------------------------------------------------
+# Envelope and phase
+# ----------------------------------------------------------------------------
+
+def envelope(time, value, carrier, periods=2, oversample=32):
+    """Peak envelope by I/Q demodulation at the carrier, averaged over whole periods."""
+    time, value = _trace(time, value)
+    if carrier <= 0:
+        raise MeasureError("carrier frequency must be positive")
+    step = 1.0 / (carrier * oversample)
+    grid, v = resample(time, value, step)
+    width = periods * oversample
+    if grid.size < 2 * width:
+        raise MeasureError("trace is shorter than the envelope filter")
+    phasor = v * np.exp(-2j * np.pi * carrier * grid)
+    kernel = np.ones(width) / width
+    baseband = np.convolve(phasor, kernel, mode="same")
+    return grid, 2.0 * np.abs(baseband)
+
+
+def phase_fit(time, value, carrier, start, span):
+    """Least-squares fit of A cos(2 pi f t + phase) + offset; returns (A, phase in degrees)."""
+    time, value = _trace(time, value)
+    t, v = _window(time, value, start, start + span)
+    omega = 2.0 * np.pi * carrier
+    basis = np.column_stack([np.cos(omega * t), np.sin(omega * t), np.ones_like(t)])
+    (a, b, _), *_ = np.linalg.lstsq(basis, v, rcond=None)
+    return math.hypot(a, b), math.degrees(math.atan2(-b, a))
+
+
+def wrap_degrees(angle):
+    """Angle folded into (-180, 180]."""
+    folded = math.fmod(angle + 180.0, 360.0)
+    if folded <= 0:
+        folded += 360.0
+    return folded - 180.0
+
+
+def phase_steps(phases):
+    """Steps between consecutive phases, each folded into (-90, 270] about the nominal 90."""
+    if len(phases) < 2:
+        raise MeasureError("phase steps need at least two bursts")
+    return [wrap_degrees(b - a - 90.0) + 90.0 for a, b in zip(phases[:-1], phases[1:])]
+
+
+def circular_mean(angles):
+    if len(angles) == 0:
+        raise MeasureError("no angles to average")
+    radians = np.radians(angles)
+    return math.degrees(math.atan2(np.mean(np.sin(radians)), np.mean(np.cos(radians))))
+
+
+# ----------------------------------------------------------------------------
+# Burst judgement
+# ----------------------------------------------------------------------------
+
+def coherent_count(steps, powers_dbm, step_nominal=90.0, step_tolerance=25.0, power_min=0.0):
+    """Bursts after the reference whose step from the previous one and power both hold."""
+    if len(steps) != len(powers_dbm):
+        raise MeasureError("one step and one power are needed for each judged burst")
+    count = 0
+    for step, power in zip(steps, powers_dbm):
+        if abs(step - step_nominal) <= step_tolerance and power >= power_min:
+            count += 1
+    return count
+
+
+def is_coherent(offset, settled, power_dbm, tolerance=25.0, power_min=0.0):
+    """A burst against its own cycle's input: within tolerance of the settled offset and loud enough."""
+    return abs(wrap_degrees(offset - settled)) <= tolerance and power_dbm >= power_min
+
+
+def cycles_between(start, last_change, period):
+    """Quench cycles from an edge to a later event, counting a started cycle as whole."""
+    if last_change < start:
+        raise MeasureError("event lies before the start edge")
+    return math.ceil((last_change - start) / period - 1e-9)
+
+
+# ----------------------------------------------------------------------------
+# Ramp knees
+# ----------------------------------------------------------------------------
+
+def ramp_knees(time, current, start, stop, ratio=5.0, smooth=1e-9):
+    """Breakpoint and end of the slow segment of a dual-slope ramp.
+
+    The slope is taken over a sliding window of width smooth. A knee is where the
+    slope falls below, or later climbs back above, the fast slope divided by ratio.
+    Returns (t_break, i_break, t_end, i_end, fast_slope, slow_slope).
+    """
+    time, current = _trace(time, current)
+    step = smooth / 10.0
+    grid, i = resample(time, current, step, start, stop)
+    lag = 10
+    if grid.size < 4 * lag:
+        raise MeasureError("ramp window too short for the slope filter")
+    slope = (i[lag:] - i[:-lag]) / (grid[lag:] - grid[:-lag])
+    mid = 0.5 * (grid[lag:] + grid[:-lag])
+    fast = np.percentile(slope, 98)
+    if fast <= 0:
+        raise MeasureError("ramp does not rise")
+    threshold = fast / ratio
+    high = slope >= threshold
+    first_fast = np.argmax(high)
+    if not high[first_fast]:
+        raise MeasureError("no fast segment")
+    after = np.nonzero(~high[first_fast:])[0]
+    if after.size == 0:
+        raise MeasureError("no slow segment after the fast one")
+    k_break = first_fast + after[0]
+    back = np.nonzero(high[k_break:])[0]
+    if back.size == 0:
+        raise MeasureError("the slow segment never ends")
+    k_end = k_break + back[0]
+    slow = np.median(slope[k_break:k_end]) if k_end > k_break else float("nan")
+    t_break, t_end = mid[k_break], mid[k_end]
+    return (t_break, float(np.interp(t_break, grid, i)), t_end, float(np.interp(t_end, grid, i)),
+            float(fast), float(slow))
+
+
+def worst(values, kind):
+    """Least or largest of a list; fails on an empty or non-finite list."""
+    values = [float(v) for v in values]
+    if not values or not all(math.isfinite(v) for v in values):
+        raise MeasureError("no finite values to choose from")
+    if kind == "min":
+        return min(values)
+    if kind == "max":
+        return max(values)
+    raise MeasureError(f"kind must be min or max, not {kind!r}")
+
+
+# ----------------------------------------------------------------------------
+# Onset
+# ----------------------------------------------------------------------------
+
+def root(x, y):
+    """First x where y changes sign, by linear interpolation; x must be sorted."""
+    x, y = _trace(x, y)
+    sign = np.sign(y)
+    change = np.nonzero(sign[:-1] * sign[1:] <= 0)[0]
+    change = [k for k in change if not (y[k] == 0 and y[k + 1] == 0)]
+    if not change:
+        raise MeasureError("no sign change")
+    k = change[0]
+    if y[k] == y[k + 1]:
+        return float(x[k])
+    return float(x[k] - y[k] * (x[k + 1] - x[k]) / (y[k + 1] - y[k]))
+
+
+def onset_margins(i_break, i_end, i_onset):
+    """(onset - break) / onset and (end - onset) / onset, in percent."""
+    if not all(math.isfinite(v) for v in (i_break, i_end, i_onset)) or i_onset <= 0:
+        raise MeasureError("onset margins need finite currents and a positive onset")
+    return 100.0 * (i_onset - i_break) / i_onset, 100.0 * (i_end - i_onset) / i_onset

@@ -1,0 +1,126 @@
+# ============================================================================
+# spice.py   one ngspice session through the shared library
+# ============================================================================
+
+import ctypes
+import ctypes.util
+import os
+
+import numpy as np
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+class _VectorInfo(ctypes.Structure):
+    _fields_ = [
+        ("name", ctypes.c_char_p),
+        ("type", ctypes.c_int),
+        ("flags", ctypes.c_short),
+        ("real", ctypes.POINTER(ctypes.c_double)),
+        ("complex", ctypes.c_void_p),
+        ("length", ctypes.c_int),
+    ]
+
+
+_PRINT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+_STATUS = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+_EXIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool, ctypes.c_int,
+                         ctypes.c_void_p)
+
+# Messages of ngspice that void a run although the command returns normally
+_FATAL = ("error", "fatal", "aborted", "timestep too small", "singular matrix", "no such vector",
+          "could not find", "unknown subckt", "unknown model", "cannot")
+_HARMLESS = ("warning", "no error", "error(s) found: 0")
+
+
+class Session:
+    """The ngspice shared library, loaded once for the life of the process."""
+
+    _instance = None
+
+    def __new__(cls, log_path=None):
+        if cls._instance is not None:
+            raise SpiceError("one ngspice session per process")
+        self = super().__new__(cls)
+        cls._instance = self
+        return self
+
+    def __init__(self, log_path=None):
+        name = os.environ.get("NGSPICE_LIBRARY") or ctypes.util.find_library("ngspice")
+        if not name:
+            raise SpiceError("libngspice not found")
+        self._lib = ctypes.CDLL(name)
+        self.lines = []
+        self._mark = 0
+        self.exited = False
+        self._log = open(log_path, "w") if log_path else None
+        self._print = _PRINT(self._on_print)
+        self._status = _STATUS(lambda *_: 0)
+        self._exit = _EXIT(self._on_exit)
+        self._lib.ngSpice_Init.restype = ctypes.c_int
+        self._lib.ngSpice_Command.argtypes = [ctypes.c_char_p]
+        self._lib.ngGet_Vec_Info.restype = ctypes.POINTER(_VectorInfo)
+        self._lib.ngGet_Vec_Info.argtypes = [ctypes.c_char_p]
+        self._lib.ngSpice_CurPlot.restype = ctypes.c_char_p
+        self._lib.ngSpice_Init(self._print, self._status, self._exit, None, None, None, None)
+        self.command("set num_threads=1")
+
+    def _on_print(self, text, _ident, _user):
+        line = text.decode(errors="replace")
+        for prefix in ("stdout ", "stderr "):
+            if line.startswith(prefix):
+                line = line[len(prefix):]
+        self.lines.append(line)
+        if self._log:
+            self._log.write(line + "\n")
+            self._log.flush()
+        return 0
+
+    def _on_exit(self, status, _unload, _quit, _ident, _user):
+        self.exited = True
+        return 0
+
+    def command(self, text):
+        self._mark = len(self.lines)
+        status = self._lib.ngSpice_Command(text.encode())
+        if status != 0 or self.exited:
+            raise SpiceError(f"ngspice failed on: {text}")
+        return self.lines[self._mark:]
+
+    def checked(self, text):
+        """Run a command and fail on any error message that it prints."""
+        printed = self.command(text)
+        for line in printed:
+            low = line.lower()
+            if any(word in low for word in _FATAL) and not any(word in low for word in _HARMLESS):
+                raise SpiceError(f"ngspice: {line.strip()} (after: {text})")
+        return printed
+
+    def load(self, deck_path):
+        self.checked(f"source {deck_path}")
+
+    def vector(self, name):
+        info = self._lib.ngGet_Vec_Info(name.encode())
+        if not info or not info.contents.real or info.contents.length <= 0:
+            raise SpiceError(f"no vector {name}")
+        length = info.contents.length
+        return np.ctypeslib.as_array(info.contents.real, shape=(length,)).copy()
+
+    def vector_complex(self, name):
+        info = self._lib.ngGet_Vec_Info(name.encode())
+        if not info or info.contents.length <= 0:
+            raise SpiceError(f"no vector {name}")
+        length = info.contents.length
+        if info.contents.complex:
+            pairs = ctypes.cast(info.contents.complex, ctypes.POINTER(ctypes.c_double))
+            data = np.ctypeslib.as_array(pairs, shape=(2 * length,)).copy()
+            return data[0::2] + 1j * data[1::2]
+        if info.contents.real:
+            return np.ctypeslib.as_array(info.contents.real, shape=(length,)).astype(complex)
+        raise SpiceError(f"no data in vector {name}")
+
+    def value(self, name):
+        data = self.vector(name)
+        return float(data[-1])

@@ -1,0 +1,207 @@
+# ============================================================================
+# testbench.py   decks around the analog top for the command benches
+# ============================================================================
+
+import dataclasses
+import os
+import pathlib
+
+from rudquench.spice import Session, SpiceError
+
+ROOT = pathlib.Path(__file__).resolve().parents[2]
+
+QUENCH_PERIOD_NS = 600
+QUENCH_HIGH_NS   = 180
+QUENCH_EDGE_NS   = 1
+EMF_75DBM        = 159e-6
+
+TOP_PORTS = ("vdd vss ant_p ant_n quench iref pd bank4 bank3 bank2 bank1 bank0 "
+             "code5 code4 code3 code2 code1 code0 hold onset clk_ctrl")
+
+
+@dataclasses.dataclass
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    seed: str
+    folder: pathlib.Path
+
+    @classmethod
+    def from_environment(cls):
+        missing = [k for k in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_DIR",
+                               "SIGNOFF_HEADER", "SIGNOFF_NETLIST") if not os.environ.get(k)]
+        if missing:
+            raise SpiceError("run under signoff: " + ", ".join(missing) + " not set")
+        return cls(os.environ["SIGNOFF_CORNER"], os.environ.get("SIGNOFF_PROCESS", ""),
+                   float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]),
+                   os.environ.get("SIGNOFF_SEED", ""), pathlib.Path(os.environ["SIGNOFF_DIR"]))
+
+
+# ----------------------------------------------------------------------------
+# Deck pieces
+# ----------------------------------------------------------------------------
+
+def supplies(pd_source="dc 0", ramp_ns=0):
+    supply = f"pwl(0 0 {ramp_ns}n {{vdd}})" if ramp_ns else "dc {vdd}"
+    return f"""
+* supply, reference current and power-down
+.param iref_ua=10
+vsupply  vdd      0        {supply}
+vground  vss      0        dc 0
+iiref    vdd      iref     dc {{iref_ua*1u}}
+riref    vdd      iref     10meg
+vpd      pd_pin   0        {pd_source}
+rpd      pd_pin   pd       100
+"""
+
+
+def bank_pins(code=0):
+    lines = ["* bank code pins"]
+    for bit in range(5):
+        lines.append(f".param bank{bit}={(code >> bit) & 1}")
+        lines.append(f"vbank{bit}  bank{bit}_pin 0  dc {{bank{bit}*vdd}}")
+        lines.append(f"rbank{bit}  bank{bit}_pin bank{bit}  100")
+    return "\n".join(lines) + "\n"
+
+
+def static_logic(code=0, hold=0, parametric=False):
+    lines = ["* logic outputs held static"]
+    for bit in range(6):
+        level = (code >> bit) & 1
+        if parametric:
+            lines.append(f".param code{bit}={level}")
+            level = f"code{bit}"
+        lines.append(f"vcode{bit}  code{bit}  0  dc {{{level}*vdd}}")
+    lines.append(f"vhold  hold  0  dc {{{hold}*vdd}}")
+    return "\n".join(lines) + "\n"
+
+
+def antenna_probe():
+    return """
+* antenna, 100 ohm differential, with an ac test current
+rant_p   ant_p    0        50
+rant_n   ant_n    0        50
+iprobe   ant_n    ant_p    dc 0 ac 1
+"""
+
+
+def quench_held():
+    return """
+* quench held high from 50 ohm
+vquench  quench_pin 0  dc {vdd}
+rquench  quench_pin quench  50
+"""
+
+
+def quench_clock(delay_ns=0.0):
+    high = QUENCH_HIGH_NS - QUENCH_EDGE_NS
+    return f"""
+* quench clock from 50 ohm, 1 ns edges
+vquench  quench_pin 0  pulse(0 {{vdd}} {delay_ns}n {QUENCH_EDGE_NS}n {QUENCH_EDGE_NS}n {high}n {QUENCH_PERIOD_NS}n)
+rquench  quench_pin quench  50
+"""
+
+
+def antenna_load():
+    return """
+* antenna, 100 ohm differential, no signal
+rant_p   ant_p    0        50
+rant_n   ant_n    0        50
+"""
+
+
+def antenna_source(emf, frequency, phase_step_deg, step_start_ns, noise_rms=0.0, noise_step_ps=50):
+    """100 ohm differential source whose phase steps once a quench period."""
+    steps = f"floor((time-{step_start_ns}n)/{QUENCH_PERIOD_NS}n+1)"
+    phase = f"({phase_step_deg}*pi/180)*{steps}"
+    # The noise samples sit 0.37 ps off the round-number breakpoints of the
+    # other sources, because two nearly coinciding breakpoints stop ngspice
+    # with a timestep too small.
+    noise = "vnoise   ant_emf_n ant_mid  dc 0\n"
+    if noise_rms > 0:
+        noise = (f"vnoise   ant_emf_n ant_mid  dc 0 "
+                 f"trrandom(2 {noise_step_ps}p 0.37p {noise_rms} 0)\n")
+    return f"""
+* antenna, 100 ohm differential source with a phase step each period
+bemf     ant_emf_p ant_emf_n  v = {emf}*cos(2*pi*{frequency}*time + {phase})
+{noise}rant_mid ant_mid  0        1
+rant_p   ant_emf_p ant_p   50
+rant_n   ant_n    0        50
+"""
+
+
+def top(extra=""):
+    return f"""
+* analog top
+xdut {TOP_PORTS} rudquench
+{extra}"""
+
+
+def deck(title, body):
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    return f"""* {title}
+.include {header}
+.include {netlist}
+.include {ROOT / 'spice' / 'rudq_coil.sp'}
+.include {ROOT / 'spice' / 'rudquench.sp'}
+{body}
+.end
+"""
+
+
+def free_running_bench():
+    return (supplies() + bank_pins() + static_logic() + quench_held() + antenna_load()
+            + top(initial_kick()))
+
+
+def initial_kick():
+    return """
+* start near the clamp with the tank unbalanced
+.ic v(xdut.tank_p)={vdd+0.05} v(xdut.tank_n)={vdd-0.05}
+"""
+
+
+LOGIC_LIBRARY = ROOT / "build" / "rtl" / "rudq_ctrl_cosim.so"
+
+
+def require_logic():
+    if not LOGIC_LIBRARY.exists():
+        raise SpiceError(f"{LOGIC_LIBRARY} is not built (make rtl)")
+
+
+def logic(reset_ns, start_ns=1e6):
+    require_logic()
+    library = LOGIC_LIBRARY
+    outputs = "range_err done hold code5 code4 code3 code2 code1 code0"
+    digital = " ".join(f"{name}_d" for name in outputs.split())
+    return f"""
+* tester levels for the logic
+.param start_ns={start_ns}
+vrst     rst_n    0        pwl(0 0 {reset_ns}n 0 {reset_ns + 0.1}n {{vdd}})
+vstart   start    0        pwl(0 0 {{start_ns*1e-9}} 0 {{(start_ns+0.1)*1e-9}} {{vdd}})
+
+* search logic, co-simulated
+.model logic_in  adc_bridge(in_low={{0.4*vdd}} in_high={{0.6*vdd}} rise_delay=10p fall_delay=10p)
+.model logic_out dac_bridge(out_low=0 out_high={{vdd}} t_rise=100p t_fall=100p)
+.model logic     d_cosim(simulation="{library}" delay=100p)
+alogic_in  [clk_ctrl rst_n start pd onset] [clk_d rst_d start_d pd_d onset_d] logic_in
+alogic     [clk_d rst_d start_d pd_d onset_d] [{digital}] logic
+alogic_out [{digital}] [{outputs}] logic_out
+"""
+
+
+def load(session, name, body):
+    corner = Corner.from_environment()
+    path = corner.folder / f"{name}.sp"
+    path.write_text(deck(f"rudquench {name} bench", body))
+    session.load(path)
+
+
+def open_session(name, body):
+    corner = Corner.from_environment()
+    session = Session(corner.folder / "ngspice.log")
+    load(session, name, body)
+    return session

@@ -1,0 +1,109 @@
+# ============================================================================
+# trim.py   tester trim step 1, bank code from free-running frequency
+# ============================================================================
+
+import sys
+
+from rudquench import measure, testbench
+from rudquench.spice import SpiceError
+
+TARGET_HZ   = 2.440e9
+BANK_BITS   = 5
+TRIM_TEMP   = 27.0
+TRIM_VDD    = 1.80
+READ_NS     = 150
+WINDOW_NS   = 50
+
+
+def search_bank(read, target=TARGET_HZ, bits=BANK_BITS):
+    """Bank code whose frequency is nearest the target; frequency falls as the code rises.
+
+    A binary search finds the largest code still above the target, then the
+    code and both neighbours are compared. Returns (code, frequency, reads).
+    """
+    cache = {}
+
+    def frequency(code):
+        if code not in cache:
+            cache[code] = read(code)
+        return cache[code]
+
+    code = 0
+    for bit in reversed(range(bits)):
+        trial = code | (1 << bit)
+        if frequency(trial) > target:
+            code = trial
+    candidates = [c for c in (code - 1, code, code + 1) if 0 <= c < (1 << bits)]
+    best = min(candidates, key=lambda c: abs(frequency(c) - target))
+    return best, frequency(best), dict(cache)
+
+
+class FrequencyReader:
+    """Free-running reads of the whole analog top with the quench held high."""
+
+    def __init__(self, session, vdd, temp):
+        self.session = session
+        self.vdd = vdd
+        self.temp = temp
+        self.reads = 0
+
+    def __call__(self, code):
+        for bit in range(BANK_BITS):
+            self.session.checked(f"alterparam bank{bit}={(code >> bit) & 1}")
+        self.session.checked(f"alterparam vdd={self.vdd}")
+        self.session.checked("reset")
+        # reset restores the deck's .temp, so the read temperature goes after it
+        self.session.checked(f"option temp={self.temp}")
+        self.session.checked("save xdut.tank_p xdut.tank_n")
+        self.session.checked(f"tran 10p {READ_NS}n 0 20p")
+        time = self.session.vector("time")
+        tank = self.session.vector("v(xdut.tank_p)") - self.session.vector("v(xdut.tank_n)")
+        self.reads += 1
+        return measure.frequency(time, tank, (READ_NS - WINDOW_NS) * 1e-9, READ_NS * 1e-9)
+
+
+def run_in(session, corner, span=True):
+    """Trim at 27 C and 1.8 V, then read the held code at the corner's own conditions."""
+    reader = FrequencyReader(session, TRIM_VDD, TRIM_TEMP)
+    code, f_trim, reads = search_bank(reader)
+    if (corner.vdd, corner.temp) == (TRIM_VDD, TRIM_TEMP):
+        f_corner = f_trim
+    else:
+        reader.vdd, reader.temp = corner.vdd, corner.temp
+        f_corner = reader(code)
+    result = {
+        "bank_code":     code,
+        "trim_freq_ghz": f_trim / 1e9,
+        "freq_ghz":      f_corner / 1e9,
+        "neighbours":    {c: reads[c] for c in (code - 1, code + 1) if c in reads},
+    }
+    if span:
+        reader.vdd, reader.temp = corner.vdd, corner.temp
+        f_top = reader(0)
+        f_bottom = reader((1 << BANK_BITS) - 1)
+        result.update({
+            "fmax_ghz": f_top / 1e9,
+            "fmin_ghz": f_bottom / 1e9,
+            "span_pct": 100.0 * (f_top - f_bottom) / (f_top + f_bottom),
+        })
+    result["reads"] = reader.reads
+    return result
+
+
+def main():
+    corner = testbench.Corner.from_environment()
+    try:
+        session = testbench.open_session("trim", testbench.free_running_bench())
+        result = run_in(session, corner)
+    except (SpiceError, measure.MeasureError) as error:
+        print(f"trim failed: {error}", file=sys.stderr)
+        return 1
+    for code, frequency in sorted(result["neighbours"].items()):
+        print(f"neighbour code {code}: {frequency / 1e9:.4f} GHz at 27 C, 1.8 V")
+    for name in ("bank_code", "trim_freq_ghz", "freq_ghz", "fmax_ghz", "fmin_ghz", "span_pct", "reads"):
+        print(f"{name} = {result[name]:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

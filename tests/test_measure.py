@@ -1,0 +1,248 @@
+# ============================================================================
+# test_measure.py   known-answer tests of the bench measurements
+# ============================================================================
+
+import math
+
+import numpy as np
+import pytest
+
+from rudquench import measure
+from rudquench.measure import MeasureError
+
+CARRIER = 2.44e9
+
+
+def sine(amplitude, phase_deg=0.0, start=0.0, stop=40e-9, step=5e-12, carrier=CARRIER):
+    time = np.arange(start, stop, step)
+    return time, amplitude * np.cos(2 * np.pi * carrier * time + math.radians(phase_deg))
+
+
+# ----------------------------------------------------------------------------
+# Power
+# ----------------------------------------------------------------------------
+
+def test_zero_dbm_is_447_mv_peak():
+    assert measure.dbm_from_peak(0.4472) == pytest.approx(0.0, abs=0.01)
+    assert measure.peak_from_dbm(-20.0) == pytest.approx(0.04472, rel=1e-3)
+
+
+def test_half_voltage_is_six_db_down():
+    assert measure.dbm_from_peak(0.2236) == pytest.approx(-6.02, abs=0.02)
+
+
+def test_average_power_of_known_current():
+    time = np.linspace(0, 600e-9, 601)
+    current = np.where(time < 180e-9, 5e-3, 1e-3)
+    expected = 1.8 * (5e-3 * 180 + 1e-3 * 420) / 600
+    assert measure.average_power(time, current, 1.8, 0, 600e-9) == pytest.approx(expected, rel=2e-3)
+
+
+def test_average_power_window_outside_trace_fails():
+    time = np.linspace(0, 1e-6, 11)
+    with pytest.raises(MeasureError):
+        measure.average_power(time, np.ones(11), 1.8, 0, 2e-6)
+
+
+# ----------------------------------------------------------------------------
+# Crossings and frequency
+# ----------------------------------------------------------------------------
+
+def test_crossing_rise_and_fall_differ():
+    time = np.linspace(0, 4, 401)
+    value = np.interp(time, [0, 1, 2, 3, 4], [0, 1, 0, 1, 0])
+    assert measure.crossing(time, value, 0.5, "rise") == pytest.approx(0.5, abs=1e-6)
+    assert measure.crossing(time, value, 0.5, "fall") == pytest.approx(1.5, abs=1e-6)
+    assert measure.crossing(time, value, 0.5, "rise", after=1.0) == pytest.approx(2.5, abs=1e-6)
+
+
+def test_crossing_never_reached_fails():
+    time = np.linspace(0, 1, 11)
+    with pytest.raises(MeasureError):
+        measure.crossing(time, time, 2.0)
+
+
+def test_crossing_bad_edge_fails():
+    time = np.linspace(0, 1, 11)
+    with pytest.raises(MeasureError):
+        measure.crossing(time, time, 0.5, "up")
+
+
+def test_frequency_of_a_known_sine():
+    time, value = sine(0.3, 40.0)
+    assert measure.frequency(time, value, 5e-9, 35e-9) == pytest.approx(CARRIER, rel=1e-4)
+
+
+def test_frequency_of_half_rate_sine_is_half():
+    time, value = sine(0.3, carrier=CARRIER / 2)
+    assert measure.frequency(time, value, 5e-9, 35e-9) == pytest.approx(CARRIER / 2, rel=1e-4)
+
+
+def test_frequency_of_flat_trace_fails():
+    time = np.linspace(0, 40e-9, 1000)
+    with pytest.raises(MeasureError):
+        measure.frequency(time, np.zeros_like(time), 5e-9, 35e-9)
+
+
+# ----------------------------------------------------------------------------
+# Envelope and phase
+# ----------------------------------------------------------------------------
+
+def test_envelope_of_constant_sine():
+    time, value = sine(0.25)
+    grid, env = measure.envelope(time, value, CARRIER)
+    middle = (grid > 5e-9) & (grid < 35e-9)
+    assert np.allclose(env[middle], 0.25, rtol=0.01)
+
+
+def test_envelope_tracks_growth():
+    time = np.arange(0, 40e-9, 5e-12)
+    amplitude = 1e-3 * np.exp(time / 5e-9)
+    grid, env = measure.envelope(time, amplitude * np.cos(2 * np.pi * CARRIER * time), CARRIER)
+    at = np.argmin(abs(grid - 20e-9))
+    assert env[at] == pytest.approx(1e-3 * math.exp(4.0), rel=0.02)
+
+
+def test_envelope_rejects_garbled_trace():
+    time, value = sine(0.25)
+    value[100] = np.nan
+    with pytest.raises(MeasureError):
+        measure.envelope(time, value, CARRIER)
+
+
+@pytest.mark.parametrize("phase", [30.0, -30.0, 150.0, -120.0])
+def test_phase_fit_sign_and_value(phase):
+    time, value = sine(0.1, phase)
+    amplitude, fitted = measure.phase_fit(time, value + 0.05, CARRIER, 10e-9, 10e-9)
+    assert amplitude == pytest.approx(0.1, rel=1e-3)
+    assert measure.wrap_degrees(fitted - phase) == pytest.approx(0.0, abs=0.1)
+
+
+def test_phase_fit_window_outside_trace_fails():
+    time, value = sine(0.1)
+    with pytest.raises(MeasureError):
+        measure.phase_fit(time, value, CARRIER, 35e-9, 10e-9)
+
+
+def test_phase_steps_wrap_about_ninety():
+    steps = measure.phase_steps([0.0, 90.0, 180.0, -90.0, 0.0])
+    assert steps == pytest.approx([90.0, 90.0, 90.0, 90.0])
+
+
+def test_phase_steps_keep_sign():
+    steps = measure.phase_steps([0.0, -90.0])
+    assert steps == pytest.approx([270.0])
+
+
+def test_worst_step_in_both_orders():
+    assert measure.worst([70.0, 110.0], "min") == 70.0
+    assert measure.worst([110.0, 70.0], "min") == 70.0
+    assert measure.worst([70.0, 110.0], "max") == 110.0
+    assert measure.worst([110.0, 70.0], "max") == 110.0
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(MeasureError):
+        measure.worst([], "min")
+    with pytest.raises(MeasureError):
+        measure.worst([1.0, float("nan")], "max")
+
+
+# ----------------------------------------------------------------------------
+# Burst judgement
+# ----------------------------------------------------------------------------
+
+def test_coherent_count_needs_step_and_power():
+    steps = [90.0, 120.0, 88.0, 60.0]
+    powers = [1.0, 1.0, -0.5, 2.0]
+    assert measure.coherent_count(steps, powers) == 1
+    assert measure.coherent_count(list(reversed(steps)), list(reversed(powers))) == 1
+
+
+def test_coherent_count_length_mismatch_fails():
+    with pytest.raises(MeasureError):
+        measure.coherent_count([90.0], [1.0, 1.0])
+
+
+def test_is_coherent_wraps_offset():
+    assert measure.is_coherent(179.0, -175.0, 0.5)
+    assert not measure.is_coherent(120.0, 90.0, 0.5)
+    assert not measure.is_coherent(90.0, 90.0, -0.1)
+
+
+def test_cycles_between_counts_started_cycle():
+    assert measure.cycles_between(1e-9, 1e-9 + 6 * 600e-9 + 20e-9, 600e-9) == 7
+    assert measure.cycles_between(0.0, 1200e-9, 600e-9) == 2
+    with pytest.raises(MeasureError):
+        measure.cycles_between(1e-6, 0.5e-6, 600e-9)
+
+
+# ----------------------------------------------------------------------------
+# Ramp knees
+# ----------------------------------------------------------------------------
+
+def dual_slope(t_break, t_slow, fast=0.3e-3 / 1e-9, ratio=25.0, clamp=12e-3, start=20e-9):
+    time = np.arange(0, 300e-9, 20e-12)
+    current = np.zeros_like(time)
+    i_break = fast * (t_break - start)
+    slow = fast / ratio
+    for k, t in enumerate(time):
+        if t < start:
+            current[k] = 0.0
+        elif t < t_break:
+            current[k] = fast * (t - start)
+        elif t < t_break + t_slow:
+            current[k] = i_break + slow * (t - t_break)
+        else:
+            current[k] = min(clamp, i_break + slow * t_slow + fast * (t - t_break - t_slow))
+    return time, current
+
+
+def test_ramp_knees_known_ramp():
+    time, current = dual_slope(32e-9, 90e-9)
+    t_break, i_break, t_end, i_end, fast, slow = measure.ramp_knees(time, current, 0, 300e-9)
+    assert t_break == pytest.approx(32e-9, abs=1e-9)
+    assert i_break == pytest.approx(3.6e-3, rel=0.05)
+    assert t_end == pytest.approx(122e-9, abs=1e-9)
+    assert i_end == pytest.approx(3.6e-3 + 12e-6 * 90, rel=0.05)
+    assert fast / slow == pytest.approx(25.0, rel=0.05)
+
+
+def test_ramp_knees_single_slope_fails():
+    time = np.arange(0, 100e-9, 20e-12)
+    current = np.clip(0.3e6 * (time - 10e-9), 0, None)
+    with pytest.raises(MeasureError):
+        measure.ramp_knees(time, current, 0, 100e-9)
+
+
+# ----------------------------------------------------------------------------
+# Onset
+# ----------------------------------------------------------------------------
+
+def test_root_of_falling_conductance():
+    tail = np.array([2.0, 3.0, 4.0, 5.0])
+    conductance = np.array([3.0, 1.0, -1.0, -3.0])
+    assert measure.root(tail, conductance) == pytest.approx(3.5)
+    assert measure.root(tail, -conductance) == pytest.approx(3.5)
+
+
+def test_root_without_sign_change_fails():
+    with pytest.raises(MeasureError):
+        measure.root(np.arange(5.0), np.arange(1.0, 6.0))
+
+
+def test_onset_margins_knee_before_and_after_onset():
+    below, above = measure.onset_margins(3.4, 4.5, 3.8)
+    assert below == pytest.approx(10.53, abs=0.01)
+    assert above == pytest.approx(18.42, abs=0.01)
+    below, above = measure.onset_margins(4.0, 4.5, 3.8)
+    assert below < 0 < above
+    below, above = measure.onset_margins(3.0, 3.6, 3.8)
+    assert above < 0 < below
+
+
+def test_onset_margins_garbled_input_fails():
+    with pytest.raises(MeasureError):
+        measure.onset_margins(float("nan"), 4.5, 3.8)
+    with pytest.raises(MeasureError):
+        measure.onset_margins(3.4, 4.5, 0.0)
