@@ -7,7 +7,10 @@ SIGNOFF  ?= signoff
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER   ?= tt
 
-.PHONY: all rtl unit sim trim onset test signoff pending clean
+BLOCKS   := core_tank quench_ramp bias_settle det_threshold ctrl_cosim
+RUN      := build/signoff/rudquench/spec
+
+.PHONY: all rtl unit sim trim onset blocks plots test signoff pending clean
 
 all: rtl
 
@@ -32,6 +35,19 @@ trim: rtl
 
 onset: rtl
 	$(SIGNOFF) sim signoff/rudquench.toml onset --corner $(CORNER)
+
+# block testbenches at typical, one log each
+blocks: rtl
+	@mkdir -p build/blocks
+	@status=0; for bench in $(BLOCKS); do \
+	  echo "== $$bench"; \
+	  ngspice -b bench/$$bench.sp > build/blocks/$$bench.log 2>&1 || status=1; \
+	  grep -E "^[a-z_0-9]+ = " build/blocks/$$bench.log; \
+	done; exit $$status
+
+# datasheet curves, from the typical runs of the last signoff run
+plots:
+	$(PYTHON) python/rudquench/plots.py $(RUN)/onset/tt $(RUN)/burst/tt doc
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

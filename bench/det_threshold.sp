@@ -12,8 +12,8 @@ Rudquench det_threshold: onset threshold, delays and supply current
 .param supply    = 1.8
 .param freq      = 2.44g
 .param period    = 600n
-.param amp_first = 0.04
-.param amp_step  = 0.02
+.param amp_first = 0.06
+.param amp_step  = 0.025
 .param amp_count = 8
 .param amp_large = 0.78
 
@@ -67,13 +67,13 @@ xdet  tank_p tank_n vdd quench ib_det onset clk_ctrl vdd vss  rudq_det
 
 .control
 set num_threads=1
-save quench onset clk_ctrl i(vvdd) i(btank_p) tank_p xdet.peak xdet.replica
+save quench onset clk_ctrl i(vvdd) i(btank_p) tank_p xdet.peak xdet.ref
 let failed = 0
 
 * coarse pass
 let step_count = 8
-let first_amp = 0.04
-let amp_inc = 0.02
+let first_amp = 0.06
+let amp_inc = 0.025
 let pass = 1
 
 * A 60 ps step cap resolves the 2.44 GHz drive and halves the run time
@@ -92,7 +92,7 @@ while pass le 2
     let read_time = 600e-9 * cycle_index + 560e-9
     let onset_read = -1
     meas tran onset_read find v(onset) at=$&read_time
-    if onset_read < 0
+    if onset_read < -0.5
       let failed = failed + 1
     end
     if hit eq 0
@@ -113,8 +113,8 @@ while pass le 2
 
   * fine pass from one coarse step below the first hit
   if pass eq 1
-    let first_amp = amp_low + 0.004
-    let amp_inc = 0.004
+    let first_amp = amp_low + 0.005
+    let amp_inc = 0.005
     let step_count = 5
     alterparam amp_first = $&first_amp
     alterparam amp_step = $&amp_inc
@@ -148,17 +148,32 @@ if onset_fall < 0
 end
 let clear_delay_ns = (onset_fall - clear_quench) * 1e9
 
-* hold droop after the large cycle, back below the replica
-let window_start = 600e-9 * (step_count + 1) + 275e-9
-let window_end = window_start + 500e-9
-let large_fall = -1
-let droop_end = -1
-meas tran large_fall when v(quench)=0.9 fall=1 from=$&window_start to=$&window_end
-meas tran droop_end when v(xdet.peak)=v(xdet.replica) fall=1 from=$&window_start to=$&window_end
-if droop_end < 0
+* peak decay after the large cycle, with ref joined once tracking resumes
+let idle_level = -1
+meas tran idle_level find v(xdet.peak) at=99n
+if idle_level < 0
   let failed = failed + 1
 end
-let hold_droop_ns = (droop_end - large_fall) * 1e9
+let window_start = 600e-9 * (step_count + 1) + 275e-9
+let window_end = window_start + 420e-9
+let settle_level = idle_level + 0.002
+let large_fall = -1
+let settle_end = -1
+meas tran large_fall when v(quench)=0.9 fall=1 from=$&window_start to=$&window_end
+meas tran settle_end when v(xdet.peak)=$&settle_level fall=1 from=$&window_start to=$&window_end
+if settle_end < 0
+  let failed = failed + 1
+end
+let settle_ns = (settle_end - large_fall) * 1e9
+
+* reference left over from the large cycle when the next on-time starts
+let sample_time = 600e-9 * (step_count + 2) + 99e-9
+let track_level = -1
+meas tran track_level find v(xdet.ref) at=$&sample_time
+if track_level < 0
+  let failed = failed + 1
+end
+let track_residue_mv = (track_level - idle_level) * 1000
 
 let onset_idle = -1
 meas tran onset_idle find v(onset) at=5.35e-6
@@ -196,7 +211,8 @@ echo "threshold_dbm = $&threshold_dbm"
 echo "onset_delay_ns = $&onset_delay_ns"
 echo "clear_delay_ns = $&clear_delay_ns"
 echo "onset_after_idle = $&onset_idle"
-echo "hold_droop_ns = $&hold_droop_ns"
+echo "settle_ns = $&settle_ns"
+echo "track_residue_mv = $&track_residue_mv"
 echo "clk_delay_ns = $&clk_delay_ns"
 echo "idd_ua = $&idd_ua"
 echo "tank_cap_ff = $&tank_cap_ff"

@@ -100,10 +100,11 @@ hand-written subcircuit in ``spice/``.
      - 6-bit binary current DAC into a replica of the V-to-I, giving vbrk
      - about 66 µA of breakpoint a code, 1.56 mA to 5.75 mA
    * - rudq_det
-     - NMOS peak followers on the tank against a replica on the centre tap,
-       StrongARM clocked by quench falling, SR latch, unbiased RC strobe
-       delay giving clk_ctrl
-     - threshold about 100 mV diff peak, clk_ctrl about 20 ns after quench
+     - NMOS peak followers on the tank against their own idle level,
+       sampled on a capacitor in the off-time and lifted by a capacitor
+       ratio, StrongARM clocked by quench falling, SR latch, unbiased RC
+       strobe delay giving clk_ctrl
+     - threshold about 140 mV diff peak, clk_ctrl about 21 ns after quench
        falls
    * - rudq_bias
      - NMOS diode on iref, mirrors to every block behind power-down switches
@@ -157,8 +158,8 @@ the application.
    the free-running frequency at 27 C and 1.8 V. ``python/rudquench/trim.py``
    does a binary search of the bank code for the frequency nearest
    2.440 GHz, compares the result with both neighbours and sets the code on
-   the bank pins. Frequency falls as the code rises. A read takes 150 ns from
-   a kicked start, counted over its last 50 ns.
+   the bank pins. Frequency falls as the code rises. A read takes 100 ns from
+   a kicked start, counted over its last 40 ns.
 2. The tester raises start. The search logic holds the tail at the trial
    breakpoint (hold high) and tries DAC bits from the MSB, one per quench
    period. A set onset flag clears the bit under test. The last decision

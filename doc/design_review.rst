@@ -116,8 +116,8 @@ in ``signoff/pending`` until its part lands.
 2. Second review
 ================
 
-A later reading of the plan raised three more cases. Each is entered here as
-it stands in this design.
+A later reading of the plan raised three more cases. The two that held for
+the plan are entered below.
 
 .. list-table::
    :header-rows: 1
@@ -133,21 +133,21 @@ it stands in this design.
        with the flag margin. Every trial kept its bit, the result 63 set
        range_err, and no figure read it.
      - high
-     - DAC span moved to about 1.6 to 5.7 mA of real breakpoint current.
-       The burst and onset benches fail when range_err is set.
+     - DAC span moved to 1.56 to 5.75 mA of breakpoint current. The burst
+       and onset benches fail when range_err is set or done stays low.
      - ``onset`` and ``burst`` at ss_hot
    * - S2
      - A code searched at 27 C is reused after the part cools to -40 C,
        where onset falls into the first fast segment.
      - medium
      - The datasheet tells the user to search again at the operating
-       conditions and gives the drift a held code tolerates.
+       conditions.
      - held-code run at the drift limits (not built yet)
-   * - S3
-     - ngspice draws mismatch again at every reset, so one sample's search,
-       run and DC points could come from different chips.
-     - medium
-     - The onset bench restores the sample's seed before every load and
-       keeps one device order, and fails unless a mismatch-dependent value
-       reads the same in each analysis.
-     - ``onset`` in the 20 mismatch samples
+
+The third case held that ngspice draws the mismatch again at every reset, so
+that one sample's search, run and DC points would come from different chips.
+It did not hold here: with the seed given as an option in the deck, a reset,
+an alterparam and a new load of the same netlist all repeat the same draw. The
+onset bench still reads the values of three coupling and tank capacitors in
+each of its analyses and fails when they differ, so a change of device order
+cannot pass unseen.

@@ -73,6 +73,41 @@ unequally with the latch state, which gave about 6 mV of state-dependent
 offset and hysteresis at the detector threshold. Two inverters on each
 output now isolate the latch, leaving about 1 mV of systematic offset.
 
+1.8 Breakpoint DAC short of onset at ss_hot
+-------------------------------------------
+
+The search ended with range_err at ss_hot, in both the burst and the onset
+bench. Onset there is 6.32 mA (res and cap high raise the antenna loading
+through the larger coupling MIM, and gm/ID is lowest), while code 63 gave
+5.82 mA of breakpoint. The DAC unit current was raised (reference line 26 to
+18 units) and the offset lowered (90 to 48 units). The held breakpoint now
+spans 1.33 to 6.99 mA at ss_hot and 0.92 to 7.16 mA at ff_cold, whose onset
+is 1.91 mA.
+
+1.9 Detector threshold lost to mismatch
+---------------------------------------
+
+In the 20 mismatch samples of the onset bench at tt, 4 of the first 12
+ended their search with range_err at code 0, and one placed the breakpoint
+1.3% above onset. The detector's threshold is an 11 mV gap between the
+rectified idle level and the replica, which the mismatch of the small
+followers and of the StrongARM pair exceeds: one sample read the idle peak
+0.1 mV above the replica, so every trial was flagged. The separate replica
+was removed. A reference capacitor now tracks the rectifier's own idle level
+during the off-time, so the follower and sink mismatch cancel, and two small
+MIM capacitors lift it by a fixed 20 mV when it is isolated. The StrongARM
+pair grew from 2/0.3 to 4/1 µm. ``bench/det_mismatch.sp`` finds the threshold
+between 127.5 and 157.5 mV diff peak in all 20 seeds, with no idle tank
+flagged.
+
+1.10 DAC units drawn with a shared draw
+---------------------------------------
+
+The same samples moved the held breakpoint at a fixed code by up to 0.9 mA.
+The DAC's units are minimum pfets with one mismatch draw for each bit, for
+the reference line and for the offset, about 9% of current each, so the MSB
+weight can err by several LSB and the DAC can lose monotonicity.
+
 2. Benches
 ==========
 
@@ -99,3 +134,10 @@ The burst transient stopped at 50 ns with a timestep too small. The seeded
 noise source of the antenna places a breakpoint every 50 ps, and its
 accumulated time lands within rounding of the reset edge at 50 ns. Its
 samples are now offset by 0.37 ps from the round-number breakpoints.
+
+2.4 Onset below the conductance sweep at ff_cold
+------------------------------------------------
+
+At ff_cold the net tank conductance was already negative at the lowest point
+of the sweep (2.06 mA of tail), so the bench found no sign change. The sweep
+now starts at 0.5 µA of reference current (about 0.8 mA of tail).

@@ -33,7 +33,9 @@ xmsdet       ib_det    pd_b      det_d     vss  sky130_fd_pr__nfet_01v8  w=4 l=0
 xmqp         qp_d      iref      vss       vss  sky130_fd_pr__nfet_01v8  w=10 l=2 nf=1      ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2
 xmsqp        ib_qp     pd_b      qp_d      vss  sky130_fd_pr__nfet_01v8  w=4 l=0.15 nf=1    ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmdac        dac_d     iref      vss       vss  sky130_fd_pr__nfet_01v8  w=10 l=2 nf=1      ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmsdac       ib_dac    pd_b      dac_d     vss  sky130_fd_pr__nfet_01v8  w=4 l=0.15 nf=1    ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The DAC branch stays on through pd. Its gate line carries 4.3 pF, and
+* restarting it took 0.46 us, longer than a release-to-burst interval.
+xmsdac       ib_dac    vdd       dac_d     vss  sky130_fd_pr__nfet_01v8  w=4 l=0.15 nf=1    ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ----------------------------------------------------------------------------
 * Source output

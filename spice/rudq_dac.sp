@@ -35,29 +35,190 @@ xmcbf0p      code0_buf code0_b   vdd       vdd  sky130_fd_pr__pfet_01v8  w=2 l=0
 * ----------------------------------------------------------------------------
 * Reference line
 * ----------------------------------------------------------------------------
-* 10 uA over 26 units, one LSB a unit
-xmref        ib_dac    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=0.5 nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=26
+* 10 uA over 19 units, about 0.52 uA a unit
+* w=1 l=6 unit, 0.27 V of vdsat and about 1.4% sigma of current
+xmref0       ib_dac    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmref1       ib_dac    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmref2       ib_dac    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmref3       ib_dac    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmref4       ib_dac    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmref5       ib_dac    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmref6       ib_dac    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmref7       ib_dac    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmref8       ib_dac    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmref9       ib_dac    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmref10      ib_dac    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmref11      ib_dac    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmref12      ib_dac    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmref13      ib_dac    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmref14      ib_dac    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmref15      ib_dac    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmref16      ib_dac    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmref17      ib_dac    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmref18      ib_dac    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ----------------------------------------------------------------------------
-* Offset and binary units
+* Offset units
 * ----------------------------------------------------------------------------
-* A unit is switched in when its bit is low. The replica current falls as the
-* code rises, which raises the tail current at the comparator trip.
-* sets the breakpoint at code 63
-xmbase       vbrk      ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=0.5 nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=90
-* 0.38 uA units, 66 uA of tail each
-xmbit0       bit0_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=0.5 nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmbit1       bit1_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=0.5 nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2
-xmbit2       bit2_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=0.5 nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4
-xmbit3       bit3_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=0.5 nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8
-xmbit4       bit4_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=0.5 nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16
-xmbit5       bit5_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=0.5 nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=32
-xmsw0        vbrk      code0_buf bit0_d    vdd  sky130_fd_pr__pfet_01v8  w=1 l=0.15 nf=1    ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 51 units set the breakpoint at code 63
+xmoff0       vbrk      ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmoff1       vbrk      ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmoff2       vbrk      ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmoff3       vbrk      ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmoff4       vbrk      ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmoff5       vbrk      ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmoff6       vbrk      ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmoff7       vbrk      ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmoff8       vbrk      ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmoff9       vbrk      ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmoff10      vbrk      ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmoff11      vbrk      ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmoff12      vbrk      ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmoff13      vbrk      ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmoff14      vbrk      ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmoff15      vbrk      ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmoff16      vbrk      ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmoff17      vbrk      ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmoff18      vbrk      ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmoff19      vbrk      ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmoff20      vbrk      ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmoff21      vbrk      ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmoff22      vbrk      ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmoff23      vbrk      ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmoff24      vbrk      ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmoff25      vbrk      ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmoff26      vbrk      ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmoff27      vbrk      ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmoff28      vbrk      ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmoff29      vbrk      ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmoff30      vbrk      ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmoff31      vbrk      ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmoff32      vbrk      ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmoff33      vbrk      ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmoff34      vbrk      ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmoff35      vbrk      ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmoff36      vbrk      ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmoff37      vbrk      ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmoff38      vbrk      ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmoff39      vbrk      ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmoff40      vbrk      ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmoff41      vbrk      ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmoff42      vbrk      ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmoff43      vbrk      ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmoff44      vbrk      ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmoff45      vbrk      ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmoff46      vbrk      ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmoff47      vbrk      ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmoff48      vbrk      ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmoff49      vbrk      ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmoff50      vbrk      ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ----------------------------------------------------------------------------
+* Binary units
+* ----------------------------------------------------------------------------
+* Every weight is drawn as separate units so that each one takes its own
+* mismatch draw. Copies made with m share one draw.
+* The 133 units of this file are meant for one 7 x 19 array, with bit 0 at
+* its centre and the other bits in point-symmetric pairs about it.
+
+* bit 0
+xmbit0u0     bit0_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* bit 1
+xmbit1u0     bit1_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbit1u1     bit1_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* bit 2
+xmbit2u0     bit2_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbit2u1     bit2_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbit2u2     bit2_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbit2u3     bit2_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* bit 3
+xmbit3u0     bit3_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbit3u1     bit3_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbit3u2     bit3_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbit3u3     bit3_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbit3u4     bit3_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbit3u5     bit3_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbit3u6     bit3_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbit3u7     bit3_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* bit 4
+xmbit4u0     bit4_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbit4u1     bit4_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbit4u2     bit4_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbit4u3     bit4_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbit4u4     bit4_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbit4u5     bit4_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbit4u6     bit4_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbit4u7     bit4_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbit4u8     bit4_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbit4u9     bit4_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbit4u10    bit4_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbit4u11    bit4_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbit4u12    bit4_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbit4u13    bit4_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbit4u14    bit4_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbit4u15    bit4_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* bit 5
+xmbit5u0     bit5_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbit5u1     bit5_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbit5u2     bit5_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbit5u3     bit5_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbit5u4     bit5_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbit5u5     bit5_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbit5u6     bit5_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbit5u7     bit5_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbit5u8     bit5_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbit5u9     bit5_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbit5u10    bit5_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbit5u11    bit5_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbit5u12    bit5_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbit5u13    bit5_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbit5u14    bit5_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbit5u15    bit5_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbit5u16    bit5_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbit5u17    bit5_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbit5u18    bit5_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbit5u19    bit5_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbit5u20    bit5_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbit5u21    bit5_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbit5u22    bit5_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbit5u23    bit5_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbit5u24    bit5_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbit5u25    bit5_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbit5u26    bit5_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbit5u27    bit5_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbit5u28    bit5_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbit5u29    bit5_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbit5u30    bit5_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbit5u31    bit5_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ----------------------------------------------------------------------------
+* Steering switches
+* ----------------------------------------------------------------------------
+* A unit is steered to vbrk when its bit is low. The replica current falls
+* as the code rises, which raises the tail current at the comparator trip.
+* Unused units are dumped to vss rather than switched off. Their drains then
+* stay between 1.2 and 1.4 V, close to the vbrk range, and little charge is
+* kicked into the 4.3 pF gate line, which recovers with a time constant of
+* about 70 ns.
+* 0.5 um a unit, under 10 mV of drop
+xmsw0        vbrk      code0_buf bit0_d    vdd  sky130_fd_pr__pfet_01v8  w=0.5 l=0.15 nf=1  ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmsw1        vbrk      code1_buf bit1_d    vdd  sky130_fd_pr__pfet_01v8  w=1 l=0.15 nf=1    ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmsw2        vbrk      code2_buf bit2_d    vdd  sky130_fd_pr__pfet_01v8  w=1 l=0.15 nf=1    ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmsw3        vbrk      code3_buf bit3_d    vdd  sky130_fd_pr__pfet_01v8  w=1 l=0.15 nf=1    ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmsw4        vbrk      code4_buf bit4_d    vdd  sky130_fd_pr__pfet_01v8  w=1 l=0.15 nf=1    ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmsw5        vbrk      code5_buf bit5_d    vdd  sky130_fd_pr__pfet_01v8  w=1 l=0.15 nf=1    ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsw2        vbrk      code2_buf bit2_d    vdd  sky130_fd_pr__pfet_01v8  w=2 l=0.15 nf=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmsw3        vbrk      code3_buf bit3_d    vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.15 nf=1    ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmsw4        vbrk      code4_buf bit4_d    vdd  sky130_fd_pr__pfet_01v8  w=8 l=0.15 nf=1    ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmsw5        vbrk      code5_buf bit5_d    vdd  sky130_fd_pr__pfet_01v8  w=16 l=0.15 nf=1   ad=4.64 as=4.64 pd=32.58 ps=32.58
+* 0.42 um by 1.5 um a unit, which balances settling at ss_hot and ss_cold
+xmdump0      vss       code0_b   bit0_d    vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=1.5 nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmdump1      vss       code1_b   bit1_d    vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=1.5 nf=1  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmdump2      vss       code2_b   bit2_d    vdd  sky130_fd_pr__pfet_01v8  w=1.68 l=1.5 nf=1  ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xmdump3      vss       code3_b   bit3_d    vdd  sky130_fd_pr__pfet_01v8  w=3.36 l=1.5 nf=1  ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xmdump4      vss       code4_b   bit4_d    vdd  sky130_fd_pr__pfet_01v8  w=6.72 l=1.5 nf=1  ad=1.949 as=1.949 pd=14.02 ps=14.02
+xmdump5      vss       code5_b   bit5_d    vdd  sky130_fd_pr__pfet_01v8  w=13.44 l=1.5 nf=1 ad=3.898 as=3.898 pd=27.46 ps=27.46
 
 * ----------------------------------------------------------------------------
 * V-to-I replica

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from rudquench import measure
-from rudquench.onset import ANTENNA_OHMS, tank_admittance
+from rudquench.onset import ANTENNA_OHMS, MISMATCH_PROBES, SameChip, tank_admittance
 
 COUPLING = 0.9e-12
 INDUCTANCE = 2.0e-9
@@ -56,3 +56,47 @@ def test_garbled_port_admittance_fails():
     tank = tank_admittance(frequency, admittance, COUPLING, COUPLING)
     with pytest.raises(measure.MeasureError):
         measure.root(frequency, np.imag(tank))
+
+
+class FakeSession:
+    """Answers print commands with capacitor values, one list per analysis."""
+
+    def __init__(self, draws):
+        self.draws = list(draws)
+        self.current = None
+
+    def checked(self, command):
+        if command == "op":
+            self.current = self.draws.pop(0)
+            return []
+        probe = command.split(" ", 1)[1]
+        index = MISMATCH_PROBES.index(probe)
+        return [f"{probe} = {self.current[index]:e}"]
+
+
+def test_same_chip_passes_repeated_draws():
+    draws = [[1.0e-12, 1.1e-12, 0.9e-12]] * 3
+    session = FakeSession(draws)
+    chip = SameChip()
+    for where in ("trim", "search", "conductance"):
+        chip.check(session, where)
+
+
+@pytest.mark.parametrize("changed", [0, 2])
+def test_same_chip_fails_on_a_new_draw(changed):
+    first = [1.0e-12, 1.1e-12, 0.9e-12]
+    second = list(first)
+    second[changed] *= 1.001
+    session = FakeSession([first, second])
+    chip = SameChip()
+    chip.check(session, "trim")
+    with pytest.raises(measure.MeasureError):
+        chip.check(session, "search")
+
+
+def test_same_chip_fails_without_a_value():
+    class Silent(FakeSession):
+        def checked(self, command):
+            return []
+    with pytest.raises(Exception):
+        SameChip().check(Silent([[1.0]]), "trim")

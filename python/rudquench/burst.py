@@ -8,7 +8,6 @@ import sys
 import numpy as np
 
 from rudquench import measure, testbench, trim
-from rudquench.spice import SpiceError
 from rudquench.testbench import QUENCH_HIGH_NS, QUENCH_PERIOD_NS
 
 # ----------------------------------------------------------------------------
@@ -220,15 +219,7 @@ def run(corner):
 
 
 def main():
-    corner = testbench.Corner.from_environment()
-    try:
-        result = run(corner)
-    except (SpiceError, measure.MeasureError) as error:
-        print(f"burst failed: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return testbench.bench_main("burst", run)
 
 
 if __name__ == "__main__":

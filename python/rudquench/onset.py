@@ -116,7 +116,7 @@ def search_and_run(session, corner):
 # with every device of the macro in its operating state.
 
 ANTENNA_OHMS  = 100.0
-IREF_SWEEP_UA = (1.5, 2.5, 3.5, 4.5, 5.5, 6.5)
+IREF_SWEEP_UA = (0.5, 1.0, 1.5, 2.5, 3.5, 4.5, 5.5, 6.5, 7.5)
 COUPLING      = ("@c.xdut.xcore.xcouple_p.c1[capacitance]",
                  "@c.xdut.xcore.xcouple_n.c1[capacitance]")
 
@@ -140,7 +140,8 @@ def tank_admittance(frequency, port_admittance, coupling_p, coupling_n):
     omega = 2 * np.pi * np.asarray(frequency)
     series = coupling_p * coupling_n / (coupling_p + coupling_n)
     behind = port_admittance - 1.0 / ANTENNA_OHMS
-    tank_alone = 1.0 / (1.0 / behind - 1.0 / (1j * omega * series))
+    with np.errstate(invalid="ignore", divide="ignore"):
+        tank_alone = 1.0 / (1.0 / behind - 1.0 / (1j * omega * series))
     antenna_seen = 1.0 / (ANTENNA_OHMS + 1.0 / (1j * omega * series))
     return tank_alone + antenna_seen
 
@@ -210,15 +211,7 @@ def run(corner):
 
 
 def main():
-    corner = testbench.Corner.from_environment()
-    try:
-        result = run(corner)
-    except (SpiceError, measure.MeasureError) as error:
-        print(f"onset failed: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return testbench.bench_main("onset", run)
 
 
 if __name__ == "__main__":

@@ -6,6 +6,9 @@ import dataclasses
 import os
 import pathlib
 
+import sys
+
+from rudquench.measure import MeasureError
 from rudquench.spice import Session, SpiceError
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
@@ -205,3 +208,16 @@ def open_session(name, body):
     session = Session(corner.folder / "ngspice.log")
     load(session, name, body)
     return session
+
+
+def bench_main(name, run):
+    """Run a command bench at the signoff corner and print its figures, or fail."""
+    try:
+        corner = Corner.from_environment()
+        result = run(corner)
+    except (SpiceError, MeasureError) as error:
+        print(f"{name} failed: {error}", file=sys.stderr)
+        return 1
+    for figure, value in result.items():
+        print(f"{figure} = {value:.6g}")
+    return 0

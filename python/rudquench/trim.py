@@ -5,14 +5,13 @@
 import sys
 
 from rudquench import measure, testbench
-from rudquench.spice import SpiceError
 
 TARGET_HZ   = 2.440e9
 BANK_BITS   = 5
 TRIM_TEMP   = 27.0
 TRIM_VDD    = 1.80
-READ_NS     = 150
-WINDOW_NS   = 50
+READ_NS     = 100
+WINDOW_NS   = 40
 
 
 def search_bank(read, target=TARGET_HZ, bits=BANK_BITS):
@@ -90,19 +89,16 @@ def run_in(session, corner, span=True):
     return result
 
 
-def main():
-    corner = testbench.Corner.from_environment()
-    try:
-        session = testbench.open_session("trim", testbench.free_running_bench())
-        result = run_in(session, corner)
-    except (SpiceError, measure.MeasureError) as error:
-        print(f"trim failed: {error}", file=sys.stderr)
-        return 1
-    for code, frequency in sorted(result["neighbours"].items()):
+def run(corner):
+    session = testbench.open_session("trim", testbench.free_running_bench())
+    result = run_in(session, corner)
+    for code, frequency in sorted(result.pop("neighbours").items()):
         print(f"neighbour code {code}: {frequency / 1e9:.4f} GHz at 27 C, 1.8 V")
-    for name in ("bank_code", "trim_freq_ghz", "freq_ghz", "fmax_ghz", "fmin_ghz", "span_pct", "reads"):
-        print(f"{name} = {result[name]:.6g}")
-    return 0
+    return result
+
+
+def main():
+    return testbench.bench_main("trim", run)
 
 
 if __name__ == "__main__":

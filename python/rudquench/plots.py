@@ -1,0 +1,91 @@
+# ============================================================================
+# plots.py   datasheet curves from the waveforms of a bench run
+# ============================================================================
+
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+
+import matplotlib
+
+matplotlib.use("Agg")
+
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+from rudquench import measure  # noqa: E402
+
+CARRIER = 2.44e9
+
+
+def _figure(title):
+    figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
+    axes.set_title(title, fontsize=10)
+    axes.grid(True, alpha=0.3)
+    return figure, axes
+
+
+def tail_plot(run, out, label):
+    data = np.load(run / "run_waveforms.npz")
+    time = (data["time"] - float(data["start"])) * 1e9
+    figure, axes = _figure(f"Tail current in one on-time ({label})")
+    axes.plot(time, data["tail"] * 1e3, lw=1)
+    conductance = np.load(run / "conductance.npz")
+    for name, value in (("breakpoint", conductance["i_break"]), ("onset", conductance["onset"]),
+                        ("end of slow segment", conductance["i_end"])):
+        axes.axhline(float(value) * 1e3, ls="--", lw=0.8)
+        axes.text(time[0] + 2, float(value) * 1e3 + 0.15, name, fontsize=8)
+    axes.set_xlabel("time from quench rising (ns)")
+    axes.set_ylabel("tail current (mA)")
+    figure.tight_layout()
+    figure.savefig(out / "quench_tail.png")
+
+
+def conductance_plot(run, out, label):
+    data = np.load(run / "conductance.npz")
+    sweep = data["sweep"]
+    order = np.argsort(sweep[:, 1])
+    figure, axes = _figure(f"Net tank conductance against tail current ({label})")
+    axes.plot(sweep[order, 1] * 1e3, sweep[order, 2] * 1e3, "o-", ms=3)
+    axes.axhline(0, color="k", lw=0.6)
+    axes.axvline(float(data["onset"]) * 1e3, ls="--", lw=0.8)
+    axes.set_xlabel("tail current (mA)")
+    axes.set_ylabel("net conductance (mS)")
+    figure.tight_layout()
+    figure.savefig(out / "onset_conductance.png")
+
+
+def burst_plot(run, out, label):
+    data = np.load(run / "burst_waveforms.npz")
+    grid, envelope = measure.envelope(data["time"], data["port"], CARRIER)
+    figure, axes = _figure(f"Port power envelope, -75 dBm input ({label})")
+    axes.plot((grid - float(data["start"])) * 1e6, measure.dbm_from_peak(np.maximum(envelope, 1e-9)),
+              lw=0.8)
+    axes.axhline(0, color="k", lw=0.6)
+    axes.set_ylim(-90, 10)
+    axes.set_xlabel("time (us)")
+    axes.set_ylabel("power into 100 ohm (dBm)")
+    figure.tight_layout()
+    figure.savefig(out / "burst_envelope.png")
+
+
+def main():
+    if len(sys.argv) != 4:
+        print("usage: plots.py ONSET_RUN_FOLDER BURST_RUN_FOLDER OUT_FOLDER", file=sys.stderr)
+        return 2
+    onset_run, burst_run, out = (pathlib.Path(arg) for arg in sys.argv[1:])
+    for needed in (onset_run / "run_waveforms.npz", onset_run / "conductance.npz",
+                   burst_run / "burst_waveforms.npz"):
+        if not needed.exists():
+            print(f"missing {needed}", file=sys.stderr)
+            return 1
+    label = "schematic, tt, 1.8 V, 27 C"
+    tail_plot(onset_run, out, f"onset bench, {label}")
+    conductance_plot(onset_run, out, f"onset bench, {label}")
+    burst_plot(burst_run, out, f"burst bench, {label}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
