@@ -141,3 +141,13 @@ samples are now offset by 0.37 ps from the round-number breakpoints.
 At ff_cold the net tank conductance was already negative at the lowest point
 of the sweep (2.06 mA of tail), so the bench found no sign change. The sweep
 now starts at 0.5 µA of reference current (about 0.8 mA of tail).
+
+2.5 Knee finder caught by a soft start
+--------------------------------------
+
+At ss_hot the onset bench reported a breakpoint of 0.09 mA and a slow
+segment of 0.9 ns. The tail's first nanoseconds rise in steps while the
+mirror input charges the tail gates, and the finder took the first pause in
+that soft start for the slow segment. It now takes the longest slow run with
+fast samples on both sides. A unit test with such a pause is in
+``tests/test_measure.py``.

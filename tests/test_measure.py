@@ -246,3 +246,18 @@ def test_onset_margins_garbled_input_fails():
         measure.onset_margins(float("nan"), 4.5, 3.8)
     with pytest.raises(MeasureError):
         measure.onset_margins(3.4, 4.5, 0.0)
+
+
+def test_ramp_knees_ignore_a_pause_in_a_soft_start():
+    time, current = dual_slope(32e-9, 90e-9, start=24e-9)
+    soft = np.interp(time, [18e-9, 20e-9, 22e-9, 24e-9], [0.0, 0.16e-3, 0.22e-3, 0.24e-3])
+    current = np.where(time < 24e-9, soft, current + 0.24e-3)
+    t_break, _, t_end, _, _, _ = measure.ramp_knees(time, current, 0, 300e-9)
+    assert t_break == pytest.approx(32e-9, abs=1e-9)
+    assert t_end == pytest.approx(122e-9, abs=1e-9)
+
+
+def test_ramp_knees_without_a_second_fast_segment_fails():
+    time, current = dual_slope(32e-9, 400e-9)
+    with pytest.raises(MeasureError):
+        measure.ramp_knees(time, current, 0, 300e-9)

@@ -193,8 +193,10 @@ def cycles_between(start, last_change, period):
 def ramp_knees(time, current, start, stop, ratio=5.0, smooth=1e-9):
     """Breakpoint and end of the slow segment of a dual-slope ramp.
 
-    The slope is taken over a sliding window of width smooth. A knee is where the
-    slope falls below, or later climbs back above, the fast slope divided by ratio.
+    The slope is taken over a sliding window of width smooth, and a sample is
+    fast where the slope reaches the fast slope divided by ratio. The slow
+    segment is the longest run of slow samples with fast samples on both
+    sides, so a short pause in a soft start is not taken for it.
     Returns (t_break, i_break, t_end, i_end, fast_slope, slow_slope).
     """
     time, current = _trace(time, current)
@@ -208,23 +210,20 @@ def ramp_knees(time, current, start, stop, ratio=5.0, smooth=1e-9):
     fast = np.percentile(slope, 98)
     if fast <= 0:
         raise MeasureError("ramp does not rise")
-    threshold = fast / ratio
-    high = slope >= threshold
-    first_fast = np.argmax(high)
-    if not high[first_fast]:
+    high = slope >= fast / ratio
+    if not high.any():
         raise MeasureError("no fast segment")
-    after = np.nonzero(~high[first_fast:])[0]
-    if after.size == 0:
-        raise MeasureError("no slow segment after the fast one")
-    k_break = first_fast + after[0]
-    back = np.nonzero(high[k_break:])[0]
-    if back.size == 0:
-        raise MeasureError("the slow segment never ends")
-    k_end = k_break + back[0]
-    slow = np.median(slope[k_break:k_end]) if k_end > k_break else float("nan")
+    edges = np.diff(high.astype(int))
+    falls = np.nonzero(edges == -1)[0] + 1
+    rises = np.nonzero(edges == 1)[0] + 1
+    runs = [(k_fall, rises[rises > k_fall][0]) for k_fall in falls if np.any(rises > k_fall)]
+    if not runs:
+        raise MeasureError("no slow segment between two fast ones")
+    k_break, k_end = max(runs, key=lambda run: run[1] - run[0])
+    slow = float(np.median(slope[k_break:k_end]))
     t_break, t_end = mid[k_break], mid[k_end]
     return (t_break, float(np.interp(t_break, grid, i)), t_end, float(np.interp(t_end, grid, i)),
-            float(fast), float(slow))
+            float(fast), slow)
 
 
 def worst(values, kind):
