@@ -10,9 +10,19 @@ CORNER   ?= tt
 BLOCKS   := core_tank quench_ramp bias_settle det_threshold ctrl_cosim
 RUN      := build/signoff/rudquench/spec
 
-.PHONY: all rtl unit sim trim onset blocks plots test signoff pending clean
+.PHONY: all setup rtl unit sim trim onset blocks plots test signoff pending clean
 
 all: rtl
+
+# ----------------------------------------------------------------------------
+# Python packages
+# ----------------------------------------------------------------------------
+
+setup: build/.setup
+
+build/.setup: requirements.txt
+	PIP_NO_CACHE_DIR=1 $(PYTHON) -m pip install -q -r requirements.txt
+	@mkdir -p build && touch $@
 
 # ----------------------------------------------------------------------------
 # Logic
@@ -27,7 +37,7 @@ build/rtl/rudq_ctrl_cosim.so: rtl/rudq_ctrl.sv rtl/rudq_ctrl_cosim.sv rtl/build.
 # Simulation
 # ----------------------------------------------------------------------------
 
-sim: rtl
+sim: setup rtl
 	$(SIGNOFF) sim signoff/rudquench.toml burst --corner $(CORNER)
 
 trim: rtl
@@ -53,7 +63,7 @@ plots:
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
-unit:
+unit: setup
 	$(PYTHON) -m pytest -q
 
 signoff: rtl
@@ -64,7 +74,7 @@ signoff: rtl
 pending:
 	@echo "==== signoff/pending"; cat signoff/pending
 
-test: rtl unit signoff pending
+test: setup rtl unit signoff pending
 
 clean:
 	rm -rf build

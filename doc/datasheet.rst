@@ -97,8 +97,9 @@ hand-written subcircuit in ``spice/``.
        one-shot ending the slow window, hold gating
      - V-to-I 16.5 mA/V of tail, slow window about 90 ns
    * - rudq_dac
-     - 6-bit binary current DAC into a replica of the V-to-I, giving vbrk
-     - about 66 µA of breakpoint a code, 1.56 mA to 5.75 mA
+     - 6-bit binary current DAC of 133 singly drawn units into a replica of
+       the V-to-I, giving vbrk
+     - about 95 µA of breakpoint a code, 1.13 mA to 7.17 mA at tt
    * - rudq_det
      - NMOS peak followers on the tank against their own idle level,
        sampled on a capacitor in the off-time and lifted by a capacitor
@@ -178,14 +179,136 @@ simulated yet and is listed in ``signoff/pending``.
 
 pd opens the output branches of the bias block and leaves its gate lines
 biased, so the quench and detector currents return within 30 ns of pd
-falling. The search logic sees pd asynchronously: a running search is
+falling. The DAC's branch stays on through pd, because its gate line of
+4.3 pF took 0.46 µs to recover, so about 70 µA still flows in power-down. The search logic sees pd asynchronously: a running search is
 aborted and the previous code restored. pd never changes a finished code, so
 a burst after power-down needs no new search at unchanged conditions.
 
 5. Characteristics
 ==================
 
-RESULTS_TABLE
+The table gives the figures of ``signoff run signoff/rudquench.toml`` on the
+schematic with estimated wire loads. The corners are tt (1.80 V, 27 C),
+ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 85 C) and ff_cold (1.89 V, -40 C),
+with resistor and capacitor corners that follow the process. The frequency
+and span come from the trim bench, the burst figures from the burst bench and
+the onset figures from the onset bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - Free-running frequency, trimmed code held (GHz)
+     - 2.415 to 2.465
+     - 2.4348
+     - 2.4429
+     - 2.4353
+     - 2.4500
+   * - Bank span about its centre (%)
+     - ≥ 10
+     - 11.86
+     - 12.41
+     - 12.30
+     - 11.39
+   * - Code 0 / code 31 frequency (GHz)
+     - ≥ 2.684 / ≤ 2.196
+     - 2.7725 / 2.1846
+     -
+     -
+     -
+   * - Least / largest phase step (deg)
+     - 65 / 115
+     - 85.9 / 93.5
+     - 87.4 / 92.0
+     - 87.9 / 91.5
+     - 86.1 / 92.8
+   * - Peak output power, last 20 ns (dBm)
+     - ≥ 0
+     - 2.44
+     - 2.15
+     - 0.66
+     - 3.15
+   * - First coherent burst after pd (µs)
+     - ≤ 1.5
+     - 0.27
+     - 0.73
+     - 0.74
+     - 0.25
+   * - Search cycles
+     - ≤ 8
+     - 7
+     - 7
+     - 7
+     - 7
+   * - Coherent bursts of 4
+     - 4
+     - 4
+     - 4
+     - 4
+     - 4
+   * - Average power (mW)
+     - ≤ 8 at tt
+     - 4.92
+     - 3.88
+     - 5.08
+     - 5.19
+   * - Onset current (mA)
+     -
+     - 3.29
+     - 2.75
+     - 6.32
+     - 1.91
+   * - Breakpoint below onset (%)
+     - ≥ 0
+     - 17.6
+     - 20.3
+     - 6.9
+     - 35.9
+   * - End of slow segment above onset (%)
+     - ≥ 0
+     - 24.1
+     - 29.4
+     - 8.3
+     - 62.5
+   * - Same two, least of 20 mismatch samples at tt (%)
+     - ≥ 0
+     - 15.1 / 12.3
+     -
+     -
+     -
+
+The model rows (dual-slope gain, rise-time agreement and the noise-limited
+sensitivity) and the logic rows are not built yet.
+
+5.1 Curves
+----------
+
+The curves below are drawn by ``make plots`` (``python/rudquench/plots.py``)
+from the waveforms that the typical runs of the onset and burst benches save.
+All three are from the schematic at tt.
+
+.. figure:: quench_tail.png
+
+   Tail current in the on-time after the search, at the searched code, with
+   the breakpoint and end of the slow segment read by the onset bench and the
+   onset current from the conductance points.
+
+.. figure:: onset_conductance.png
+
+   Net differential conductance of the tank, antenna load included, against
+   tail current. The tail is set by scaling the reference current with the
+   quench held high.
+
+.. figure:: burst_envelope.png
+
+   Power envelope at the antenna port from the first power-down release on,
+   with a -75 dBm input whose phase steps 90 degrees each period.
+
 
 6. Verification status
 ======================

@@ -133,8 +133,9 @@ the plan are entered below.
        with the flag margin. Every trial kept its bit, the result 63 set
        range_err, and no figure read it.
      - high
-     - DAC span moved to 1.56 to 5.75 mA of breakpoint current. The burst
-       and onset benches fail when range_err is set or done stays low.
+     - DAC span moved to 1.13 to 7.17 mA of held breakpoint at tt (1.33 to
+       6.99 mA at ss_hot, where onset is 6.32 mA). The burst and onset
+       benches fail when range_err is set or done stays low.
      - ``onset`` and ``burst`` at ss_hot
    * - S2
      - A code searched at 27 C is reused after the part cools to -40 C,

@@ -80,9 +80,9 @@ The search ended with range_err at ss_hot, in both the burst and the onset
 bench. Onset there is 6.32 mA (res and cap high raise the antenna loading
 through the larger coupling MIM, and gm/ID is lowest), while code 63 gave
 5.82 mA of breakpoint. The DAC unit current was raised (reference line 26 to
-18 units) and the offset lowered (90 to 48 units). The held breakpoint now
-spans 1.33 to 6.99 mA at ss_hot and 0.92 to 7.16 mA at ff_cold, whose onset
-is 1.91 mA.
+18 units) and the offset lowered (90 to 48 units). The held breakpoint then
+spanned 1.33 to 6.99 mA at ss_hot and 0.92 to 7.16 mA at ff_cold, whose onset
+is 1.91 mA. The redrawn DAC of 1.10 keeps this transfer.
 
 1.9 Detector threshold lost to mismatch
 ---------------------------------------
@@ -106,7 +106,13 @@ flagged.
 The same samples moved the held breakpoint at a fixed code by up to 0.9 mA.
 The DAC's units are minimum pfets with one mismatch draw for each bit, for
 the reference line and for the offset, about 9% of current each, so the MSB
-weight can err by several LSB and the DAC can lose monotonicity.
+weight can err by several LSB and the DAC can lose monotonicity. The DAC is
+now 133 singly drawn units of 1/6 µm (19 for the reference line, 51 for the
+offset and 63 for the bits), and idle bits are steered to ground rather than
+switched off, so their nodes do not kick the gate line. In 20 seeds of
+``bench/dac_transfer.sp`` every DAC is monotonic and the worst DNL is
+0.27 LSB. The larger gate line (4.3 pF) then needed 0.46 µs to recover from
+pd, so the DAC's bias branch now stays on through pd.
 
 2. Benches
 ==========

@@ -23,7 +23,39 @@ phase, without lowering the quench rate.
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from `signoff run signoff/rudquench.toml` on the
+schematic with estimated wire loads (the core is not drawn yet), at the four
+corners of the specification: tt (1.80 V, 27 C), ss_cold (ss, 1.71 V, -40 C),
+ss_hot (ss, 1.71 V, 85 C) and ff_cold (ff, 1.89 V, -40 C), with resistor and
+capacitor corners that follow the process. The bench that printed each figure
+is named in the last column.
+
+| Figure | Limit | tt | ss_cold | ss_hot | ff_cold | Bench |
+|---|---|---|---|---|---|---|
+| Free-running frequency, trimmed code held (GHz) | 2.415 to 2.465 | 2.4348 | 2.4429 | 2.4353 | 2.4500 | trim |
+| Bank code found at 27 C, 1.8 V | | 15 | 8 | 8 | 23 | trim |
+| Bank span about its centre (%) | ≥ 10 | 11.86 | 12.41 | 12.30 | 11.39 | trim |
+| Code 0 / code 31 frequency (GHz) | ≥ 2.684 / ≤ 2.196 | 2.7725 / 2.1846 | | | | trim |
+| Least / largest phase step (deg) | 65 / 115 | 85.9 / 93.5 | 87.4 / 92.0 | 87.9 / 91.5 | 86.1 / 92.8 | burst |
+| Peak output power, last 20 ns (dBm) | ≥ 0 | 2.44 | 2.15 | 0.66 | 3.15 | burst |
+| First coherent burst after pd (µs) | ≤ 1.5 | 0.27 | 0.73 | 0.74 | 0.25 | burst |
+| Search cycles | ≤ 8 | 7 | 7 | 7 | 7 | burst |
+| Coherent bursts of 4 | 4 | 4 | 4 | 4 | 4 | burst |
+| Average power (mW) | ≤ 8 at tt | 4.92 | 3.88 | 5.08 | 5.19 | burst |
+| Onset current (mA) | | 3.29 | 2.75 | 6.32 | 1.91 | onset |
+| Breakpoint below onset (%) | ≥ 0 | 17.6 | 20.3 | 6.9 | 35.9 | onset |
+| End of slow segment above onset (%) | ≥ 0 | 24.1 | 29.4 | 8.3 | 62.5 | onset |
+| Same two, least of 20 mismatch samples at tt (%) | ≥ 0 | 15.1 / 12.3 | | | | onset |
+| Dual-slope gain (model) | ≥ 8 dB | not built | | | | model |
+| Model rise time against transistors | ≤ 15% | not built | | | | model |
+| Sensitivity (model, estimate, stretch) | ≤ -95 dBm | not built | | | | model |
+| Logic bench, reset test, routed flow | 0 failures, slack ≥ 0 | not built | | | | logic, flow |
+
+The planted bank fault (`tests/faults/bank_msb_weight.patch`) is caught by
+the bank_bottom row. A whole `signoff run` took 57 minutes in CI on 8 cores (the `signoff run` part 55 minutes) on 8 cores; the
+longest single run is the burst bench at ff_cold, 30 minutes. Rows that are
+not met or not built are listed in `signoff/pending`.
+
 
 ## Use
 
