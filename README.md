@@ -52,9 +52,9 @@ is named in the last column.
 | Logic bench, reset test, routed flow | 0 failures, slack ≥ 0 | not built | | | | logic, flow |
 
 The planted bank fault (`tests/faults/bank_msb_weight.patch`) is caught by
-the bank_bottom row. A whole `signoff run` took 57 minutes in CI on 8 cores (the `signoff run` part 55 minutes) on 8 cores; the
-longest single run is the burst bench at ff_cold, 30 minutes. Rows that are
-not met or not built are listed in `signoff/pending`.
+the bank_bottom row. CI took 57 minutes on 8 cores, of which `signoff run`
+took 55. The longest single run is the burst bench at ff_cold, 30 minutes.
+Rows that are not met or not built are listed in `signoff/pending`.
 
 
 ## Use
