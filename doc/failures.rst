@@ -38,8 +38,10 @@ The ramp voltage has a slope ratio of 24.6, but the tail current read in
 ``bench/quench_ramp.sp`` shows 33.5. The single mirror input diode on vtg
 drives the gates of 48 tail units (about 0.9 pF), a pole of 1.5 to 3 ns. The
 tail lags the ramp by about 0.5 mA at the breakpoint and catches up during
-the fast segment, which inflates the measured fast slope. Open: a faster
-mirror input (a source follower or a larger diode with a scaled ratio).
+the fast segment, which inflates the measured fast slope. In the whole
+macro the onset bench reads ratios of 32 (ff_cold) to 48 (ss_cold). Open: a
+faster mirror input (a source follower or a larger diode with a scaled
+ratio).
 
 1.4 Clamp shorter than budget
 -----------------------------
@@ -157,3 +159,13 @@ mirror input charges the tail gates, and the finder took the first pause in
 that soft start for the slow segment. It now takes the longest slow run with
 fast samples on both sides. A unit test with such a pause is in
 ``tests/test_measure.py``.
+
+2.6 Burst bench past its time limit
+-----------------------------------
+
+The first whole burst run at tt did not finish within 30 minutes. The antenna
+noise was held for 50 ps a sample, and every jump forced ngspice into short
+steps, which halved the simulated time per minute. The samples are now held
+for 200 ps, with their variance raised by the sinc² loss at the carrier so
+that the density there is still 4kTR (a unit test checks it by periodogram),
+and the bench's limit is 45 minutes. The ff_cold run takes 30 minutes in CI.
