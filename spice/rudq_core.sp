@@ -8,10 +8,25 @@
 * ----------------------------------------------------------------------------
 * Cross-coupled pair
 * ----------------------------------------------------------------------------
-* gm/ID about 8 at onset (3.4 mA tail at tt), l=0.25 for lower noise
-* Separate instances so that each side draws its own mismatch.
-xpair_p     tank_p  tank_n  tail    vss     sky130_fd_pr__nfet_01v8     w=60 l=0.25 nf=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
-xpair_n     tank_n  tank_p  tail    vss     sky130_fd_pr__nfet_01v8     w=60 l=0.25 nf=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
+* 12 fingers of 6 um a side, gm/ID about 9 at onset, l=0.25 for lower noise
+* Drawn as 2-finger units (source, gate, drain, gate, source) so the two
+* sides interdigitate. Each unit is its own instance and mismatch draw.
+* 72 um a side keeps the tail node above 0.5 V at ss_cold with the clamp.
+* Gate strapped at both finger ends: 6 um of 0.25 um poly is 24 sq, about
+* 1.2 kohm end to end, 96 ohm seen from both ends, against about 12 fF of
+* gate a finger, so omega R_g C_gs is about 0.02 at 2.44 GHz.
+xpair_p1    tank_p  tank_n  tail    vss     sky130_fd_pr__nfet_01v8     w=12 l=0.25 nf=2 ad=1.74 as=3.48 pd=0.58 ps=13.16
+xpair_p2    tank_p  tank_n  tail    vss     sky130_fd_pr__nfet_01v8     w=12 l=0.25 nf=2 ad=1.74 as=3.48 pd=0.58 ps=13.16
+xpair_p3    tank_p  tank_n  tail    vss     sky130_fd_pr__nfet_01v8     w=12 l=0.25 nf=2 ad=1.74 as=3.48 pd=0.58 ps=13.16
+xpair_p4    tank_p  tank_n  tail    vss     sky130_fd_pr__nfet_01v8     w=12 l=0.25 nf=2 ad=1.74 as=3.48 pd=0.58 ps=13.16
+xpair_p5    tank_p  tank_n  tail    vss     sky130_fd_pr__nfet_01v8     w=12 l=0.25 nf=2 ad=1.74 as=3.48 pd=0.58 ps=13.16
+xpair_p6    tank_p  tank_n  tail    vss     sky130_fd_pr__nfet_01v8     w=12 l=0.25 nf=2 ad=1.74 as=3.48 pd=0.58 ps=13.16
+xpair_n1    tank_n  tank_p  tail    vss     sky130_fd_pr__nfet_01v8     w=12 l=0.25 nf=2 ad=1.74 as=3.48 pd=0.58 ps=13.16
+xpair_n2    tank_n  tank_p  tail    vss     sky130_fd_pr__nfet_01v8     w=12 l=0.25 nf=2 ad=1.74 as=3.48 pd=0.58 ps=13.16
+xpair_n3    tank_n  tank_p  tail    vss     sky130_fd_pr__nfet_01v8     w=12 l=0.25 nf=2 ad=1.74 as=3.48 pd=0.58 ps=13.16
+xpair_n4    tank_n  tank_p  tail    vss     sky130_fd_pr__nfet_01v8     w=12 l=0.25 nf=2 ad=1.74 as=3.48 pd=0.58 ps=13.16
+xpair_n5    tank_n  tank_p  tail    vss     sky130_fd_pr__nfet_01v8     w=12 l=0.25 nf=2 ad=1.74 as=3.48 pd=0.58 ps=13.16
+xpair_n6    tank_n  tank_p  tail    vss     sky130_fd_pr__nfet_01v8     w=12 l=0.25 nf=2 ad=1.74 as=3.48 pd=0.58 ps=13.16
 
 * ----------------------------------------------------------------------------
 * Tail, 48 mirror units on vtg
@@ -93,7 +108,9 @@ xfixed_b    tank_n  tank_p                  sky130_fd_pr__cap_mim_m3_1  w=16.30 
 * its junctions. A bit turned off needs about 3 x 41 kohm x 1.1 pF (MSB) to
 * settle, while a bit turned on settles in well under 1 ns.
 
-* unit MIM 70 fF a side, LSB about 19 MHz at 2.44 GHz
+* unit MIM 74 fF a side, LSB about 19 MHz at 2.44 GHz
+* 5.9 um units put code 31 at 2.169 GHz at tt (true frequency), 27 MHz below
+* the bank_bottom limit, with room for extracted wiring to lower the top end
 * unit switch 16 um, on-state Q of a unit near 35
 * clamps 1 um a unit, only needed to discharge the switch nodes
 * bias resistors about 41 kohm, far above the 1 kohm of a unit MIM
@@ -104,8 +121,8 @@ xinv4_in_n  off4    bank4   vss     vss     sky130_fd_pr__nfet_01v8     w=1 l=0.
 xinv4_in_p  off4    bank4   vdd     vdd     sky130_fd_pr__pfet_01v8     w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xinv4_out_n on4     off4    vss     vss     sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinv4_out_p on4     off4    vdd     vdd     sky130_fd_pr__pfet_01v8     w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbank4_p    tank_p  sw4_p                   sky130_fd_pr__cap_mim_m3_1  w=5.75 l=5.75 m=16
-xbank4_n    tank_n  sw4_n                   sky130_fd_pr__cap_mim_m3_1  w=5.75 l=5.75 m=16
+xbank4_p    tank_p  sw4_p                   sky130_fd_pr__cap_mim_m3_1  w=5.9 l=5.9 m=16
+xbank4_n    tank_n  sw4_n                   sky130_fd_pr__cap_mim_m3_1  w=5.9 l=5.9 m=16
 xswitch4    sw4_p   on4     sw4_n   vss     sky130_fd_pr__nfet_01v8     w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=16
 xclamp4_p   sw4_p   on4     vss     vss     sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16
 xclamp4_n   sw4_n   on4     vss     vss     sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16
@@ -117,8 +134,8 @@ xinv3_in_n  off3    bank3   vss     vss     sky130_fd_pr__nfet_01v8     w=1 l=0.
 xinv3_in_p  off3    bank3   vdd     vdd     sky130_fd_pr__pfet_01v8     w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xinv3_out_n on3     off3    vss     vss     sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinv3_out_p on3     off3    vdd     vdd     sky130_fd_pr__pfet_01v8     w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbank3_p    tank_p  sw3_p                   sky130_fd_pr__cap_mim_m3_1  w=5.75 l=5.75 m=8
-xbank3_n    tank_n  sw3_n                   sky130_fd_pr__cap_mim_m3_1  w=5.75 l=5.75 m=8
+xbank3_p    tank_p  sw3_p                   sky130_fd_pr__cap_mim_m3_1  w=5.9 l=5.9 m=8
+xbank3_n    tank_n  sw3_n                   sky130_fd_pr__cap_mim_m3_1  w=5.9 l=5.9 m=8
 xswitch3    sw3_p   on3     sw3_n   vss     sky130_fd_pr__nfet_01v8     w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=8
 xclamp3_p   sw3_p   on3     vss     vss     sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
 xclamp3_n   sw3_n   on3     vss     vss     sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
@@ -130,8 +147,8 @@ xinv2_in_n  off2    bank2   vss     vss     sky130_fd_pr__nfet_01v8     w=1 l=0.
 xinv2_in_p  off2    bank2   vdd     vdd     sky130_fd_pr__pfet_01v8     w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xinv2_out_n on2     off2    vss     vss     sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinv2_out_p on2     off2    vdd     vdd     sky130_fd_pr__pfet_01v8     w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbank2_p    tank_p  sw2_p                   sky130_fd_pr__cap_mim_m3_1  w=5.75 l=5.75 m=4
-xbank2_n    tank_n  sw2_n                   sky130_fd_pr__cap_mim_m3_1  w=5.75 l=5.75 m=4
+xbank2_p    tank_p  sw2_p                   sky130_fd_pr__cap_mim_m3_1  w=5.9 l=5.9 m=4
+xbank2_n    tank_n  sw2_n                   sky130_fd_pr__cap_mim_m3_1  w=5.9 l=5.9 m=4
 xswitch2    sw2_p   on2     sw2_n   vss     sky130_fd_pr__nfet_01v8     w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=4
 xclamp2_p   sw2_p   on2     vss     vss     sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
 xclamp2_n   sw2_n   on2     vss     vss     sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
@@ -143,8 +160,8 @@ xinv1_in_n  off1    bank1   vss     vss     sky130_fd_pr__nfet_01v8     w=1 l=0.
 xinv1_in_p  off1    bank1   vdd     vdd     sky130_fd_pr__pfet_01v8     w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xinv1_out_n on1     off1    vss     vss     sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinv1_out_p on1     off1    vdd     vdd     sky130_fd_pr__pfet_01v8     w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbank1_p    tank_p  sw1_p                   sky130_fd_pr__cap_mim_m3_1  w=5.75 l=5.75 m=2
-xbank1_n    tank_n  sw1_n                   sky130_fd_pr__cap_mim_m3_1  w=5.75 l=5.75 m=2
+xbank1_p    tank_p  sw1_p                   sky130_fd_pr__cap_mim_m3_1  w=5.9 l=5.9 m=2
+xbank1_n    tank_n  sw1_n                   sky130_fd_pr__cap_mim_m3_1  w=5.9 l=5.9 m=2
 xswitch1    sw1_p   on1     sw1_n   vss     sky130_fd_pr__nfet_01v8     w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=2
 xclamp1_p   sw1_p   on1     vss     vss     sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
 xclamp1_n   sw1_n   on1     vss     vss     sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
@@ -156,8 +173,8 @@ xinv0_in_n  off0    bank0   vss     vss     sky130_fd_pr__nfet_01v8     w=1 l=0.
 xinv0_in_p  off0    bank0   vdd     vdd     sky130_fd_pr__pfet_01v8     w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xinv0_out_n on0     off0    vss     vss     sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinv0_out_p on0     off0    vdd     vdd     sky130_fd_pr__pfet_01v8     w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbank0_p    tank_p  sw0_p                   sky130_fd_pr__cap_mim_m3_1  w=5.75 l=5.75 m=1
-xbank0_n    tank_n  sw0_n                   sky130_fd_pr__cap_mim_m3_1  w=5.75 l=5.75 m=1
+xbank0_p    tank_p  sw0_p                   sky130_fd_pr__cap_mim_m3_1  w=5.9 l=5.9 m=1
+xbank0_n    tank_n  sw0_n                   sky130_fd_pr__cap_mim_m3_1  w=5.9 l=5.9 m=1
 xswitch0    sw0_p   on0     sw0_n   vss     sky130_fd_pr__nfet_01v8     w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=1
 xclamp0_p   sw0_p   on0     vss     vss     sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
 xclamp0_n   sw0_n   on0     vss     vss     sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
