@@ -2,15 +2,17 @@
 # Makefile   build, simulate and sign off the Rudquench macro
 # ============================================================================
 
+SHELL    := /bin/bash
 PYTHON   ?= python3
 SIGNOFF  ?= signoff
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER   ?= tt
+JOBS     ?= $(shell nproc)
 
 BLOCKS   := core_tank quench_ramp bias_settle det_threshold ctrl_cosim
 RUN      := build/signoff/rudquench/spec
 
-.PHONY: all setup rtl unit sim trim onset blocks plots test signoff pending clean
+.PHONY: all setup rtl unit sim trim onset blocks plots freq-step held-drift mismatch-hot test signoff pending clean
 
 all: rtl
 
@@ -60,15 +62,35 @@ plots:
 	$(PYTHON) python/rudquench/plots.py $(RUN)/onset/tt $(RUN)/burst/tt doc
 
 # ----------------------------------------------------------------------------
+# Recorded studies, outside CI
+# ----------------------------------------------------------------------------
+
+STUDIES := studies/rudquench_studies.toml
+
+# corrected 20 ps reads against a 2.5 ps reference, codes 0, 15 and 31 at tt
+freq-step: rtl
+	$(SIGNOFF) sim $(STUDIES) freq_step --corner tt --out build/studies/freq_step
+
+# search at one end of the allowed drift, burst at the other, both ways
+held-drift: rtl
+	$(SIGNOFF) sim $(STUDIES) held_drift --corner tt --out build/studies/held_drift
+
+# 20 fixed seeds at ss_hot: I_max, clamp power, DAC ends against onset
+mismatch-hot: rtl
+	$(SIGNOFF) sim $(STUDIES) mismatch_hot --corner ss_hot -j $(JOBS) --out build/studies/mismatch_hot
+
+# ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
 unit: setup
 	$(PYTHON) -m pytest -q
 
+# wall and CPU time of every sign-off run, simulators included
 signoff: rtl
 	@status=0; for config in $(CONFIGS); do \
-	  $(SIGNOFF) run $$config || status=1; \
+	  TIMEFORMAT="signoff run $$config: %R s wall, %U s user, %S s system"; \
+	  time $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
 
 pending:

@@ -12,12 +12,14 @@ from rudquench import burst
 BOLTZMANN = 1.380649e-23
 
 
-def held_noise_density(sigma, hold, frequency, samples=1 << 16, seed=5):
-    """One-sided density of a held Gaussian sequence near a frequency, by periodogram."""
+def joined_noise_density(sigma, spacing, frequency, samples=1 << 16, seed=5):
+    """One-sided density of Gaussian samples joined by straight lines, by periodogram."""
     rng = np.random.default_rng(seed)
     oversample = 8
-    values = np.repeat(rng.normal(0.0, sigma, samples), oversample)
-    step = hold / oversample
+    points = rng.normal(0.0, sigma, samples)
+    fine = np.arange(samples * oversample) / oversample
+    values = np.interp(fine, np.arange(samples), points)
+    step = spacing / oversample
     spectrum = np.fft.rfft(values)
     freq = np.fft.rfftfreq(values.size, step)
     density = 2 * np.abs(spectrum) ** 2 * step / values.size
@@ -27,9 +29,20 @@ def held_noise_density(sigma, hold, frequency, samples=1 << 16, seed=5):
 
 def test_noise_density_at_carrier_is_4ktr():
     sigma = burst.source_noise_rms(27.0, 2.44e9)
-    hold = burst.NOISE_STEP_PS * 1e-12
+    spacing = burst.NOISE_STEP_PS * 1e-12
     expected = 4 * BOLTZMANN * 300.15 * 100.0
-    assert held_noise_density(sigma, hold, 2.44e9) == pytest.approx(expected, rel=0.15)
+    assert joined_noise_density(sigma, spacing, 2.44e9) == pytest.approx(expected, rel=0.15)
+
+
+def test_noise_samples_are_seeded_and_quiet_between_windows():
+    windows = [(0.0, 1e-9), (2e-9, 3e-9)]
+    times, volts = burst.noise_samples(1e-4, 7, windows)
+    again = burst.noise_samples(1e-4, 7, windows)
+    assert np.array_equal(volts, again[1])
+    assert not np.array_equal(volts, burst.noise_samples(1e-4, 8, windows)[1])
+    assert np.all(np.diff(times) > 0)
+    between = (times >= 1e-9) & (times <= 2e-9)
+    assert np.all(volts[between] == 0.0)
 
 
 def test_noise_grows_with_temperature():
@@ -42,11 +55,47 @@ def test_releases_fall_before_and_inside_on_times():
     assert release2 - burst.on_start(burst.PD2_ON_TIME) == pytest.approx(5e-9)
 
 
-def test_input_phase_steps_once_a_period():
-    step_start = 490e-9
-    phases = [burst.input_phase(k, step_start) for k in range(3)]
-    assert phases[1] - phases[0] == pytest.approx(90.0)
-    assert phases[2] - phases[1] == pytest.approx(90.0)
+def test_input_phase_steps_once_a_period_outside_the_controls():
+    phases = [burst.input_phase(k) for k in range(burst.LAST_ON_TIME + 1)]
+    for index in range(1, burst.LAST_ON_TIME + 1):
+        expected = burst.CONTROLS.get(index, 90.0)
+        assert phases[index] - phases[index - 1] == pytest.approx(expected)
+    assert sorted(burst.CONTROLS.values()) == [0.0, 180.0]
+
+
+def test_input_steps_fall_in_the_off_times():
+    for time, _ in burst.input_steps():
+        into = (time - burst.on_start(0)) % 600e-9
+        assert 180e-9 < into < 600e-9
+
+
+def figures(phase):
+    return {"phase": phase, "offset": 0.0, "power": 2.0, "t0": 0.0}
+
+
+@pytest.mark.parametrize("base", [10.0, 170.0, -100.0])
+def test_controls_pass_an_output_that_follows(base):
+    steps = burst.input_steps()
+    bursts = {}
+    for index in range(burst.LAST_ON_TIME + 1):
+        bursts[index] = figures(base + burst.input_phase(index, steps) + 3.0 * (index % 2))
+    errors = burst.control_errors(bursts, steps)
+    assert max(abs(e) for e in errors) == pytest.approx(3.0, abs=1e-9)
+
+
+def test_controls_catch_an_output_locked_to_the_quench():
+    steps = burst.input_steps()
+    bursts = {index: figures(93.6 * index) for index in range(burst.LAST_ON_TIME + 1)}
+    errors = burst.control_errors(bursts, steps)
+    assert max(abs(e) for e in errors) > 25.0
+
+
+def test_controls_fail_without_a_burst():
+    steps = burst.input_steps()
+    bursts = {index: figures(0.0) for index in range(burst.LAST_ON_TIME + 1)}
+    bursts[min(burst.CONTROLS)] = None
+    with pytest.raises(Exception):
+        burst.control_errors(bursts, steps)
 
 
 def test_first_coherent_skips_bursts_before_release():

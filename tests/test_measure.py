@@ -261,3 +261,87 @@ def test_ramp_knees_without_a_second_fast_segment_fails():
     time, current = dual_slope(32e-9, 400e-9)
     with pytest.raises(MeasureError):
         measure.ramp_knees(time, current, 0, 300e-9)
+
+
+# ----------------------------------------------------------------------------
+# Trapezoidal frequency and fixed steps
+# ----------------------------------------------------------------------------
+
+def trapezoidal_oscillator(frequency, step, periods=40):
+    """An LC tank integrated by the trapezoidal rule at a fixed step."""
+    omega = 2 * np.pi * frequency
+    a = np.array([[0.0, 1.0], [-omega ** 2, 0.0]])
+    eye = np.eye(2)
+    advance = np.linalg.solve(eye - 0.5 * step * a, eye + 0.5 * step * a)
+    count = int(periods / (frequency * step))
+    state = np.array([1.0, 0.0])
+    values = np.empty(count)
+    for k in range(count):
+        values[k] = state[0]
+        state = advance @ state
+    return np.arange(count) * step, values
+
+
+@pytest.mark.parametrize("step", [20e-12, 10e-12])
+def test_true_frequency_undoes_the_trapezoidal_slowing(step):
+    time, values = trapezoidal_oscillator(CARRIER, step)
+    simulated = measure.frequency(time, values, time[0], time[-1])
+    assert simulated < CARRIER * (1 - 0.001)
+    true = measure.trapezoidal_true_frequency(simulated, step)
+    assert true == pytest.approx(CARRIER, rel=2e-5)
+    assert measure.trapezoidal_simulated_frequency(true, step) == pytest.approx(simulated, rel=1e-9)
+
+
+def test_true_frequency_tends_to_the_simulated_one():
+    assert measure.trapezoidal_true_frequency(2.4e9, 1e-15) == pytest.approx(2.4e9, rel=1e-9)
+    assert measure.trapezoidal_true_frequency(2.4e9, 20e-12) > 2.4e9 * 1.005
+
+
+@pytest.mark.parametrize("simulated, step", [(-1.0, 20e-12), (2.4e9, 0.0), (3e10, 20e-12)])
+def test_true_frequency_refuses_garbled_input(simulated, step):
+    with pytest.raises(MeasureError):
+        measure.trapezoidal_true_frequency(simulated, step)
+
+
+def test_fixed_step_passes_a_uniform_window_and_fails_a_short_step():
+    time = np.arange(0, 10e-9, 20e-12)
+    measure.fixed_step(time, 2e-9, 8e-9, 20e-12)
+    broken = np.sort(np.append(time, 5.005e-9))
+    with pytest.raises(MeasureError):
+        measure.fixed_step(broken, 2e-9, 8e-9, 20e-12)
+    with pytest.raises(MeasureError):
+        measure.fixed_step(time, 2e-9, 8e-9, 40e-12)
+    with pytest.raises(MeasureError):
+        measure.fixed_step(time, 20e-9, 30e-9, 20e-12)
+
+
+# ----------------------------------------------------------------------------
+# Slope ratio
+# ----------------------------------------------------------------------------
+
+def two_slope_ramp(fast, slow, t_break=10e-9, t_end=100e-9, stop=150e-9):
+    time = np.linspace(0, stop, 15001)
+    i_break = fast * t_break
+    current = np.where(time < t_break, fast * time, i_break + slow * (time - t_break))
+    i_end = i_break + slow * (t_end - t_break)
+    current = np.where(time > t_end, i_end + fast * (time - t_end), current)
+    return time, current, t_break, i_break, t_end
+
+
+@pytest.mark.parametrize("ratio", [25.0, 12.5, 50.0])
+def test_slope_ratio_of_a_known_ramp(ratio):
+    time, current, t_break, i_break, t_end = two_slope_ramp(0.3e6, 0.3e6 / ratio)
+    fast, slow = measure.slope_ratio_parts(time, current, t_break, i_break, t_end)
+    assert fast / slow == pytest.approx(ratio, rel=1e-3)
+
+
+def test_slope_ratio_fails_on_a_falling_slow_segment():
+    time, current, t_break, i_break, t_end = two_slope_ramp(0.3e6, -0.01e6)
+    with pytest.raises(MeasureError):
+        measure.slope_ratio_parts(time, current, t_break, i_break, t_end)
+
+
+def test_slope_ratio_fails_when_the_break_is_below_a_milliampere():
+    time, current, _, _, t_end = two_slope_ramp(0.3e6, 0.012e6)
+    with pytest.raises(MeasureError):
+        measure.slope_ratio_parts(time, current, 2e-9, 0.6e-3, t_end)

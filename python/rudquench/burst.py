@@ -8,6 +8,7 @@ import sys
 import numpy as np
 
 from rudquench import measure, testbench, trim
+from rudquench.spice import StepPlan
 from rudquench.testbench import QUENCH_HIGH_NS, QUENCH_PERIOD_NS
 
 # ----------------------------------------------------------------------------
@@ -19,15 +20,29 @@ RESET_NS         = 50
 SEARCH_EDGE      = 0          # start rises 1 ns after this clk_ctrl edge
 PD1_ON_TIME      = 8          # release 150 ns before this on-time
 PD1_WIDTH_NS     = 240
-PD2_ON_TIME      = 10         # release 5 ns after this on-time starts
+BURSTS           = (8, 9, 10, 11, 12)
+PD2_ON_TIME      = 13         # release 5 ns after this on-time starts
 PD2_WIDTH_NS     = 300
-BURSTS           = (11, 12, 13, 14, 15)
-POWER_PERIODS    = (11, 15)
-MAX_STEP_PS      = 20
+CONTROLS         = {15: 0.0, 16: 180.0}   # input step into these on-times, deg
+LAST_ON_TIME     = 16
+POWER_PERIODS    = (8, 12)
+INPUT_STEP_DEG   = 90.0
 FIT_NS           = 10
 LAST_NS          = 20
+CONTROL_LIMIT    = 25.0
 BOLTZMANN        = 1.380649e-23
 NOISE_STEP_PS    = 200
+NOISE_LEAD_NS    = 10
+
+# Step plan. The trapezoidal rule runs the tank slow by a known amount at a
+# fixed step, so the input is placed on the tank's simulated frequency of
+# each segment: the search at SEARCH_STEP, the bursts at BURST_STEP. The
+# off-times need only the bias and logic.
+BURST_STEP       = 40e-12
+SEARCH_STEP      = 50e-12
+COARSE_STEP      = 500e-12
+STEP_LEAD_NS     = 5
+
 SAVED            = ("ant_p ant_n vsupply#branch clk_ctrl onset hold done range_err start pd "
                     "code0 code1 code2 code3 code4 code5 xdut.vtg xdut.tank_p xdut.tank_n "
                     "l.xdut.xcoil.l_half_p#branch l.xdut.xcoil.l_half_n#branch")
@@ -52,41 +67,80 @@ def pd_source():
     return f"pwl({text})", release1 * 1e-9, release2 * 1e-9
 
 
-def source_noise_rms(temp_c, frequency):
-    """Held-sample noise whose density at the carrier is 4kTR of the 100 ohm source.
+def input_steps():
+    """(time, degrees) of every input phase step, each in the middle of an off-time."""
+    off_ns = QUENCH_PERIOD_NS - QUENCH_HIGH_NS
+    return [(on_start(index) - 0.5 * off_ns * 1e-9, CONTROLS.get(index, INPUT_STEP_DEG))
+            for index in range(1, LAST_ON_TIME + 1)]
 
-    A sequence held for T has the one-sided density 2 sigma^2 T sinc^2(f T).
+
+def input_phase(index, steps=None):
+    """Phase of the input during on-time index, in degrees."""
+    steps = input_steps() if steps is None else steps
+    return sum(degrees for time, degrees in steps if time < on_start(index))
+
+
+def source_noise_rms(temp_c, frequency):
+    """Noise samples whose linear interpolation has the density 4kTR of the 100 ohm source at frequency.
+
+    Samples of variance sigma^2 every T, joined by straight lines, have the
+    one-sided density 2 sigma^2 T sinc^4(f T).
     """
     kelvin = temp_c + 273.15
-    hold = NOISE_STEP_PS * 1e-12
-    shape = np.sinc(frequency * hold) ** 2
-    return math.sqrt(2 * BOLTZMANN * kelvin * 100.0 / (hold * shape))
+    spacing = NOISE_STEP_PS * 1e-12
+    shape = np.sinc(frequency * spacing) ** 4
+    return math.sqrt(2 * BOLTZMANN * kelvin * 100.0 / (spacing * shape))
 
 
-def bench_body(code, frequency, temp_c):
+def noise_samples(sigma, seed, windows):
+    """Seeded samples inside each (start, stop) window, zero between windows."""
+    rng = np.random.default_rng(seed)
+    spacing = NOISE_STEP_PS * 1e-12
+    times, volts = [], []
+    for start, stop in windows:
+        grid = np.arange(start, stop + 0.5 * spacing, spacing)
+        values = rng.normal(0.0, sigma, grid.size)
+        values[0] = values[-1] = 0.0
+        times.extend(grid)
+        volts.extend(values)
+    return np.array(times), np.array(volts)
+
+
+def step_plan():
+    windows = []
+    for index in range(LAST_ON_TIME + 1):
+        step = SEARCH_STEP if index < PD1_ON_TIME else BURST_STEP
+        windows.append((on_start(index) - STEP_LEAD_NS * 1e-9, on_end(index) + 2e-9, step))
+    return StepPlan(COARSE_STEP, windows)
+
+
+def retune_time():
+    """Between the search and the bursts, in the off-time before the first release."""
+    return on_start(PD1_ON_TIME) - 0.5 * (QUENCH_PERIOD_NS - QUENCH_HIGH_NS) * 1e-9
+
+
+def bench_body(code, true_frequency, temp_c, seed):
     pd_text, release1, release2 = pd_source()
-    step_start = FIRST_ON_NS + QUENCH_HIGH_NS + (QUENCH_PERIOD_NS - QUENCH_HIGH_NS) / 2
+    windows = [(on_start(index) - NOISE_LEAD_NS * 1e-9, on_end(index))
+               for index in range(LAST_ON_TIME + 1)]
+    noise = noise_samples(source_noise_rms(temp_c, true_frequency), seed, windows)
+    search = measure.trapezoidal_simulated_frequency(true_frequency, SEARCH_STEP)
+    bursts = measure.trapezoidal_simulated_frequency(true_frequency, BURST_STEP)
     body = (testbench.supplies(pd_text, ramp_ns=20)
             + testbench.bank_pins(code)
             + testbench.quench_clock(FIRST_ON_NS)
-            + testbench.antenna_source(testbench.EMF_75DBM, frequency, 90.0, step_start,
-                                       source_noise_rms(temp_c, frequency), NOISE_STEP_PS)
+            + testbench.antenna_source(testbench.EMF_75DBM, search, input_steps(), noise,
+                                       [(retune_time(), bursts)])
             + testbench.logic(RESET_NS)
             + testbench.top())
-    return body, release1, release2, step_start * 1e-9
+    return body, release1, release2
 
 
 # ----------------------------------------------------------------------------
 # Measurement
 # ----------------------------------------------------------------------------
 
-def input_phase(index, step_start):
-    """Phase of the input during on-time index, in degrees."""
-    steps = math.floor((on_start(index) - step_start) / (QUENCH_PERIOD_NS * 1e-9) + 1)
-    return 90.0 * steps
-
-
-def burst_figures(time, port, frequency, index, step_start):
+def burst_figures(time, port, frequency, index, steps):
     grid, env = measure.envelope(time, port, frequency)
     window = (grid >= on_start(index)) & (grid <= on_end(index) + 5e-9)
     level = measure.peak_from_dbm(-20.0)
@@ -99,7 +153,7 @@ def burst_figures(time, port, frequency, index, step_start):
     except measure.MeasureError:
         t0 = float("nan")
     return {"t20": t20, "t0": t0, "phase": phase, "offset": measure.wrap_degrees(
-        phase - input_phase(index, step_start)), "power": power}
+        phase - input_phase(index, steps)), "power": power}
 
 
 def digital_code(session, time):
@@ -128,20 +182,36 @@ def first_coherent(bursts, release, settled):
     raise measure.MeasureError(f"no coherent burst after the release at {release * 1e9:.0f} ns")
 
 
+def control_errors(bursts, steps):
+    """Output step less input step into each control on-time, in degrees."""
+    errors = []
+    for index in sorted(CONTROLS):
+        before, after = bursts.get(index - 1), bursts.get(index)
+        if not (before and after):
+            raise measure.MeasureError(f"no burst around control on-time {index}")
+        given = input_phase(index, steps) - input_phase(index - 1, steps)
+        errors.append(measure.wrap_degrees(after["phase"] - before["phase"] - given))
+    return errors
+
+
 def run(corner):
     testbench.require_logic()
     session = testbench.open_session("trim", testbench.free_running_bench())
     trimmed = trim.run_in(session, corner, span=False)
-    code, frequency = trimmed["bank_code"], trimmed["freq_ghz"] * 1e9
-    print(f"bank code {code}, input at {frequency / 1e9:.4f} GHz")
+    code, true_frequency = trimmed["bank_code"], trimmed["freq_ghz"] * 1e9
+    frequency = measure.trapezoidal_simulated_frequency(true_frequency, BURST_STEP)
+    print(f"bank code {code}, free-running {true_frequency / 1e9:.4f} GHz, bursts fitted at "
+          f"{frequency / 1e9:.4f} GHz (the tank's frequency at a {BURST_STEP * 1e12:.0f} ps step)")
 
-    body, release1, release2, step_start = bench_body(code, frequency, corner.temp)
+    seed = int(corner.seed or 1)
+    body, release1, release2 = bench_body(code, true_frequency, corner.temp, seed)
+    steps = input_steps()
     testbench.load(session, "burst", body)
-
-    session.checked("save " + SAVED)
+    plan = step_plan()
 
     # clk_ctrl edge of this corner, for the start edge
-    session.checked(f"tran {MAX_STEP_PS}p {FIRST_ON_NS + QUENCH_PERIOD_NS - 150}n 0 {MAX_STEP_PS}p")
+    session.checked("save " + SAVED)
+    session.tran(plan, (FIRST_ON_NS + QUENCH_PERIOD_NS - 150) * 1e-9)
     first_edge = clk_edge(session.vector("time"), session.vector("v(clk_ctrl)"), on_end(0))
     start_ns = first_edge * 1e9 + 1.0
     print(f"clk_ctrl edge {first_edge * 1e9:.2f} ns, start at {start_ns:.2f} ns")
@@ -150,8 +220,7 @@ def run(corner):
     session.checked("reset")
     session.checked(f"option temp={corner.temp}")
     session.checked("save " + SAVED)
-    stop = on_end(max(BURSTS)) + 20e-9
-    session.checked(f"tran {MAX_STEP_PS}p {stop * 1e9:.1f}n 0 {MAX_STEP_PS}p")
+    session.tran(plan, on_end(LAST_ON_TIME) + 20e-9)
 
     time = session.vector("time")
     port = session.vector("v(ant_p)") - session.vector("v(ant_n)")
@@ -161,7 +230,7 @@ def run(corner):
     range_err = session.vector("v(range_err)")
 
     # search
-    before_pd = time < release1 - PD1_WIDTH_NS * 1e-9
+    before_pd = time < on_start(PD1_ON_TIME) - (150 + PD1_WIDTH_NS) * 1e-9
     changes = np.nonzero(np.diff(codes[before_pd]) != 0)[0]
     if changes.size == 0:
         raise measure.MeasureError("the code never changed in the search")
@@ -179,12 +248,13 @@ def run(corner):
         raise measure.MeasureError(f"power-down changed the code from {searched} to {int(codes[-1])}")
 
     # bursts
+    judged_on = set(BURSTS) | set(CONTROLS) | {index - 1 for index in CONTROLS}
     bursts = {}
-    for index in range(PD1_ON_TIME, max(BURSTS) + 1):
+    for index in range(PD1_ON_TIME, LAST_ON_TIME + 1):
         try:
-            bursts[index] = burst_figures(time, port, frequency, index, step_start)
+            bursts[index] = burst_figures(time, port, frequency, index, steps)
         except measure.MeasureError as error:
-            if index in BURSTS:
+            if index in judged_on:
                 raise
             print(f"on-time {index}: no burst ({error})")
             bursts[index] = None
@@ -199,22 +269,33 @@ def run(corner):
                         tail=tail_current(session)[keep], start=on_start(PD1_ON_TIME))
 
     judged = [bursts[index] for index in BURSTS]
-    steps = measure.phase_steps([b["phase"] for b in judged])
+    phase_steps = measure.phase_steps([b["phase"] for b in judged])
     powers = [b["power"] for b in judged]
     settled = measure.circular_mean([b["offset"] for b in judged])
     first = max(first_coherent(bursts, release1, settled), first_coherent(bursts, release2, settled))
     power = measure.average_power(time, supply, corner.vdd, on_start(POWER_PERIODS[0]),
                                   on_start(POWER_PERIODS[1]))
+    errors = control_errors(bursts, steps)
+    for index, error in zip(sorted(CONTROLS), errors):
+        print(f"control on-time {index}: input step {CONTROLS[index]:.0f} deg, output off by "
+              f"{error:+.2f} deg")
+    control_error = measure.worst([abs(e) for e in errors], "max")
+    coherent = measure.coherent_count(phase_steps, powers[1:])
+    if control_error > CONTROL_LIMIT:
+        print(f"the output does not follow the controls ({control_error:.1f} deg), "
+              "so no burst counts as coherent")
+        coherent = 0
     return {
         "search_cycles":      search_cycles,
         "searched_code":      searched,
         "bank_code":          code,
-        "phase_step_min_deg": measure.worst(steps, "min"),
-        "phase_step_max_deg": measure.worst(steps, "max"),
+        "phase_step_min_deg": measure.worst(phase_steps, "min"),
+        "phase_step_max_deg": measure.worst(phase_steps, "max"),
         "pout_dbm":           measure.worst(powers, "min"),
         "first_burst_us":     first * 1e6,
         "power_mw":           power * 1e3,
-        "coherent_bursts":    measure.coherent_count(steps, powers[1:]),
+        "control_error_deg":  control_error,
+        "coherent_bursts":    coherent,
     }
 
 

@@ -107,6 +107,37 @@ def frequency(time, value, start, stop):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
+def fixed_step(time, start, stop, step, tolerance=0.01):
+    """Fails unless every step of time inside [start, stop] is step within tolerance."""
+    time = np.asarray(time, dtype=float)
+    inside = time[(time >= start) & (time <= stop)]
+    if inside.size < 4:
+        raise MeasureError("window holds fewer than 4 points")
+    steps = np.diff(inside)
+    worst_step = steps[np.argmax(np.abs(steps - step))]
+    if abs(worst_step - step) > tolerance * step:
+        raise MeasureError(f"step of {worst_step:.4g} s in a window read at {step:.4g} s")
+
+
+def trapezoidal_true_frequency(simulated, step):
+    """Frequency of an LC oscillator whose trapezoidal simulation at a fixed step ran at simulated.
+
+    The trapezoidal rule maps a pole at j omega to one of angle
+    2 atan(omega step / 2) a step, so the simulated oscillator runs slow.
+    """
+    x = math.pi * simulated * step
+    if not (simulated > 0 and step > 0 and x < 0.5 * math.pi):
+        raise MeasureError(f"no true frequency for {simulated:g} Hz at a {step:g} s step")
+    return math.tan(x) / (math.pi * step)
+
+
+def trapezoidal_simulated_frequency(true, step):
+    """Inverse of trapezoidal_true_frequency."""
+    if not (true > 0 and step > 0):
+        raise MeasureError(f"no simulated frequency for {true:g} Hz at a {step:g} s step")
+    return math.atan(math.pi * true * step) / (math.pi * step)
+
+
 # ----------------------------------------------------------------------------
 # Envelope and phase
 # ----------------------------------------------------------------------------
@@ -224,6 +255,37 @@ def ramp_knees(time, current, start, stop, ratio=5.0, smooth=1e-9):
     t_break, t_end = mid[k_break], mid[k_end]
     return (t_break, float(np.interp(t_break, grid, i)), t_end, float(np.interp(t_end, grid, i)),
             float(fast), slow)
+
+
+def slope_ratio_parts(time, current, t_break, i_break, t_end, span=1e-3, inner=0.8):
+    """(fast, slow) slopes about a breakpoint of a dual-slope ramp.
+
+    fast is the least-squares slope over the last span of current before the
+    break, less its top tenth, slow the least-squares slope over the inner
+    share of the slow segment. Both leave the rounded knees out, and fast
+    does not lean on the knee finder's break time, which lags the knee.
+    """
+    time, current = _trace(time, current)
+    if not (time[0] < t_break < t_end <= time[-1]):
+        raise MeasureError("the slow segment lies outside the trace")
+    before = np.nonzero(time <= t_break)[0]
+    inside = (current[before] >= i_break - span) & (current[before] <= i_break - 0.1 * span)
+    picked = before[inside]
+    if picked.size < 3:
+        raise MeasureError("fewer than 3 points in the last milliampere before the break")
+    gaps = np.nonzero(np.diff(picked) > 1)[0]
+    run = picked[gaps[-1] + 1:] if gaps.size else picked
+    if run.size < 3 or time[run[-1]] - time[run[0]] <= 0:
+        raise MeasureError("the fast segment before the break is too short")
+    if not np.any(current[:run[0]] < i_break - span):
+        raise MeasureError("the ramp starts less than the span below the break")
+    fast = float(np.polyfit(time[run], current[run], 1)[0])
+    margin = 0.5 * (1 - inner) * (t_end - t_break)
+    t, i = _window(time, current, t_break + margin, t_end - margin)
+    slow = float(np.polyfit(t, i, 1)[0])
+    if fast <= 0 or slow <= 0:
+        raise MeasureError("the ramp does not rise in both segments")
+    return fast, slow
 
 
 def worst(values, kind):

@@ -28,11 +28,42 @@ _PRINT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_
 _STATUS = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
 _EXIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool, ctypes.c_int,
                          ctypes.c_void_p)
+_SYNC = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_double, ctypes.POINTER(ctypes.c_double),
+                         ctypes.c_double, ctypes.c_int, ctypes.c_int, ctypes.c_int, ctypes.c_void_p)
 
 # Messages of ngspice that void a run although the command returns normally
 _FATAL = ("error", "fatal", "aborted", "timestep too small", "singular matrix", "no such vector",
           "could not find", "unknown subckt", "unknown model", "cannot")
 _HARMLESS = ("warning", "no error", "error(s) found: 0")
+
+
+class StepPlan:
+    """Largest time step by time window, for a transient whose tmax is the coarse step.
+
+    windows holds (start, stop, step) in seconds; outside every window the
+    step is coarse. Overlapping windows take their least step.
+    """
+
+    def __init__(self, coarse, windows=()):
+        if coarse <= 0:
+            raise SpiceError("the coarse step must be positive")
+        for start, stop, step in windows:
+            if not (stop > start and 0 < step <= coarse):
+                raise SpiceError(f"bad step window {start:g} to {stop:g} at {step:g}")
+        self.coarse = coarse
+        self.windows = sorted(windows)
+
+    def limit(self, time):
+        steps = [step for start, stop, step in self.windows if start <= time < stop]
+        return min(steps, default=self.coarse)
+
+    def clip(self, time, delta):
+        """Step to take from time: never past the window's limit, nor into a tighter window."""
+        step = min(delta, self.limit(time))
+        for start, _, tight in self.windows:
+            if time < start < time + step and tight < step:
+                step = max(start - time, tight)
+        return step
 
 
 class Session:
@@ -59,12 +90,16 @@ class Session:
         self._print = _PRINT(self._on_print)
         self._status = _STATUS(lambda *_: 0)
         self._exit = _EXIT(self._on_exit)
+        self._sync = _SYNC(self._on_sync)
+        self.plan = None
         self._lib.ngSpice_Init.restype = ctypes.c_int
         self._lib.ngSpice_Command.argtypes = [ctypes.c_char_p]
         self._lib.ngGet_Vec_Info.restype = ctypes.POINTER(_VectorInfo)
         self._lib.ngGet_Vec_Info.argtypes = [ctypes.c_char_p]
         self._lib.ngSpice_CurPlot.restype = ctypes.c_char_p
         self._lib.ngSpice_Init(self._print, self._status, self._exit, None, None, None, None)
+        self._ident = ctypes.c_int(0)
+        self._lib.ngSpice_Init_Sync(None, None, self._sync, ctypes.byref(self._ident), None)
         self.command("set num_threads=1")
 
     def _on_print(self, text, _ident, _user):
@@ -77,6 +112,21 @@ class Session:
             self._log.write(line + "\n")
             self._log.flush()
         return 0
+
+    def _on_sync(self, time, delta, _old_delta, _redo, _ident, location, _user):
+        # Only the step about to be taken (location 0) is clipped, and only
+        # ever made shorter, so breakpoints and rejected steps keep their rules.
+        if self.plan is not None and location == 0:
+            delta[0] = self.plan.clip(time, delta[0])
+        return 0
+
+    def tran(self, plan, stop):
+        """Transient to stop under a step plan; tmax is the plan's coarse step."""
+        self.plan = plan
+        try:
+            return self.checked(f"tran {plan.coarse:.6g} {stop:.9g} 0 {plan.coarse:.6g}")
+        finally:
+            self.plan = None
 
     def _on_exit(self, status, _unload, _quit, _ident, _user):
         self.exited = True

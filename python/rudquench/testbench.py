@@ -115,24 +115,36 @@ rant_n   ant_n    0        50
 """
 
 
-def antenna_source(emf, frequency, phase_step_deg, step_start_ns, noise_rms=0.0, noise_step_ps=50):
-    """100 ohm differential source whose phase steps once a quench period."""
-    steps = f"floor((time-{step_start_ns}n)/{QUENCH_PERIOD_NS}n+1)"
-    phase = f"({phase_step_deg}*pi/180)*{steps}"
-    # The noise samples sit 0.37 ps off the round-number breakpoints of the
-    # other sources, because two nearly coinciding breakpoints stop ngspice
-    # with a timestep too small.
-    noise = "vnoise   ant_emf_n ant_mid  dc 0\n"
-    if noise_rms > 0:
-        noise = (f"vnoise   ant_emf_n ant_mid  dc 0 "
-                 f"trrandom(2 {noise_step_ps}p 0.37p {noise_rms} 0)\n")
-    return f"""
-* antenna, 100 ohm differential source with a phase step each period
-bemf     ant_emf_p ant_emf_n  v = {emf}*cos(2*pi*{frequency}*time + {phase})
-{noise}rant_mid ant_mid  0        1
-rant_p   ant_emf_p ant_p   50
-rant_n   ant_n    0        50
-"""
+def antenna_source(emf, frequency, steps=(), noise=None, retunes=()):
+    """100 ohm differential source whose phase steps by (time, degrees) in steps.
+
+    retunes holds (time, frequency) where the carrier moves with its phase
+    kept. noise is (times, volts) of seeded samples in series with the
+    source, or None. All go in as expressions of time, which set no
+    breakpoints, so the coarse steps between on-times are not cut.
+    """
+    carrier = f"{frequency:.9g}*time"
+    previous = frequency
+    for time, new in retunes:
+        carrier += f" + {new - previous:.9g}*(time-{time:.6e})*u(time-{time:.6e})"
+        previous = new
+    phase = " + ".join(f"{degrees:.6g}*u(time-{time:.6e})" for time, degrees in steps) or "0"
+    lines = ["* antenna, 100 ohm differential source with phase steps",
+             f"bemf     ant_emf_p ant_emf_n  v = {emf:.6g}*cos(2*pi*({carrier})"
+             f" + (pi/180)*({phase}))"]
+    if noise is None:
+        lines.append("vnoise   ant_emf_n ant_mid  dc 0")
+    else:
+        times, volts = noise
+        pairs = [f"{t:.6e}, {v:.5e}" for t, v in zip(times, volts)]
+        lines.append("bnoise   ant_emf_n ant_mid  v = pwl(time,")
+        for start in range(0, len(pairs), 6):
+            lines.append("+ " + ", ".join(pairs[start:start + 6])
+                         + ("," if start + 6 < len(pairs) else ")"))
+    lines += ["rant_mid ant_mid  0        1",
+              "rant_p   ant_emf_p ant_p   50",
+              "rant_n   ant_n    0        50"]
+    return "\n" + "\n".join(lines) + "\n"
 
 
 def top(extra=""):

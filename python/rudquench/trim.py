@@ -5,13 +5,15 @@
 import sys
 
 from rudquench import measure, testbench
+from rudquench.spice import StepPlan
 
 TARGET_HZ   = 2.440e9
 BANK_BITS   = 5
 TRIM_TEMP   = 27.0
 TRIM_VDD    = 1.80
-READ_NS     = 100
-WINDOW_NS   = 40
+READ_NS     = 15
+WINDOW_NS   = 10
+READ_STEP   = 20e-12
 
 
 def search_bank(read, target=TARGET_HZ, bits=BANK_BITS):
@@ -38,13 +40,20 @@ def search_bank(read, target=TARGET_HZ, bits=BANK_BITS):
 
 
 class FrequencyReader:
-    """Free-running reads of the whole analog top with the quench held high."""
+    """Free-running reads of the whole analog top with the quench held high.
 
-    def __init__(self, session, vdd, temp):
+    A read runs at a fixed step and returns the true frequency, corrected for
+    the trapezoidal rule. The frequency as simulated at that step is kept in
+    simulated, for benches that drive the tank at the same step.
+    """
+
+    def __init__(self, session, vdd, temp, step=READ_STEP):
         self.session = session
         self.vdd = vdd
         self.temp = temp
+        self.step = step
         self.reads = 0
+        self.simulated = {}
 
     def __call__(self, code):
         for bit in range(BANK_BITS):
@@ -54,11 +63,18 @@ class FrequencyReader:
         # reset restores the deck's .temp, so the read temperature goes after it
         self.session.checked(f"option temp={self.temp}")
         self.session.checked("save xdut.tank_p xdut.tank_n")
-        self.session.checked(f"tran 10p {READ_NS}n 0 20p")
+        # ngspice evens out the last two steps before the stop time
+        self.session.tran(StepPlan(self.step), (READ_NS + 1) * 1e-9)
         time = self.session.vector("time")
         tank = self.session.vector("v(xdut.tank_p)") - self.session.vector("v(xdut.tank_n)")
         self.reads += 1
-        return measure.frequency(time, tank, (READ_NS - WINDOW_NS) * 1e-9, READ_NS * 1e-9)
+
+        # settled within 5 ns of the kick
+        start, stop = (READ_NS - WINDOW_NS) * 1e-9, READ_NS * 1e-9
+        measure.fixed_step(time, start, stop, self.step)
+        simulated = measure.frequency(time, tank, start, stop)
+        self.simulated[(code, self.vdd, self.temp)] = simulated
+        return measure.trapezoidal_true_frequency(simulated, self.step)
 
 
 def run_in(session, corner, span=True):
@@ -74,6 +90,7 @@ def run_in(session, corner, span=True):
         "bank_code":     code,
         "trim_freq_ghz": f_trim / 1e9,
         "freq_ghz":      f_corner / 1e9,
+        "sim_freq_ghz":  reader.simulated[(code, corner.vdd, corner.temp)] / 1e9,
         "neighbours":    {c: reads[c] for c in (code - 1, code + 1) if c in reads},
     }
     if span:

@@ -1,0 +1,194 @@
+# ============================================================================
+# studies.py   step convergence, held-code drift and ss_hot mismatch
+# ============================================================================
+
+import sys
+
+import numpy as np
+
+from rudquench import measure, onset, testbench, trim
+from rudquench.spice import StepPlan
+
+# ----------------------------------------------------------------------------
+# Step convergence of the frequency reads
+# ----------------------------------------------------------------------------
+
+STEP_CODES     = (0, 15, 31)
+REFERENCE_STEP = 2.5e-12
+
+
+def freq_step(corner):
+    """Corrected reads at the trim's step against a fine-step reference."""
+    session = testbench.open_session("trim", testbench.free_running_bench())
+    read = trim.FrequencyReader(session, corner.vdd, corner.temp)
+    fine = trim.FrequencyReader(session, corner.vdd, corner.temp, REFERENCE_STEP)
+    result = {}
+    for code in STEP_CODES:
+        corrected, reference = read(code), fine(code)
+        simulated = read.simulated[(code, corner.vdd, corner.temp)]
+        print(f"code {code:2d}: {simulated / 1e9:.5f} GHz at {read.step * 1e12:.1f} ps, "
+              f"corrected {corrected / 1e9:.5f} GHz, {reference / 1e9:.5f} GHz at "
+              f"{REFERENCE_STEP * 1e12:.1f} ps")
+        result[f"code{code}_ghz"] = corrected / 1e9
+        result[f"code{code}_reference_ghz"] = reference / 1e9
+        result[f"code{code}_error_mhz"] = (corrected - reference) / 1e6
+        result[f"code{code}_uncorrected_error_mhz"] = (simulated - reference) / 1e6
+    result["worst_error_mhz"] = measure.worst(
+        [abs(result[f"code{code}_error_mhz"]) for code in STEP_CODES], "max")
+    return result
+
+
+# ----------------------------------------------------------------------------
+# Held code under supply and temperature drift
+# ----------------------------------------------------------------------------
+# The search runs at one end of the allowed drift and the burst at the other,
+# both ways, with the code held between them.
+
+DRIFT_TEMP_C   = 20.0
+DRIFT_VDD_V    = 0.05
+RUN_ON_TIME    = 1
+
+
+def held_run_body(bank, code):
+    return (testbench.supplies()
+            + testbench.bank_pins(bank)
+            + testbench.quench_clock(onset.FIRST_ON_NS)
+            + testbench.static_logic(code)
+            + testbench.antenna_load()
+            + testbench.top())
+
+
+def held_knees(session, corner, bank, code, vdd, temp):
+    """Breakpoint and end of the slow segment with code held, at vdd and temp."""
+    testbench.load(session, "held", held_run_body(bank, code))
+    session.checked(f"alterparam vdd={vdd}")
+    session.checked("reset")
+    session.checked(f"option temp={temp}")
+    session.checked("save " + onset.SAVED)
+    start = onset.on_start(RUN_ON_TIME)
+    plan = StepPlan(onset.COARSE_STEP, [(start - 5e-9, onset.on_end(RUN_ON_TIME) + 10e-9,
+                                         onset.SEARCH_STEP)])
+    session.tran(plan, onset.on_end(RUN_ON_TIME) + 10e-9)
+    time = session.vector("time")
+    tail = onset.tail_current(session)
+    t_break, i_break, t_end, i_end, _, _ = measure.ramp_knees(
+        time, tail, start - 5e-9, onset.on_end(RUN_ON_TIME))
+    return i_break, i_end
+
+
+def drift_case(session, corner, bank, search_at, run_at):
+    search_vdd, search_temp = search_at
+    run_vdd, run_temp = run_at
+
+    # input at the search conditions
+    reader = trim.FrequencyReader(session, search_vdd, search_temp)
+    search_frequency = reader(bank)
+    frequency = measure.trapezoidal_simulated_frequency(search_frequency, onset.SEARCH_STEP)
+
+    testbench.load(session, "search", onset.search_body(bank, frequency))
+    session.checked(f"alterparam vdd={search_vdd}")
+    session.checked("reset")
+    searched = onset.search_code(session, onset.Conditions(search_vdd, search_temp))
+
+    i_break, i_end = held_knees(session, corner, bank, searched, run_vdd, run_temp)
+    testbench.load(session, "conductance", onset.conductance_body(bank))
+    session.checked(f"alterparam vdd={run_vdd}")
+    run_corner = onset.Conditions(run_vdd, run_temp)
+    i_onset, _ = onset.onset_current(session, run_corner, search_frequency)
+    below, above = measure.onset_margins(i_break, i_end, i_onset)
+    print(f"searched at {search_vdd:.3f} V {search_temp:.0f} C: code {searched}; run at "
+          f"{run_vdd:.3f} V {run_temp:.0f} C: break {i_break * 1e3:.3f} mA, onset "
+          f"{i_onset * 1e3:.3f} mA, end {i_end * 1e3:.3f} mA")
+    return searched, below, above
+
+
+def held_drift(corner):
+    session = testbench.open_session("trim", testbench.free_running_bench())
+    bank = trim.run_in(session, corner, span=False)["bank_code"]
+    cold = (corner.vdd + DRIFT_VDD_V, corner.temp - DRIFT_TEMP_C)
+    hot = (corner.vdd - DRIFT_VDD_V, corner.temp + DRIFT_TEMP_C)
+    result = {"drift_temp_c": DRIFT_TEMP_C, "drift_vdd_v": DRIFT_VDD_V}
+    for name, search_at, run_at in (("warming", cold, hot), ("cooling", hot, cold)):
+        code, below, above = drift_case(session, corner, bank, search_at, run_at)
+        result[f"{name}_code"] = code
+        result[f"{name}_below_onset_pct"] = below
+        result[f"{name}_above_onset_pct"] = above
+    result["below_onset_pct"] = min(result["warming_below_onset_pct"],
+                                    result["cooling_below_onset_pct"])
+    result["above_onset_pct"] = min(result["warming_above_onset_pct"],
+                                    result["cooling_above_onset_pct"])
+    return result
+
+
+# ----------------------------------------------------------------------------
+# Clamp, breakpoint range and onset of one mismatch sample
+# ----------------------------------------------------------------------------
+
+CLAMP_READ_NS  = 20
+CLAMP_WINDOW   = (8e-9, 20e-9)
+HOLD_WINDOW    = (40e-9, 80e-9)
+
+
+def clamp_figures(session, bank):
+    """Tail current and port power with the quench held high, the tail at its clamp."""
+    for bit in range(trim.BANK_BITS):
+        session.checked(f"alterparam bank{bit}={(bank >> bit) & 1}")
+    session.checked("reset")
+    session.checked("save xdut.tank_p xdut.tank_n ant_p ant_n "
+                    "l.xdut.xcoil.l_half_p#branch l.xdut.xcoil.l_half_n#branch")
+    session.tran(StepPlan(trim.READ_STEP), (CLAMP_READ_NS + 1) * 1e-9)
+    time = session.vector("time")
+    tail = onset.tail_current(session)
+    port = session.vector("v(ant_p)") - session.vector("v(ant_n)")
+    keep = (time >= CLAMP_WINDOW[0]) & (time <= CLAMP_WINDOW[1])
+    i_max = float(np.mean(tail[keep]))
+    peak = 0.5 * (port[keep].max() - port[keep].min())
+    return i_max, float(measure.dbm_from_peak(peak))
+
+
+def held_break(session, corner, bank, code):
+    """Tail current with code held and hold high, where the ramp stops at the breakpoint."""
+    body = (testbench.supplies() + testbench.bank_pins(bank)
+            + testbench.quench_clock(onset.FIRST_ON_NS)
+            + testbench.static_logic(code, hold=1) + testbench.antenna_load() + testbench.top())
+    testbench.load(session, f"break{code}", body)
+    session.checked(f"option temp={corner.temp}")
+    session.checked("save l.xdut.xcoil.l_half_p#branch l.xdut.xcoil.l_half_n#branch")
+    start = onset.on_start(0)
+    session.tran(StepPlan(onset.COARSE_STEP, [(start - 5e-9, start + HOLD_WINDOW[1], 40e-12)]),
+                 start + HOLD_WINDOW[1])
+    time = session.vector("time")
+    tail = onset.tail_current(session)
+    keep = (time >= start + HOLD_WINDOW[0]) & (time <= start + HOLD_WINDOW[1])
+    return float(np.median(tail[keep]))
+
+
+def mismatch_hot(corner):
+    session = testbench.open_session("trim", testbench.free_running_bench())
+    trimmed = trim.run_in(session, corner, span=False)
+    bank = trimmed["bank_code"]
+    i_max, pout = clamp_figures(session, bank)
+    i_low = held_break(session, corner, bank, 0)
+    i_high = held_break(session, corner, bank, 63)
+    testbench.load(session, "conductance", onset.conductance_body(bank))
+    i_onset, _ = onset.onset_current(session, corner, trimmed["freq_ghz"] * 1e9)
+    return {
+        "bank_code":     bank,
+        "i_max_ma":      i_max * 1e3,
+        "clamp_dbm":     pout,
+        "break0_ma":     i_low * 1e3,
+        "break63_ma":    i_high * 1e3,
+        "onset_ma":      i_onset * 1e3,
+        "top_above_onset_pct": 100.0 * (i_high - i_onset) / i_onset,
+        "bottom_below_onset_pct": 100.0 * (i_onset - i_low) / i_onset,
+    }
+
+
+STUDIES = {"freq_step": freq_step, "held_drift": held_drift, "mismatch_hot": mismatch_hot}
+
+
+def main(arguments):
+    if len(arguments) != 1 or arguments[0] not in STUDIES:
+        print(f"usage: study.py {'|'.join(sorted(STUDIES))}", file=sys.stderr)
+        return 2
+    return testbench.bench_main(arguments[0], STUDIES[arguments[0]])
