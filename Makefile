@@ -10,7 +10,7 @@ CORNER   ?= tt
 BLOCKS   := core_tank quench_ramp bias_settle det_threshold ctrl_cosim
 RUN      := build/signoff/rudquench/spec
 
-.PHONY: all setup rtl unit sim trim onset blocks plots test signoff pending clean
+.PHONY: all setup rtl layout layout-png unit sim trim onset blocks plots test signoff pending clean
 
 all: rtl
 
@@ -32,6 +32,23 @@ rtl: build/rtl/rudq_ctrl_cosim.so
 
 build/rtl/rudq_ctrl_cosim.so: rtl/rudq_ctrl.sv rtl/rudq_ctrl_cosim.sv rtl/build.sh
 	bash rtl/build.sh build/rtl
+
+# ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+
+MAGIC    ?= magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/rudq_core.gds
+
+build/layout/rudq_core.gds: layout/rudq_core.tcl
+	@mkdir -p build/layout
+	$(MAGIC) layout/rudq_core.tcl > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	@test -s $@
+
+layout-png: layout
+	klayout -zz -rd gds=build/layout/rudq_core.gds -rd png=doc/rudq_core_layout.png \
+	  -r layout/plot_layout.py
 
 # ----------------------------------------------------------------------------
 # Simulation
@@ -66,7 +83,7 @@ plots:
 unit: setup
 	$(PYTHON) -m pytest -q
 
-signoff: rtl
+signoff: rtl layout
 	@status=0; for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status

@@ -126,8 +126,8 @@ xbank4_n    tank_n  sw4_n                   sky130_fd_pr__cap_mim_m3_1  w=5.9 l=
 xswitch4    sw4_p   on4     sw4_n   vss     sky130_fd_pr__nfet_01v8     w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=16
 xclamp4_p   sw4_p   on4     vss     vss     sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16
 xclamp4_n   sw4_n   on4     vss     vss     sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16
-xbias4_p    sw4_p   off4    vss             sky130_fd_pr__res_high_po   w=0.35 l=40
-xbias4_n    sw4_n   off4    vss             sky130_fd_pr__res_high_po   w=0.35 l=40
+xbias4_p    sw4_p   off4    vss             sky130_fd_pr__res_high_po_0p35 l=40
+xbias4_n    sw4_n   off4    vss             sky130_fd_pr__res_high_po_0p35 l=40
 
 * bit 3, 8 units
 xinv3_in_n  off3    bank3   vss     vss     sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -139,8 +139,8 @@ xbank3_n    tank_n  sw3_n                   sky130_fd_pr__cap_mim_m3_1  w=5.9 l=
 xswitch3    sw3_p   on3     sw3_n   vss     sky130_fd_pr__nfet_01v8     w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=8
 xclamp3_p   sw3_p   on3     vss     vss     sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
 xclamp3_n   sw3_n   on3     vss     vss     sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
-xbias3_p    sw3_p   off3    vss             sky130_fd_pr__res_high_po   w=0.35 l=40
-xbias3_n    sw3_n   off3    vss             sky130_fd_pr__res_high_po   w=0.35 l=40
+xbias3_p    sw3_p   off3    vss             sky130_fd_pr__res_high_po_0p35 l=40
+xbias3_n    sw3_n   off3    vss             sky130_fd_pr__res_high_po_0p35 l=40
 
 * bit 2, 4 units
 xinv2_in_n  off2    bank2   vss     vss     sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -152,8 +152,8 @@ xbank2_n    tank_n  sw2_n                   sky130_fd_pr__cap_mim_m3_1  w=5.9 l=
 xswitch2    sw2_p   on2     sw2_n   vss     sky130_fd_pr__nfet_01v8     w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=4
 xclamp2_p   sw2_p   on2     vss     vss     sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
 xclamp2_n   sw2_n   on2     vss     vss     sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
-xbias2_p    sw2_p   off2    vss             sky130_fd_pr__res_high_po   w=0.35 l=40
-xbias2_n    sw2_n   off2    vss             sky130_fd_pr__res_high_po   w=0.35 l=40
+xbias2_p    sw2_p   off2    vss             sky130_fd_pr__res_high_po_0p35 l=40
+xbias2_n    sw2_n   off2    vss             sky130_fd_pr__res_high_po_0p35 l=40
 
 * bit 1, 2 units
 xinv1_in_n  off1    bank1   vss     vss     sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -165,8 +165,8 @@ xbank1_n    tank_n  sw1_n                   sky130_fd_pr__cap_mim_m3_1  w=5.9 l=
 xswitch1    sw1_p   on1     sw1_n   vss     sky130_fd_pr__nfet_01v8     w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=2
 xclamp1_p   sw1_p   on1     vss     vss     sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
 xclamp1_n   sw1_n   on1     vss     vss     sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
-xbias1_p    sw1_p   off1    vss             sky130_fd_pr__res_high_po   w=0.35 l=40
-xbias1_n    sw1_n   off1    vss             sky130_fd_pr__res_high_po   w=0.35 l=40
+xbias1_p    sw1_p   off1    vss             sky130_fd_pr__res_high_po_0p35 l=40
+xbias1_n    sw1_n   off1    vss             sky130_fd_pr__res_high_po_0p35 l=40
 
 * bit 0, one unit
 xinv0_in_n  off0    bank0   vss     vss     sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -178,7 +178,7 @@ xbank0_n    tank_n  sw0_n                   sky130_fd_pr__cap_mim_m3_1  w=5.9 l=
 xswitch0    sw0_p   on0     sw0_n   vss     sky130_fd_pr__nfet_01v8     w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=1
 xclamp0_p   sw0_p   on0     vss     vss     sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
 xclamp0_n   sw0_n   on0     vss     vss     sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-xbias0_p    sw0_p   off0    vss             sky130_fd_pr__res_high_po   w=0.35 l=40
-xbias0_n    sw0_n   off0    vss             sky130_fd_pr__res_high_po   w=0.35 l=40
+xbias0_p    sw0_p   off0    vss             sky130_fd_pr__res_high_po_0p35 l=40
+xbias0_n    sw0_n   off0    vss             sky130_fd_pr__res_high_po_0p35 l=40
 
 .ends rudq_core

@@ -1,0 +1,484 @@
+# ============================================================================
+# rudq_core.tcl   Magic layout of the Rudquench oscillator core
+# ============================================================================
+
+# ----------------------------------------------------------------------------
+# MIM sizes, kept equal to spice/rudq_core.sp
+# ----------------------------------------------------------------------------
+set unit_mim    5.9
+set fixed_mim   16.30
+set couple_mim  21.0
+
+set out_dir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
+
+drc off
+snap internal
+load rudq_core
+box values 0 0 0 0
+
+# ----------------------------------------------------------------------------
+# Drawing helpers, coordinates in um
+# ----------------------------------------------------------------------------
+proc i {value} {return [expr {int(round($value * 200.0))}]}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [i [expr {min($x1, $x2)}]] [i [expr {min($y1, $y2)}]] \
+        [i [expr {max($x1, $x2)}]] [i [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+# cut region with both metals, the cut inset by the enclosure
+proc vbox {cut x1 y1 x2 y2} {
+    switch $cut {
+        mcon {set lower locali; set upper metal1; set inset 0.06}
+        via1 {set lower metal1; set upper metal2; set inset 0.06}
+        via2 {set lower metal2; set upper metal3; set inset 0.05}
+        via3 {set lower metal3; set upper metal4; set inset 0.06}
+        via4 {set lower metal4; set upper metal5; set inset 0.21}
+    }
+    rect $lower $x1 $y1 $x2 $y2
+    rect $upper $x1 $y1 $x2 $y2
+    rect $cut [expr {min($x1, $x2) + $inset}] [expr {min($y1, $y2) + $inset}] \
+        [expr {max($x1, $x2) - $inset}] [expr {max($y1, $y2) - $inset}]
+}
+
+# single cut centred on a point
+proc vpt {cut x y} {
+    set half [dict get {mcon 0.145 via1 0.19 via2 0.19 via3 0.22 via4 0.8} $cut]
+    vbox $cut [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# via1 on a 0.23 um source or drain strip, narrow across the strip
+proc vstrip {x y} {
+    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.22}] [expr {$x + 0.16}] [expr {$y + 0.22}]
+    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.22}] [expr {$x + 0.16}] [expr {$y + 0.22}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+# stack from metal2 to metal5 over a point
+proc stack25 {x y} {
+    vpt via2 $x $y
+    vpt via3 $x $y
+    vpt via4 $x $y
+}
+
+# place a kit device, centre at (x, y); returns its guard ring half sizes
+proc device {name type x y mirror args} {
+    box values 0 0 0 0
+    eval magic::gencell sky130::$type $name $args
+    set bbox [cellname property [instance list celldef $name] FIXED_BBOX]
+    select cell $name
+    if {$mirror} {sideways}
+    set now [box values]
+    set cx [expr {([lindex $now 0] + [lindex $now 2]) / 2}]
+    set cy [expr {([lindex $now 1] + [lindex $now 3]) / 2}]
+    shift_selection [expr {[i $x] - $cx}] [expr {[i $y] - $cy}]
+    select clear
+    return [list [expr {[lindex $bbox 2] / 200.0}] [expr {[lindex $bbox 3] / 200.0}]]
+}
+
+# place a MIM, metal3 plate with its outer edge at x and centre height y;
+# side p puts the plate left of x, side n right of x (mirrored)
+proc mim {name size x y side} {
+    box values 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $size l $size
+    select cell $name
+    if {$side eq "n"} {sideways}
+    set now [box values]
+    set cy [expr {([lindex $now 1] + [lindex $now 3]) / 2}]
+    if {$side eq "p"} {
+        shift_selection [expr {[i $x] - [lindex $now 2]}] [expr {[i $y] - $cy}]
+    } else {
+        shift_selection [expr {[i $x] - [lindex $now 0]}] [expr {[i $y] - $cy}]
+    }
+    select clear
+    # plate half width in um
+    return [expr {([lindex $now 2] - [lindex $now 0]) / 400.0}]
+}
+
+proc shift_selection {dx dy} {
+    if {$dx > 0} {move e $dx} elseif {$dx < 0} {move w [expr {-$dx}]}
+    if {$dy > 0} {move n $dy} elseif {$dy < 0} {move s [expr {-$dy}]}
+}
+
+proc port {text layer x y} {
+    box values [i $x] [i $y] [i $x] [i $y]
+    label $text FreeSans 0.5um 0 0 0 c $layer
+}
+
+# ----------------------------------------------------------------------------
+# Floorplan
+# ----------------------------------------------------------------------------
+# The tank axis is x = 0, tank_p to the left and tank_n to the right. From the
+# bottom: tail row, pair row, 31 bank rows (bit 0 lowest), fixed and coupling
+# capacitors. Each bank row holds one unit of one bit: MIM, clamp, switch,
+# clamp, MIM, mirrored about the axis.
+set row_pitch [expr {$unit_mim + 1.6}]
+set tail_y    0.0
+set pair_y    17.0
+set bank_y    33.0
+set rail_vss  -46.0
+set rail_vdd  -33.0
+set bits {0 1 1 2 2 2 2 3 3 3 3 3 3 3 3 4 4 4 4 4 4 4 4 4 4 4 4 4 4 4 4}
+set bit_gap  {0 1 1 3 2 5 3 11 4 19}
+
+proc row_y {row} {
+    global bank_y row_pitch
+    return [expr {$bank_y + $row * $row_pitch}]
+}
+
+# ----------------------------------------------------------------------------
+# Tail, 48 fingers between two shorted dummies
+# ----------------------------------------------------------------------------
+# w=4 l=0.5 unit fingers with source strips at both ends of the array
+set pitch 0.79
+set ring [device xtail sky130_fd_pr__nfet_01v8 0 $tail_y 0 w 4 l 0.5 nf 48]
+set tail_hw [lindex $ring 0]
+set dummy [device xtail_dummy_l sky130_fd_pr__nfet_01v8 [expr {-$tail_hw - 2.72 / 2.0}] $tail_y 0 w 4 l 0.5 nf 2]
+set dummy_hw [lindex $dummy 0]
+device xtail_dummy_r sky130_fd_pr__nfet_01v8 [expr {$tail_hw + $dummy_hw}] $tail_y 0 w 4 l 0.5 nf 2
+set dummy_x [expr {$tail_hw + $dummy_hw}]
+
+# gate bars, both finger ends on vtg
+foreach sign {1 -1} {
+    rect metal1 [expr {-24 * $pitch + 0.1}] [expr {$tail_y + $sign * 2.16}] \
+        [expr {24 * $pitch - 0.1}] [expr {$tail_y + $sign * 2.6}]
+}
+rect metal1 [expr {-24 * $pitch + 0.1}] [expr {$tail_y + 2.16}] [expr {-24 * $pitch + 0.7}] [expr {$tail_y + 4.2}]
+port vtg metal1 [expr {-24 * $pitch + 0.4}] [expr {$tail_y + 3.8}]
+
+# drains up to the tail bus, sources down to the vss bus
+for {set k 0} {$k <= 48} {incr k} {
+    set x [expr {($k - 24) * $pitch}]
+    if {$k % 2} {vstrip $x [expr {$tail_y + 1.0}]} else {vstrip $x [expr {$tail_y - 1.0}]}
+}
+rect metal2 [expr {-24 * $pitch - 0.2}] [expr {$tail_y + 0.6}] [expr {24 * $pitch + 0.2}] [expr {$tail_y + 1.6}]
+rect metal2 [expr {$rail_vss - 1}] [expr {$tail_y - 1.6}] [expr {$dummy_x + 2}] [expr {$tail_y - 0.6}]
+
+# dummies: every strip and gate on vss
+foreach x0 [list [expr {-$dummy_x}] $dummy_x] {
+    foreach k {-1 0 1} {
+        vstrip [expr {$x0 + $k * $pitch}] [expr {$tail_y - 1.0}]
+    }
+    foreach sign {1 -1} {
+        rect metal1 [expr {$x0 - $pitch - 0.115}] [expr {$tail_y + $sign * 1.8}] \
+            [expr {$x0 + $pitch + 0.115}] [expr {$tail_y + $sign * 2.6}]
+    }
+    set outer [expr {$x0 > 0 ? 1 : -1}]
+    rect locali [expr {$x0 + $outer * $pitch}] [expr {$tail_y - 0.1}] [expr {$x0 + $outer * ($dummy_hw + 0.08)}] [expr {$tail_y + 0.1}]
+}
+
+# ----------------------------------------------------------------------------
+# Cross-coupled pair, ABAB... between two shorted dummies
+# ----------------------------------------------------------------------------
+# 24 fingers of 6 um: unit u (1..12) is fingers 2u-2 and 2u-1 round drain
+# strip 2u-1; odd units drive tank_p, even units tank_n. Gate contacts at both
+# ends of every finger (min_allc lowered so the l=0.25 contacts do not
+# alternate).
+set pitch 0.54
+set ring [device xpair sky130_fd_pr__nfet_01v8 0 $pair_y 0 w 6 l 0.25 nf 24 min_allc 0.2]
+set pair_hw [lindex $ring 0]
+set pair_hh [lindex $ring 1]
+set dummy [device xpair_dummy_l sky130_fd_pr__nfet_01v8 -100 $pair_y 0 w 6 l 0.25 nf 2 min_allc 0.2]
+set dummy_hw [lindex $dummy 0]
+set dummy_x [expr {$pair_hw + $dummy_hw}]
+select cell xpair_dummy_l
+shift_selection [i [expr {100 - $dummy_x}]] 0
+select clear
+device xpair_dummy_r sky130_fd_pr__nfet_01v8 $dummy_x $pair_y 0 w 6 l 0.25 nf 2 min_allc 0.2
+
+# m2 lines: gate lines outside the row, drain and tail buses over it
+set gate_near 4.5
+set gate_far  5.6
+for {set unit 1} {$unit <= 12} {incr unit} {
+    set x [expr {(2 * $unit - 1 - 12) * $pitch}]
+    set left  [expr {$x - $pitch / 2.0 - 0.145}]
+    set right [expr {$x + $pitch / 2.0 + 0.145}]
+    # tank_p units take their gate from tank_n on the near line
+    set reach [expr {$unit % 2 ? $gate_near : $gate_far}]
+    foreach sign {1 -1} {
+        rect metal1 $left [expr {$pair_y + $sign * 3.16}] $right [expr {$pair_y + $sign * 3.6}]
+        rect metal1 [expr {$x - 0.15}] [expr {$pair_y + $sign * 3.16}] [expr {$x + 0.15}] [expr {$pair_y + $sign * ($reach + 0.25)}]
+        vpt via1 $x [expr {$pair_y + $sign * $reach}]
+    }
+    if {$unit % 2} {vstrip $x [expr {$pair_y + 1.8}]} else {vstrip $x [expr {$pair_y - 1.8}]}
+}
+for {set k 0} {$k <= 24} {incr k 2} {
+    vstrip [expr {($k - 12) * $pitch}] [expr {$pair_y}]
+}
+set span [expr {$pair_hw + 2 * $dummy_hw}]
+foreach sign {1 -1} {
+    rect metal2 -$span [expr {$pair_y + $sign * ($gate_near - 0.3)}] $span [expr {$pair_y + $sign * ($gate_near + 0.3)}]
+    rect metal2 -$span [expr {$pair_y + $sign * ($gate_far - 0.3)}] $span [expr {$pair_y + $sign * ($gate_far + 0.3)}]
+}
+rect metal2 -$pair_hw [expr {$pair_y + 1.3}] $pair_hw [expr {$pair_y + 2.2}]
+rect metal2 -$pair_hw [expr {$pair_y - 0.5}] $pair_hw [expr {$pair_y + 0.5}]
+rect metal2 -$pair_hw [expr {$pair_y - 2.2}] $pair_hw [expr {$pair_y - 1.3}]
+
+# dummies: strips and gates on vss, tied to the vss rail by metal2
+foreach x0 [list [expr {-$dummy_x}] $dummy_x] {
+    foreach sign {1 -1} {
+        rect metal1 [expr {$x0 - $pitch - 0.115}] [expr {$pair_y + $sign * 2.7}] \
+            [expr {$x0 + $pitch + 0.115}] [expr {$pair_y + $sign * 3.6}]
+    }
+    set outer [expr {$x0 > 0 ? 1 : -1}]
+    rect locali [expr {$x0 + $outer * $pitch}] [expr {$pair_y - 0.1}] [expr {$x0 + $outer * ($dummy_hw + 0.08)}] [expr {$pair_y + 0.1}]
+}
+vstrip [expr {-$dummy_x - $pitch}] [expr {$pair_y + 2.75}]
+rect metal2 $rail_vss [expr {$pair_y + 2.55}] [expr {-$dummy_x - $pitch + 0.16}] [expr {$pair_y + 2.95}]
+
+# tank nodes up to metal5, tail down to the tail row
+foreach {x sign} {-6.2 1 -4.6 1 4.6 -1 6.2 -1} {
+    # sign 1: tank_p (drain bus above centre, far gate lines)
+    if {$sign > 0} {set drain [expr {$pair_y + 1.75}]} else {set drain [expr {$pair_y - 1.75}]}
+    rect metal3 [expr {$x - 0.3}] [expr {$pair_y - $gate_far - 0.3}] [expr {$x + 0.3}] [expr {$pair_y + $gate_far + 0.3}]
+    if {$sign > 0} {
+        vpt via2 $x [expr {$pair_y + $gate_far}]
+        vpt via2 $x [expr {$pair_y - $gate_far}]
+    } else {
+        vpt via2 $x [expr {$pair_y + $gate_near}]
+        vpt via2 $x [expr {$pair_y - $gate_near}]
+    }
+    vpt via2 $x $drain
+    stack25 $x [expr {$pair_y + 8.5}]
+    rect metal3 [expr {$x - 0.3}] [expr {$pair_y}] [expr {$x + 0.3}] [expr {$pair_y + 8.5}]
+}
+foreach x {-3.2 -1.6 0.0 1.6 3.2} {
+    rect metal3 [expr {$x - 0.4}] [expr {$tail_y + 0.6}] [expr {$x + 0.4}] [expr {$pair_y + 0.5}]
+    vbox via2 [expr {$x - 0.4}] [expr {$tail_y + 0.6}] [expr {$x + 0.4}] [expr {$tail_y + 1.6}]
+    vbox via2 [expr {$x - 0.4}] [expr {$pair_y - 0.5}] [expr {$x + 0.4}] [expr {$pair_y + 0.5}]
+}
+
+# ----------------------------------------------------------------------------
+# Bank rows
+# ----------------------------------------------------------------------------
+# switch: w=16 per unit as 5 fingers of 3.2 um, sw_p strips on the left end
+# and sw_n strips on the right end, so the row is point-symmetric about the
+# axis. Fingers of l=0.15 sit at 0.48 um, the kit's minimum effective length
+# plus the contact pitch.
+set pitch 0.48
+for {set row 0} {$row < 31} {incr row} {
+    set y [row_y $row]
+    set bit [lindex $bits $row]
+    set ring [device xswitch_r$row sky130_fd_pr__nfet_01v8 0 $y 0 w 3.2 l 0.15 nf 5]
+    set switch_hw [lindex $ring 0]
+    set switch_hh [lindex $ring 1]
+    set clamp [device xclamp_p_r$row sky130_fd_pr__nfet_01v8 -100 $y 0 w 1 l 0.15 nf 1]
+    set clamp_hw [lindex $clamp 0]
+    set clamp_x [expr {$switch_hw + $clamp_hw}]
+    select cell xclamp_p_r$row
+    shift_selection [i [expr {100 - $clamp_x}]] 0
+    select clear
+    device xclamp_n_r$row sky130_fd_pr__nfet_01v8 $clamp_x $y 1 w 1 l 0.15 nf 1
+
+    # switch gate bars, both ends
+    foreach sign {1 -1} {
+        rect metal1 [expr {-2.5 * $pitch + 0.1}] [expr {$y + $sign * 1.76}] \
+            [expr {2.5 * $pitch - 0.1}] [expr {$y + $sign * 2.2}]
+        vpt via1 0 [expr {$y + $sign * 1.98}]
+        vpt via2 0 [expr {$y + $sign * 1.98}]
+    }
+    # on_b line along the axis
+    rect metal3 -0.2 [expr {$y - 2.2}] 0.2 [expr {$y + 2.2}]
+
+    # clamps: gate to both switch bars, drain to the switch end strip,
+    # source to the clamp ring
+    foreach sign {-1 1} {
+        set cx [expr {$sign * $clamp_x}]
+        foreach end {1 -1} {
+            rect metal1 [expr {$cx - 0.145}] [expr {$y + $end * 0.66}] [expr {$cx + 0.145}] [expr {$y + $end * 2.2}]
+            rect metal1 $cx [expr {$y + $end * 1.76}] [expr {$sign * (2.5 * $pitch - 0.3)}] [expr {$y + $end * 2.2}]
+        }
+        rect metal1 [expr {$cx - $sign * 0.24}] [expr {$y - 0.15}] [expr {$sign * 2.5 * $pitch}] [expr {$y + 0.15}]
+        rect locali [expr {$cx + $sign * 0.24}] [expr {$y - 0.1}] [expr {$cx + $sign * ($clamp_hw + 0.08)}] [expr {$y + 0.1}]
+    }
+
+    # sw_p strips up, sw_n strips down, buses out to the MIM plates
+    for {set k 0} {$k <= 5} {incr k} {
+        set x [expr {($k - 2.5) * $pitch}]
+        if {$k % 2} {vstrip $x [expr {$y - 0.9}]} else {vstrip $x [expr {$y + 0.9}]}
+    }
+    set plate_in [expr {$clamp_x + $clamp_hw + 0.6}]
+    rect metal2 [expr {-$plate_in - 1.6}] [expr {$y + 0.6}] [expr {2.5 * $pitch + 0.16}] [expr {$y + 1.2}]
+    rect metal2 [expr {-2.5 * $pitch - 0.16}] [expr {$y - 1.2}] [expr {$plate_in + 1.6}] [expr {$y - 0.6}]
+    vbox via2 [expr {-$plate_in - 1.5}] [expr {$y + 0.6}] [expr {-$plate_in - 0.9}] [expr {$y + 1.2}]
+    vbox via2 [expr {$plate_in + 0.9}] [expr {$y - 1.2}] [expr {$plate_in + 1.5}] [expr {$y - 0.6}]
+
+    # unit MIMs, p half and its mirror image
+    set plate_hw [mim xbank_p_r$row $unit_mim -$plate_in $y p]
+    mim xbank_n_r$row $unit_mim $plate_in $y n
+
+    # top plates to the tank sheets
+    set cap_x [expr {$plate_in + 2 * $plate_hw - 0.2 - $unit_mim / 2.0}]
+    foreach sign {-1 1} {
+        vbox via4 [expr {$sign * $cap_x - 1.6}] [expr {$y - 1.6}] [expr {$sign * $cap_x + 1.6}] [expr {$y + 1.6}]
+    }
+
+    # plates of one bit joined row to row, switch rings joined by local interconnect
+    if {$row > 0 && [lindex $bits [expr {$row - 1}]] == $bit} {
+        foreach sign {-1 1} {
+            rect metal3 [expr {$sign * ($plate_in + 0.5)}] [expr {$y - $row_pitch + 3.0}] \
+                [expr {$sign * ($plate_in + 2 * $plate_hw - 0.5)}] [expr {$y - 3.0}]
+        }
+    }
+    set below [expr {$row ? $y - $row_pitch + $switch_hh : $pair_y + $pair_hh}]
+    rect locali -0.7 [expr {$below - 0.08}] -0.45 [expr {$y - $switch_hh + 0.08}]
+}
+set plate_out [expr {$plate_in + 2 * $plate_hw}]
+
+# on_b lines joined within a bit, carried into its control gap
+for {set row 1} {$row < 31} {incr row} {
+    if {[lindex $bits $row] == [lindex $bits [expr {$row - 1}]]} {
+        rect metal3 -0.2 [expr {[row_y $row] - $row_pitch}] 0.2 [row_y $row]
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Bias resistors, inverters and control lines
+# ----------------------------------------------------------------------------
+# Each bit has one gap between rows for its lines, on_b below off_b. Resistor
+# b stands in its own column, sw_b end level with the bit's first row.
+set first_row {0 1 3 7 15}
+foreach {bit gap} $bit_gap {
+    set gap_y [expr {[row_y $gap] - $row_pitch / 2.0}]
+    set on_y  [expr {$gap_y - 0.6}]
+    set off_y [expr {$gap_y + 0.6}]
+    set sw_y  [row_y [lindex $first_row $bit]]
+    set res_x [expr {$plate_out + 2.0 + (4 - $bit) * 2.2}]
+    set res_cy [expr {$sw_y + 21.0}]
+
+    foreach side {p n} sign {-1 1} {
+        set x [expr {$sign * $res_x}]
+        set ring [device xbias${bit}_$side sky130_fd_pr__res_high_po_0p35 $x $res_cy 0 w 0.35 l 40]
+        # sw end
+        rect metal1 [expr {$x - 0.16}] [expr {$sw_y - 0.3}] [expr {$x + 0.16}] [expr {$sw_y + 0.3}]
+        vstrip $x $sw_y
+        vpt via2 $x $sw_y
+        rect metal3 $x [expr {$sw_y - 0.3}] [expr {$sign * ($plate_out - 1.0)}] [expr {$sw_y + 0.3}]
+        # off end, down the ring side to the off line
+        set top_y [expr {$res_cy + 21.0}]
+        set side_x [expr {$x - $sign * 0.74}]
+        rect metal1 $x [expr {$top_y - 0.3}] $side_x [expr {$top_y + 0.3}]
+        rect metal1 [expr {$side_x - 0.15}] [expr {$off_y - 0.3}] [expr {$side_x + 0.15}] [expr {$top_y + 0.3}]
+        vpt via1 $side_x $off_y
+    }
+    rect metal2 [expr {$rail_vdd + 4.6}] [expr {$off_y - 0.25}] [expr {$res_x + 1.0}] [expr {$off_y + 0.25}]
+    rect metal2 [expr {$rail_vdd + 8.0}] [expr {$on_y - 0.25}] 0.3 [expr {$on_y + 0.25}]
+    vpt via2 0 $on_y
+    rect metal3 -0.2 $on_y 0.2 [row_y [lindex $first_row $bit]]
+    if {$bit < 4} {
+        set last [expr {[lindex $first_row [expr {$bit + 1}]] - 1}]
+        rect metal3 -0.2 $on_y 0.2 [row_y $last]
+    }
+
+    # inverters: input pair in column A, output pair in column B
+    set xa [expr {$rail_vdd + 3.0}]
+    set xb [expr {$xa + 4.0}]
+    set ny [expr {$gap_y - 2.4}]
+    set py [expr {$gap_y + 2.6}]
+    device xinv${bit}_in_n  sky130_fd_pr__nfet_01v8 $xa $ny 0 w 1 l 0.15 nf 1
+    device xinv${bit}_in_p  sky130_fd_pr__pfet_01v8 $xa $py 0 w 2 l 0.15 nf 1
+    device xinv${bit}_out_n sky130_fd_pr__nfet_01v8 $xb $ny 0 w 1 l 0.15 nf 1
+    device xinv${bit}_out_p sky130_fd_pr__pfet_01v8 $xb $py 0 w 2 l 0.15 nf 1
+
+    # gates, each column straight up from the n top pad to the p bottom pad
+    foreach x [list $xa $xb] {
+        rect metal1 [expr {$x - 0.145}] [expr {$ny + 0.66}] [expr {$x + 0.145}] [expr {$py - 1.16}]
+    }
+    port bank$bit metal1 $xa $gap_y
+    foreach x [list $xa $xb] {
+        rect metal1 [expr {$x - 0.145}] [expr {$ny - 0.66}] [expr {$x + 0.145}] [expr {$ny - 1.1}]
+        rect metal1 [expr {$x - 0.145}] [expr {$py + 1.2}] [expr {$x + 0.145}] [expr {$py + 1.65}]
+    }
+
+    # sources: left strips, to the rings by local interconnect and to the rails
+    foreach x [list $xa $xb] {
+        rect locali [expr {$x - 0.24}] [expr {$ny - 0.1}] [expr {$x - 0.87}] [expr {$ny + 0.1}]
+        rect locali [expr {$x - 0.24}] [expr {$py - 0.1}] [expr {$x - 0.87}] [expr {$py + 0.1}]
+        rect metal1 [expr {$x - 0.24}] [expr {$ny - 0.15}] [expr {$x - 1.3}] [expr {$ny + 0.15}]
+        rect metal1 [expr {$x - 0.24}] [expr {$py - 0.15}] [expr {$x - 1.3}] [expr {$py + 0.15}]
+        vpt via1 [expr {$x - 1.3}] $ny
+        vpt via1 [expr {$x - 1.3}] $py
+    }
+    rect metal2 [expr {$rail_vss - 0.5}] [expr {$ny - 0.2}] [expr {$xb - 1.1}] [expr {$ny + 0.2}]
+    rect metal2 [expr {$rail_vdd - 0.5}] [expr {$py - 0.2}] [expr {$xb - 1.1}] [expr {$py + 0.2}]
+    vpt via2 $rail_vss $ny
+    vpt via2 $rail_vdd $py
+
+    # off: column A drains to column B gates; on: column B drains
+    rect metal1 [expr {$xa + 0.24}] [expr {$ny - 0.15}] [expr {$xa + 2.0}] [expr {$ny + 0.15}]
+    rect metal1 [expr {$xa + 0.24}] [expr {$py - 0.15}] [expr {$xa + 2.0}] [expr {$py + 0.15}]
+    rect metal1 [expr {$xa + 1.7}] [expr {$ny - 0.15}] [expr {$xa + 2.0}] [expr {$py + 0.15}]
+    rect metal1 [expr {$xa + 1.7}] [expr {$gap_y - 0.15}] $xb [expr {$gap_y + 0.15}]
+    vpt via1 [expr {$xa + 1.85}] $off_y
+    rect metal1 [expr {$xb + 0.24}] [expr {$ny - 0.15}] [expr {$xb + 2.0}] [expr {$ny + 0.15}]
+    rect metal1 [expr {$xb + 0.24}] [expr {$py - 0.15}] [expr {$xb + 2.0}] [expr {$py + 0.15}]
+    rect metal1 [expr {$xb + 1.7}] [expr {$ny - 0.15}] [expr {$xb + 2.0}] [expr {$py + 0.15}]
+    vpt via1 [expr {$xb + 1.85}] $on_y
+}
+
+# ----------------------------------------------------------------------------
+# Rails
+# ----------------------------------------------------------------------------
+set top_row_y [row_y 30]
+rect metal3 [expr {$rail_vss - 0.8}] [expr {$tail_y - 2.0}] [expr {$rail_vss + 0.8}] [expr {$top_row_y + 4}]
+rect metal3 [expr {$rail_vdd - 0.8}] [expr {$bank_y - 8}] [expr {$rail_vdd + 0.8}] [expr {$top_row_y + 4}]
+vbox via2 [expr {$rail_vss - 0.8}] [expr {$tail_y - 1.6}] [expr {$rail_vss + 0.8}] [expr {$tail_y - 0.6}]
+vpt via2 $rail_vss [expr {$pair_y + 2.7}]
+port vss metal3 $rail_vss [expr {$tail_y - 1.0}]
+port vdd metal3 $rail_vdd [expr {$bank_y - 7}]
+
+# ----------------------------------------------------------------------------
+# Fixed and coupling capacitors
+# ----------------------------------------------------------------------------
+# fixed_a (top tank_p) left of the axis, fixed_b (top tank_n) its mirror
+# image; each bottom plate reaches the other tank sheet by a metal5 tongue
+set gap 2.5
+set fixed_y [expr {$top_row_y + $row_pitch / 2.0 + 2.0 + $fixed_mim / 2.0 + 0.8}]
+set fixed_hw [mim xfixed_a $fixed_mim -$gap $fixed_y p]
+mim xfixed_b $fixed_mim $gap $fixed_y n
+set fixed_top [expr {$fixed_y + $fixed_mim / 2.0 + 0.3}]
+set fixed_bot [expr {$fixed_y - $fixed_mim / 2.0 - 0.3}]
+foreach sign {-1 1} {
+    rect metal4 [expr {$sign * ($gap + 0.3)}] [expr {$fixed_bot + 0.5}] [expr {$sign * 0.6}] [expr {$fixed_top - 0.5}]
+    set cap_x [expr {$gap + 2 * $fixed_hw - 0.2 - $fixed_mim / 2.0}]
+    vbox via4 [expr {$sign * $cap_x - 5.0}] [expr {$fixed_y - 5.0}] [expr {$sign * $cap_x + 5.0}] [expr {$fixed_y + 5.0}]
+}
+set tongue_lo [expr {$fixed_y - 0.8}]
+set tongue_hi [expr {$fixed_y + 0.8}]
+vbox via4 -2.6 [expr {$tongue_hi + 0.4}] -0.6 [expr {$fixed_top - 0.6}]
+vbox via4 0.6 [expr {$fixed_bot + 0.6}] 2.6 [expr {$tongue_lo - 0.4}]
+rect metal5 -2.8 $tongue_hi 4.4 [expr {$fixed_top - 0.4}]
+rect metal5 -4.4 [expr {$fixed_bot + 0.4}] 2.8 $tongue_lo
+
+set couple_y [expr {$fixed_top + 2.5 + $couple_mim / 2.0 + 0.4}]
+set couple_hw [mim xcouple_p $couple_mim -$gap $couple_y p]
+mim xcouple_n $couple_mim $gap $couple_y n
+foreach sign {-1 1} net {ant_p ant_n} {
+    set cap_x [expr {$gap + 2 * $couple_hw - 0.2 - $couple_mim / 2.0}]
+    vbox via4 [expr {$sign * $cap_x - 6.0}] [expr {$couple_y - 6.0}] [expr {$sign * $cap_x + 6.0}] [expr {$couple_y + 6.0}]
+    rect metal3 [expr {$sign * ($gap + 0.4)}] [expr {$couple_y - 0.5}] [expr {$sign * ($gap + 1.0)}] [expr {$couple_y + 0.5}]
+    port $net metal3 [expr {$sign * ($gap + 0.7)}] $couple_y
+}
+
+# ----------------------------------------------------------------------------
+# Tank sheets on metal5
+# ----------------------------------------------------------------------------
+set sheet_top [expr {$couple_y + $couple_mim / 2.0}]
+foreach sign {-1 1} net {tank_p tank_n} {
+    rect metal5 [expr {$sign * 4.4}] [expr {$pair_y + 7.2}] [expr {$sign * ($plate_out - 0.2)}] $top_row_y
+    rect metal5 [expr {$sign * 4.4}] [expr {$fixed_bot + 0.4}] [expr {$sign * ($gap + 2 * $couple_hw)}] $sheet_top
+    rect metal5 [expr {$sign * 4.4}] $top_row_y [expr {$sign * ($plate_out - 0.2)}] [expr {$fixed_bot + 0.4}]
+    port $net metal5 [expr {$sign * 6.0}] [expr {$pair_y + 8.5}]
+}
+
+# ----------------------------------------------------------------------------
+# Write
+# ----------------------------------------------------------------------------
+select top cell
+puts "rudq_core bbox um: [expr {[lindex [box values] 0] / 200.0}] [expr {[lindex [box values] 1] / 200.0}] [expr {[lindex [box values] 2] / 200.0}] [expr {[lindex [box values] 3] / 200.0}]"
+file mkdir $out_dir
+cd $out_dir
+writeall force
+gds write rudq_core.gds
+quit -noprompt
