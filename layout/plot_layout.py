@@ -25,7 +25,7 @@ LAYERS = [
 
 gds = globals().get("gds", "build/layout/rudq_core.gds")
 png = globals().get("png", "doc/rudq_core_layout.png")
-width = int(globals().get("width", "600"))
+width = int(globals().get("width", "240"))
 
 view = pya.LayoutView()
 view.load_layout(gds, False)

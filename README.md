@@ -82,7 +82,8 @@ off. Every figure that is not met yet, and every part not built yet, stands in
 | `spice/` | one block a file, the coil model and the analog top `rudquench.sp` |
 | `rtl/` | the search logic `rudq_ctrl.sv`, its co-simulation wrapper and build script |
 | `bench/` | block testbenches (plain ngspice decks) and the drivers of the command benches |
+| `layout/` | Magic script of the drawn core `rudq_core` and the script of its picture |
 | `python/rudquench/` | trim procedure, command benches, measurements and the ngspice session |
 | `tests/` | unit tests of the measurements, `faults/` with the planted faults |
-| `signoff/` | the configuration, the locked limits and `pending` |
+| `signoff/` | the configurations of the macro and of the drawn core, the locked limits and `pending` |
 | `doc/` | datasheet, plan review and design failures |
