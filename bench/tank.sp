@@ -46,8 +46,9 @@ save v(tank_p) v(tank_n)
 * Free-running frequency
 * ============================================================================
 * The step is held at h = 20 ps. Trapezoidal integration lengthens the period
-* of a sine sampled at h, so the frequency read over 80 cycles (f_read) is
-* corrected to f = tan(pi f_read h) / (pi h).
+* of a sine sampled at h, so the frequency read over 40 cycles (f_read) is
+* corrected to f = tan(pi f_read h) / (pi h). The kicked tank settles within
+* 5 ns, so the read starts at 10 ns.
 let step = 20p
 foreach code 0 31
   let bit = $code / 31
@@ -57,12 +58,12 @@ foreach code 0 31
   alterparam code1 = $&bit
   alterparam code0 = $&bit
   reset
-  tran 20p 150n 0 20p
+  tran 20p 32n 0 20p
   let vtank = v(tank_p) - v(tank_n)
-  let period80 = 0
-  meas tran period80 trig vtank val=0 rise=1 td=105n targ vtank val=0 rise=81 td=105n
-  if period80 > 0
-    let f_read = 80 / period80
+  let period40 = 0
+  meas tran period40 trig vtank val=0 rise=1 td=10n targ vtank val=0 rise=41 td=10n
+  if period40 > 0
+    let f_read = 40 / period40
     let f_ghz = tan(pi * f_read * step) / (pi * step) / 1e9
   else
     echo "error: no oscillation at code $code"

@@ -152,3 +152,99 @@ an alterparam and a new load of the same netlist all repeat the same draw. The
 onset bench still reads the values of three coupling and tank capacitors in
 each of its analyses and fails when they differ, so a change of device order
 cannot pass unseen.
+
+3. Review of the first circuit
+==============================
+
+The first circuit, with every transistor row met on the schematic at the four
+corners, was reviewed by reading its netlists, benches and measurements and
+by block runs at single corners. The table gives each finding with its
+failing case, the fix taken and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run
+   * - C1
+     - Copies made with ``m`` share one mismatch draw, so at ss_hot the
+       clamp current I_max moved by about 5% (σ) and code 63 by up to
+       0.70 mA between seeds. The 0.66 dBm pout margin at ss_hot went
+       negative for one seed and the search could end in range_err.
+     - high
+     - Every ratio-setting current-source and mirror unit is its own
+       instance, and I_max and the DAC's offset hang on one reference line
+       so that their errors cancel in the breakpoint.
+     - ``make mismatch-hot`` (20 seeds at ss_hot, recorded in the
+       datasheet); ``burst`` pout_dbm at every corner on the extracted core
+   * - C2
+     - A burst that locks to the quench edge in place of the input steps by
+       -360°·frac(f·600 ns) a period, 93.6° at ss_cold, which passes the
+       locked phase-step rows.
+     - high
+     - The burst bench adds two control on-times whose input steps by 0°
+       and by 180°. The output step must follow each within 25°, and no
+       burst counts as coherent when it does not.
+     - ``burst`` control_error_deg at every corner, row control_follow
+   * - C3
+     - The onset bench read ``@c.xdut.xcore...`` device parameters, which
+       the flat, renumbered extracted core does not have.
+     - high
+     - The same-chip check compares DC values of top-level nets (iref,
+       ib_det) across the analyses. The net tank conductance is read with
+       the test current driven straight into the tank nodes, so no
+       coupling capacitor is de-embedded.
+     - ``onset`` at every corner and in 20 samples on the extracted core
+   * - C4
+     - The pair was one 60 µm finger of 0.25 µm poly, about 11.6 kΩ of gate
+       against 2.44 GHz, and could not be drawn interdigitated.
+     - high
+     - 12 fingers of 6 µm a side, drawn as 2-finger units, interdigitated
+       with dummies and contacted at both gate ends (ω R_g C_gs about 0.02).
+       The wider pair raises the tail node by about 40 mV.
+     - LVS of the drawn core; R_g estimate beside the device in
+       ``spice/rudq_core.sp``
+   * - C5
+     - A whole sign-off run took about 410 CPU-minutes, and all four burst
+       runs reached their limit under load.
+     - high
+     - Each transient runs under a step plan set through the shared
+       library's step callback: a fixed step inside on-times, 0.5 ns
+       outside. Trim reads last 15 ns. The input sits on the tank's
+       simulated frequency at each step.
+     - CI prints the sign-off runs' wall and CPU time; README records them
+   * - C6
+     - The tail's slope ratio read 33 to 48 against the ramp's 25, because
+       one diode on vtg drives the 48 tail gates.
+     - medium
+     - A faster mirror input. The onset bench prints slope_ratio, the fast
+       slope over the last milliampere before the breakpoint over the slow
+       slope fitted across the slow segment.
+     - ``onset`` slope_ratio at every corner and in the samples, rows
+       slope_ratio and slope_ratio_mismatch (20 to 30)
+   * - C7
+     - Block decks named the kit's install path, and two were not run by
+       ``make blocks``.
+     - low
+     - Every deck takes the kit from PDK_ROOT through a generated include,
+       and ``make blocks`` runs every deck.
+     - ``make blocks``
+   * - C8
+     - The trapezoidal rule at a 20 ps step runs the tank 0.77% slow, so
+       every frequency was read about 19 MHz low. bank_bottom was
+       2.198 GHz in truth, and the held code at ff_cold 2.469 GHz.
+     - high
+     - Frequencies are read at a fixed 20 ps step and corrected with
+       f = tan(π f_n h)/(π h). The bank unit was widened to 5.9 µm.
+     - ``trim`` at every corner; ``make freq-step`` against a 2.5 ps
+       reference at codes 0, 15 and 31
+   * - X1
+     - Crossed corners (ff at 1.71 V and 85 C, ss at 85 C with res and cap
+       low, sf and fs at both supply and temperature ends) were never run.
+     - medium
+     - ``make crossings`` runs each block's deck there.
+     - ``make crossings``, table in ``doc/crossings.rst``

@@ -6,7 +6,7 @@
 # MIM sizes, kept equal to spice/rudq_core.sp
 # ----------------------------------------------------------------------------
 set unit_mim    5.9
-set fixed_mim   16.30
+set fixed_mim   14.70
 set couple_mim  21.0
 
 set out_dir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]

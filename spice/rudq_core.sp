@@ -92,11 +92,12 @@ xcouple_n   tank_n  ant_n                   sky130_fd_pr__cap_mim_m3_1  w=21 l=2
 * ----------------------------------------------------------------------------
 * Fixed tank capacitance
 * ----------------------------------------------------------------------------
-* 1.08 pF diff, places 2.44 GHz between codes 14 and 15
+* 0.86 pF diff, places 2.44 GHz between codes 14 and 15 on the extracted core
+* It is 0.2 pF below the schematic's need, which the drawn tank wiring adds.
 * The two halves have opposite orientation so that both tank nodes see the
 * same bottom-plate load.
-xfixed_a    tank_p  tank_n                  sky130_fd_pr__cap_mim_m3_1  w=16.30 l=16.30
-xfixed_b    tank_n  tank_p                  sky130_fd_pr__cap_mim_m3_1  w=16.30 l=16.30
+xfixed_a    tank_p  tank_n                  sky130_fd_pr__cap_mim_m3_1  w=14.70 l=14.70
+xfixed_b    tank_n  tank_p                  sky130_fd_pr__cap_mim_m3_1  w=14.70 l=14.70
 
 * ----------------------------------------------------------------------------
 * Capacitor bank

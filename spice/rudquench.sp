@@ -27,9 +27,7 @@ xbias    iref pd ib_det ib_qp ib_qn ib_dac vdd vss            rudq_bias
 * Estimated wire loads
 * ----------------------------------------------------------------------------
 * Lumped estimates of the routing between blocks, 0.1 fF/um of metal 2 to 4.
-* The tank entries go once the core is drawn and extracted.
-cwire_tank_p    tank_p   vss   15f
-cwire_tank_n    tank_n   vss   15f
+* The tank's wiring is in the extracted core.
 cwire_vtg       vtg      vss   30f
 cwire_vbrk      vbrk     vss   15f
 cwire_ib_qp     ib_qp    vss   10f

@@ -1,13 +1,15 @@
 # ============================================================================
-# test_onset.py   same-chip check and tank probe of the onset bench
+# test_onset.py   same-chip check, tank probe and search of the onset bench
 # ============================================================================
 
 import math
+import pathlib
+import subprocess
 
 import pytest
 
 from rudquench import measure
-from rudquench.onset import TANK_PROBE, WITNESS_NETS, SameChip
+from rudquench.onset import TANK_PROBE, WITNESS_NETS, SameChip, successive_approximation
 
 
 def values(*numbers):
@@ -48,3 +50,47 @@ def test_tank_probe_drives_both_tank_nodes():
     line = [text for text in TANK_PROBE.splitlines() if text.startswith("iprobe")][0]
     assert line.split()[1:3] == ["xdut.tank_n", "xdut.tank_p"]
     assert "ac 1" in line
+
+
+# ----------------------------------------------------------------------------
+# Search trial by trial
+# ----------------------------------------------------------------------------
+
+def threshold_search(threshold):
+    return successive_approximation(lambda code: code > threshold)
+
+
+@pytest.mark.parametrize("threshold, expected", [(40, 33), (7, 0), (63 - 1, 55), (20, 13)])
+def test_search_keeps_the_highest_unflagged_code_less_the_margin(threshold, expected):
+    code, range_err, trials = threshold_search(threshold)
+    assert code == expected
+    assert not range_err
+    assert len(trials) == 6
+    assert trials[0][0] == 32
+
+
+@pytest.mark.parametrize("threshold", [0, 6, 63])
+def test_search_sets_range_err_at_the_ends(threshold):
+    assert threshold_search(threshold)[1]
+
+
+def test_search_trials_follow_the_flags():
+    _, _, trials = threshold_search(40)
+    assert [trial for trial, _ in trials] == [32, 48, 40, 44, 42, 41]
+    assert [flag for _, flag in trials] == [False, True, False, True, True, True]
+
+
+def test_search_matches_the_logic_at_every_threshold(tmp_path):
+    root = pathlib.Path(__file__).resolve().parents[1]
+    binary = tmp_path / "search_tb"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(root / "tests" / "search_tb.sv"),
+                    str(root / "rtl" / "rudq_ctrl.sv")], check=True)
+    printed = subprocess.run(["vvp", "-n", str(binary)], check=True, capture_output=True,
+                             text=True).stdout
+    rows = [line.split() for line in printed.splitlines() if line.startswith("threshold")]
+    assert len(rows) == 64
+    for row in rows:
+        threshold, code, range_err, done = int(row[1]), int(row[3]), int(row[5]), int(row[7])
+        expected_code, expected_err, _ = threshold_search(threshold)
+        assert done == 1
+        assert (code, bool(range_err)) == (expected_code, expected_err), row

@@ -2,7 +2,6 @@
 # onset.py   searched breakpoint against the tank's onset current
 # ============================================================================
 
-import collections
 import sys
 
 import numpy as np
@@ -11,27 +10,23 @@ from rudquench import measure, testbench, trim
 from rudquench.spice import SpiceError, StepPlan
 from rudquench.testbench import QUENCH_PERIOD_NS
 
-FIRST_ON_NS   = 100
-RESET_NS      = 50
-START_NS      = 400
-RUN_ON_TIME   = 8
-SAVED         = ("ant_p ant_n done range_err hold code0 code1 code2 code3 code4 code5 "
-                 "xdut.iref xdut.ib_det "
+FIRST_ON_NS   = 20
+SAVED         = ("ant_p ant_n onset clk_ctrl iref xdut.ib_det "
                  "l.xdut.xcoil.l_half_p#branch l.xdut.xcoil.l_half_n#branch")
 
 # Step plan. Search on-times only need the growth of the tank, whose sign a
 # coarser trapezoidal step keeps, and the run on-time only the tail current.
 # The input sits on the tank's simulated frequency at that step.
-SEARCH_STEP   = 50e-12
+SEARCH_STEP   = 40e-12
 COARSE_STEP   = 500e-12
 STEP_LEAD_NS  = 5
+DECISION_NS   = 40
 
 # Bias nets of the top level whose DC value carries the sample's mismatch.
 # They are the same in every analysis at 10 uA of reference current.
-WITNESS_NETS  = ("xdut.iref", "xdut.ib_det")
+WITNESS_NETS  = ("iref", "xdut.ib_det")
 WITNESS_RTOL  = 1e-4
 
-Conditions = collections.namedtuple("Conditions", "vdd temp")
 
 
 def on_start(index):
@@ -72,76 +67,103 @@ def witness_op(session):
 
 
 # ----------------------------------------------------------------------------
-# Search and run transient
+# Search and run on-times
 # ----------------------------------------------------------------------------
+# Every trial of the search is one on-time from the settled DC state of an
+# off-time, with the trial code on the DAC pins and hold high, as the search
+# logic drives them. The decision is the macro's own onset flag where
+# clk_ctrl rises, which is where the logic samples it. The successive
+# approximation is that of rtl/rudq_ctrl.sv, which the burst bench runs in
+# co-simulation.
 
-def search_body(code, frequency):
-    return (testbench.supplies(ramp_ns=20)
-            + testbench.bank_pins(code)
+CODE_BITS     = 6
+MARGIN_CODES  = 7
+
+
+def successive_approximation(flagged, bits=CODE_BITS, margin=MARGIN_CODES):
+    """Search of rudq_ctrl: (code, range_err, trials) for a decision function of the trial code."""
+    top = (1 << bits) - 1
+    mask = 1 << (bits - 1)
+    trial = mask
+    trials = []
+    while True:
+        flag = bool(flagged(trial))
+        trials.append((trial, flag))
+        decided = trial & ~mask if flag else trial
+        if mask == 1:
+            out_of_range = decided < margin or decided == top
+            return (0 if decided < margin else decided - margin), out_of_range, trials
+        trial = decided | (mask >> 1)
+        mask >>= 1
+
+
+def trial_body(bank, code, hold, frequency):
+    return (testbench.supplies()
+            + testbench.bank_pins(bank)
             + testbench.quench_clock(FIRST_ON_NS)
+            + testbench.static_logic(code, hold, parametric=True)
             + testbench.antenna_source(testbench.EMF_75DBM, frequency)
-            + testbench.logic(RESET_NS, START_NS)
             + testbench.top())
 
 
-def step_plan():
-    windows = [(on_start(index) - STEP_LEAD_NS * 1e-9, on_end(index) + 2e-9, SEARCH_STEP)
-               for index in range(RUN_ON_TIME + 1)]
-    return StepPlan(COARSE_STEP, windows)
+class Trials:
+    """One on-time at a time on a loaded trial deck, with the code set by alterparam."""
+
+    def __init__(self, session, corner):
+        self.session = session
+        self.corner = corner
+
+    def on_time(self, code, stop):
+        for bit in range(CODE_BITS):
+            self.session.checked(f"alterparam code{bit}={(code >> bit) & 1}")
+        self.session.checked("reset")
+        self.session.checked(f"option temp={self.corner.temp}")
+        self.session.checked("save " + SAVED)
+        plan = StepPlan(COARSE_STEP, [(on_start(0) - STEP_LEAD_NS * 1e-9, on_end(0) + 2e-9,
+                                       SEARCH_STEP)])
+        self.session.tran(plan, stop)
+        return self.session.vector("time")
+
+    def flagged(self, code):
+        time = self.on_time(code, on_end(0) + DECISION_NS * 1e-9)
+        clk = self.session.vector("v(clk_ctrl)")
+        edge = measure.crossing(time, clk, 0.5 * self.corner.vdd, "rise", after=on_end(0))
+        flag = float(np.interp(edge + 1e-9, time, self.session.vector("v(onset)")))
+        return flag > 0.5 * self.corner.vdd
 
 
-def read_code(session, time, at_time, vdd):
-    """Searched code at at_time; fails unless done is set and range_err is not."""
-    bits = [session.vector(f"v(code{bit})") for bit in range(6)]
-    threshold = 0.5 * vdd
-    at = np.searchsorted(time, at_time)
-    code = sum(int(bits[bit][at] > threshold) << bit for bit in range(6))
-    done = session.vector("v(done)")[at] > threshold
-    range_err = session.vector("v(range_err)")[at] > threshold
-    print(f"searched code {code}, done {done}, range_err {range_err}")
-    if not done:
-        raise measure.MeasureError("the search did not finish")
+def search_code(session, corner, bank, frequency):
+    """Searched code at the corner, trial by trial; fails on range_err."""
+    testbench.load(session, "trial", trial_body(bank, 0, 1, frequency))
+    session.checked(f"alterparam vdd={corner.vdd}")
+    trials = Trials(session, corner)
+    code, range_err, decisions = successive_approximation(trials.flagged)
+    print("search trials: " + ", ".join(f"{t}{'*' if f else ''}" for t, f in decisions)
+          + f" (* flagged), code {code}, range_err {range_err}")
     if range_err:
         raise measure.MeasureError("the search ended with range_err set")
     return code
 
 
-def search_code(session, conditions):
-    """Search transient alone, up to the run on-time; returns the searched code."""
-    session.checked(f"option temp={conditions.temp}")
-    session.checked("save " + SAVED)
-    plan = step_plan()
-    plan.windows = plan.windows[:-1]
-    session.tran(plan, on_start(RUN_ON_TIME))
-    return read_code(session, session.vector("time"), on_start(RUN_ON_TIME) - 1e-9,
-                     conditions.vdd)
-
-
-def search_and_run(session, corner, chip):
-    stop = on_end(RUN_ON_TIME) + 10e-9
-    session.checked(f"option temp={corner.temp}")
-    session.checked("save " + SAVED)
-    session.tran(step_plan(), stop)
-    time = session.vector("time")
-
-    # witness in the quiet off-time before the run on-time
-    quiet = on_start(RUN_ON_TIME) - 10e-9
-    chip.check([float(np.interp(quiet, time, session.vector(f"v({net})")))
-                for net in WITNESS_NETS], "search")
-
-    code = read_code(session, time, on_start(RUN_ON_TIME), corner.vdd)
+def run_knees(session, corner, bank, code, frequency, chip=None):
+    """Breakpoint, end of the slow segment and slope ratio of one on-time at code."""
+    testbench.load(session, "run", trial_body(bank, code, 0, frequency))
+    session.checked(f"alterparam vdd={corner.vdd}")
+    time = Trials(session, corner).on_time(code, on_end(0) + 10e-9)
+    if chip is not None:
+        chip.check([float(np.interp(on_start(0) - 10e-9, time, session.vector(f"v({net})")))
+                    for net in WITNESS_NETS], "run")
     tail = tail_current(session)
-    keep = (time >= on_start(RUN_ON_TIME) - 20e-9) & (time <= on_end(RUN_ON_TIME) + 20e-9)
-    np.savez_compressed(corner.folder / "run_waveforms.npz", time=time[keep], tail=tail[keep],
-                        port=(session.vector("v(ant_p)") - session.vector("v(ant_n)"))[keep],
-                        start=on_start(RUN_ON_TIME))
-    knees = measure.ramp_knees(time, tail, on_start(RUN_ON_TIME) - 5e-9, on_end(RUN_ON_TIME))
+    np.savez_compressed(corner.folder / "run_waveforms.npz", time=time, tail=tail,
+                        port=session.vector("v(ant_p)") - session.vector("v(ant_n)"),
+                        start=on_start(0))
+    knees = measure.ramp_knees(time, tail, on_start(0) - 5e-9, on_end(0))
     t_break, i_break, t_end, i_end, _, _ = knees
     fast, slow = measure.slope_ratio_parts(time, tail, t_break, i_break, t_end)
-    print(f"run on-time: break at {(t_break - on_start(RUN_ON_TIME)) * 1e9:.1f} ns, "
+    print(f"run on-time: break at {(t_break - on_start(0)) * 1e9:.1f} ns, "
           f"slow segment {1e9 * (t_end - t_break):.1f} ns, fast {fast * 1e-6:.3f} mA/ns, "
           f"slow {slow * 1e-6:.4f} mA/ns")
-    return code, i_break, i_end, fast / slow
+    return i_break, i_end, fast / slow
 
 
 # ----------------------------------------------------------------------------
@@ -216,8 +238,8 @@ def run(corner):
     print(f"bank code {bank}, free-running {trimmed['freq_ghz']:.4f} GHz, input at "
           f"{frequency / 1e9:.4f} GHz (the tank's frequency at a {SEARCH_STEP * 1e12:.0f} ps step)")
 
-    testbench.load(session, "search", search_body(bank, frequency))
-    code, i_break, i_end, ratio = search_and_run(session, corner, chip)
+    code = search_code(session, corner, bank, frequency)
+    i_break, i_end, ratio = run_knees(session, corner, bank, code, frequency, chip)
 
     testbench.load(session, "conductance", conductance_body(bank))
     session.checked("alterparam iref_ua=10")

@@ -5,6 +5,7 @@
 import ctypes
 import ctypes.util
 import os
+import re
 
 import numpy as np
 
@@ -52,6 +53,7 @@ class StepPlan:
                 raise SpiceError(f"bad step window {start:g} to {stop:g} at {step:g}")
         self.coarse = coarse
         self.windows = sorted(windows)
+        self.stop = None
 
     def limit(self, time):
         steps = [step for start, stop, step in self.windows if start <= time < stop]
@@ -59,6 +61,10 @@ class StepPlan:
 
     def clip(self, time, delta):
         """Step to take from time: never past the window's limit, nor into a tighter window."""
+        # ngspice evens out its last steps to the stop time itself, and a
+        # clipped step there can leave a remainder below its least step
+        if self.stop is not None and self.stop - time < 2 * self.limit(time):
+            return delta
         step = min(delta, self.limit(time))
         for start, _, tight in self.windows:
             if time < start < time + step and tight < step:
@@ -121,12 +127,36 @@ class Session:
         return 0
 
     def tran(self, plan, stop):
-        """Transient to stop under a step plan; tmax is the plan's coarse step."""
+        """Transient to stop under a step plan; tmax is the plan's coarse step.
+
+        With a step callback in place, ngspice trims its last step short of
+        the final time and can stall there with a timestep too small. The run
+        goes two coarse steps past stop, and only that stall, when it comes
+        after stop, is taken as the end of the run.
+        """
         self.plan = plan
+        final = stop + 2 * plan.coarse
+        plan.stop = final
         try:
-            return self.checked(f"tran {plan.coarse:.6g} {stop:.9g} 0 {plan.coarse:.6g}")
+            printed = self.command(f"tran {plan.coarse:.6g} {final:.9g} 0 {plan.coarse:.6g}")
+        except SpiceError:
+            printed = self.lines[self._mark:]
         finally:
             self.plan = None
+        for line in printed:
+            low = line.lower()
+            if "timestep too small" in low:
+                found = re.search(r"time = ([0-9.eE+-]+)", line)
+                if not found or float(found.group(1)) < stop:
+                    raise SpiceError(f"ngspice: {line.strip()} (after: tran to {stop:g})")
+            elif any(word in low for word in _FATAL) and not any(word in low for word in _HARMLESS):
+                if "tran simulation(s) aborted" in low or "doanalyses" in low:
+                    continue
+                raise SpiceError(f"ngspice: {line.strip()} (after: tran to {stop:g})")
+        time = self.vector("time")
+        if time[-1] < stop:
+            raise SpiceError(f"transient ended at {time[-1]:g} s, before {stop:g} s")
+        return printed
 
     def _on_exit(self, status, _unload, _quit, _ident, _user):
         self.exited = True

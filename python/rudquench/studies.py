@@ -2,6 +2,7 @@
 # studies.py   step convergence, held-code drift and ss_hot mismatch
 # ============================================================================
 
+import dataclasses
 import sys
 
 import numpy as np
@@ -46,60 +47,26 @@ def freq_step(corner):
 
 DRIFT_TEMP_C   = 20.0
 DRIFT_VDD_V    = 0.05
-RUN_ON_TIME    = 1
-
-
-def held_run_body(bank, code):
-    return (testbench.supplies()
-            + testbench.bank_pins(bank)
-            + testbench.quench_clock(onset.FIRST_ON_NS)
-            + testbench.static_logic(code)
-            + testbench.antenna_load()
-            + testbench.top())
-
-
-def held_knees(session, corner, bank, code, vdd, temp):
-    """Breakpoint and end of the slow segment with code held, at vdd and temp."""
-    testbench.load(session, "held", held_run_body(bank, code))
-    session.checked(f"alterparam vdd={vdd}")
-    session.checked("reset")
-    session.checked(f"option temp={temp}")
-    session.checked("save " + onset.SAVED)
-    start = onset.on_start(RUN_ON_TIME)
-    plan = StepPlan(onset.COARSE_STEP, [(start - 5e-9, onset.on_end(RUN_ON_TIME) + 10e-9,
-                                         onset.SEARCH_STEP)])
-    session.tran(plan, onset.on_end(RUN_ON_TIME) + 10e-9)
-    time = session.vector("time")
-    tail = onset.tail_current(session)
-    t_break, i_break, t_end, i_end, _, _ = measure.ramp_knees(
-        time, tail, start - 5e-9, onset.on_end(RUN_ON_TIME))
-    return i_break, i_end
 
 
 def drift_case(session, corner, bank, search_at, run_at):
-    search_vdd, search_temp = search_at
-    run_vdd, run_temp = run_at
+    search = dataclasses.replace(corner, vdd=search_at[0], temp=search_at[1])
+    run = dataclasses.replace(corner, vdd=run_at[0], temp=run_at[1])
 
-    # input at the search conditions
-    reader = trim.FrequencyReader(session, search_vdd, search_temp)
-    search_frequency = reader(bank)
-    frequency = measure.trapezoidal_simulated_frequency(search_frequency, onset.SEARCH_STEP)
+    testbench.load(session, "trim", testbench.free_running_bench())
+    true_frequency = trim.FrequencyReader(session, search.vdd, search.temp)(bank)
+    frequency = measure.trapezoidal_simulated_frequency(true_frequency, onset.SEARCH_STEP)
+    code = onset.search_code(session, search, bank, frequency)
+    i_break, i_end, _ = onset.run_knees(session, run, bank, code, frequency)
 
-    testbench.load(session, "search", onset.search_body(bank, frequency))
-    session.checked(f"alterparam vdd={search_vdd}")
-    session.checked("reset")
-    searched = onset.search_code(session, onset.Conditions(search_vdd, search_temp))
-
-    i_break, i_end = held_knees(session, corner, bank, searched, run_vdd, run_temp)
     testbench.load(session, "conductance", onset.conductance_body(bank))
-    session.checked(f"alterparam vdd={run_vdd}")
-    run_corner = onset.Conditions(run_vdd, run_temp)
-    i_onset, _ = onset.onset_current(session, run_corner, search_frequency)
+    session.checked(f"alterparam vdd={run.vdd}")
+    i_onset, _ = onset.onset_current(session, run, true_frequency)
     below, above = measure.onset_margins(i_break, i_end, i_onset)
-    print(f"searched at {search_vdd:.3f} V {search_temp:.0f} C: code {searched}; run at "
-          f"{run_vdd:.3f} V {run_temp:.0f} C: break {i_break * 1e3:.3f} mA, onset "
+    print(f"searched at {search.vdd:.3f} V {search.temp:.0f} C: code {code}; run at "
+          f"{run.vdd:.3f} V {run.temp:.0f} C: break {i_break * 1e3:.3f} mA, onset "
           f"{i_onset * 1e3:.3f} mA, end {i_end * 1e3:.3f} mA")
-    return searched, below, above
+    return code, below, above
 
 
 def held_drift(corner):
@@ -124,8 +91,8 @@ def held_drift(corner):
 # Clamp, breakpoint range and onset of one mismatch sample
 # ----------------------------------------------------------------------------
 
-CLAMP_READ_NS  = 20
-CLAMP_WINDOW   = (8e-9, 20e-9)
+CLAMP_READ_NS  = 15
+CLAMP_WINDOW   = (5e-9, 15e-9)
 HOLD_WINDOW    = (40e-9, 80e-9)
 
 
@@ -136,7 +103,7 @@ def clamp_figures(session, bank):
     session.checked("reset")
     session.checked("save xdut.tank_p xdut.tank_n ant_p ant_n "
                     "l.xdut.xcoil.l_half_p#branch l.xdut.xcoil.l_half_n#branch")
-    session.tran(StepPlan(trim.READ_STEP), (CLAMP_READ_NS + 1) * 1e-9)
+    session.tran(StepPlan(trim.READ_STEP), CLAMP_READ_NS * 1e-9)
     time = session.vector("time")
     tail = onset.tail_current(session)
     port = session.vector("v(ant_p)") - session.vector("v(ant_n)")
@@ -146,19 +113,11 @@ def clamp_figures(session, bank):
     return i_max, float(measure.dbm_from_peak(peak))
 
 
-def held_break(session, corner, bank, code):
+def held_break(trials, code):
     """Tail current with code held and hold high, where the ramp stops at the breakpoint."""
-    body = (testbench.supplies() + testbench.bank_pins(bank)
-            + testbench.quench_clock(onset.FIRST_ON_NS)
-            + testbench.static_logic(code, hold=1) + testbench.antenna_load() + testbench.top())
-    testbench.load(session, f"break{code}", body)
-    session.checked(f"option temp={corner.temp}")
-    session.checked("save l.xdut.xcoil.l_half_p#branch l.xdut.xcoil.l_half_n#branch")
     start = onset.on_start(0)
-    session.tran(StepPlan(onset.COARSE_STEP, [(start - 5e-9, start + HOLD_WINDOW[1], 40e-12)]),
-                 start + HOLD_WINDOW[1])
-    time = session.vector("time")
-    tail = onset.tail_current(session)
+    time = trials.on_time(code, start + HOLD_WINDOW[1])
+    tail = onset.tail_current(trials.session)
     keep = (time >= start + HOLD_WINDOW[0]) & (time <= start + HOLD_WINDOW[1])
     return float(np.median(tail[keep]))
 
@@ -168,8 +127,11 @@ def mismatch_hot(corner):
     trimmed = trim.run_in(session, corner, span=False)
     bank = trimmed["bank_code"]
     i_max, pout = clamp_figures(session, bank)
-    i_low = held_break(session, corner, bank, 0)
-    i_high = held_break(session, corner, bank, 63)
+    frequency = measure.trapezoidal_simulated_frequency(trimmed["freq_ghz"] * 1e9,
+                                                        onset.SEARCH_STEP)
+    testbench.load(session, "trial", onset.trial_body(bank, 0, 1, frequency))
+    trials = onset.Trials(session, corner)
+    i_low, i_high = held_break(trials, 0), held_break(trials, 63)
     testbench.load(session, "conductance", onset.conductance_body(bank))
     i_onset, _ = onset.onset_current(session, corner, trimmed["freq_ghz"] * 1e9)
     return {
