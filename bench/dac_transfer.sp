@@ -67,10 +67,13 @@ vc0      code0    0        dc {b0*vsup} pulse({f0*vsup} {t0*vsup} 200n 100p 100p
 * Blocks
 * ----------------------------------------------------------------------------
 xbias    iref pd ib_det ib_qp ib_qn ib_dac vdd vss                  rudq_bias
-xdac     code5 code4 code3 code2 code1 code0 vbrk ib_dac vdd vss    rudq_dac
+xdac     code5 code4 code3 code2 code1 code0 vbrk ib_dac ib_qp vdd vss rudq_dac
 
 * quench bias lines, loaded as at the top
-xmqpl    ib_qp    ib_qp    vdd      vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
+xmqpl1   ib_qp    ib_qp    vdd      vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmqpl2   ib_qp    ib_qp    vdd      vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmqpl3   ib_qp    ib_qp    vdd      vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmqpl4   ib_qp    ib_qp    vdd      vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmqnl    ib_qn    ib_qn    vss      vss  sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=10
 
 * comparator gate and wiring on vbrk
@@ -112,13 +115,13 @@ end
 let ideal = irep[0] - lsb*vector(64)
 let inl_max_lsb = vecmax(abs(irep - ideal))/lsb
 
-* Tail at the trip is 48 x (260 uA clamp source less four replicas), without
+* Tail at the trip is 48 x (280 uA clamp source less four replicas), without
 * the comparator overshoot.
 let irep0_ua = 1e6*irep[0]
 let irep63_ua = 1e6*irep[63]
 let lsb_ua = 1e6*lsb
-let tail0_ma = 1e3*48*(260u - 4*irep[0])
-let tail63_ma = 1e3*48*(260u - 4*irep[63])
+let tail0_ma = 1e3*48*(280u - 4*irep[0])
+let tail63_ma = 1e3*48*(280u - 4*irep[63])
 let vbrk0 = vrep[0]
 let vbrk32 = vrep[32]
 let vbrk63 = vrep[63]

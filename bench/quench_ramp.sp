@@ -53,7 +53,7 @@ vdet     ib_det   0        0.75
 * Blocks and tail load
 * ----------------------------------------------------------------------------
 xbias    iref pd ib_det ib_qp ib_qn ib_dac vdd vss                  rudq_bias
-xdac     code5 code4 code3 code2 code1 code0 vbrk ib_dac vdd vss    rudq_dac
+xdac     code5 code4 code3 code2 code1 code0 vbrk ib_dac ib_qp vdd vss rudq_dac
 xq       quench hold vbrk vtg ib_qp ib_qn vdd vss                   rudq_quench
 
 * core tail, 48 units with the drain held at 0.9 V
@@ -87,25 +87,26 @@ if t_cross = bad | t_brk = bad | t_sw = bad | t_end = bad
   let nfail = nfail + 1
 end
 
-* slow line from 15 ns to 65 ns after the switch, taken back to the switch
-let ts1 = t_sw + 15n
-let ts2 = t_sw + 65n
-meas tran is1 find tail at=$&ts1
-meas tran is2 find tail at=$&ts2
-let slow = (is2 - is1) / ((ts2 - ts1) * 1e9)
-let break = is1 - slow*(ts1 - t_sw)*1e9
+* slow slope, least-squares line over the slow segment after the catch-up
+let ts1 = t_sw + 10n
+let ts2 = t_end - 2n
+let tsm = 0.5*(ts1 + ts2)
+let tsw = ts2 - ts1
+let tail_t = (time - tsm)*tail
+meas tran is_avg avg tail from=$&ts1 to=$&ts2
+meas tran is_mom integ tail_t from=$&ts1 to=$&ts2
+let slow = 12*is_mom/(tsw*tsw*tsw) * 1e-9
+let break = is_avg - slow*(tsm - t_sw)*1e9
 
-* fast slope between 25% and 75% of the breakpoint
-let f_lo = 0.25*break
-let f_hi = 0.75*break
+* fast slope over the last milliampere before the switch
+meas tran i_sw find tail at=$&t_sw
+let f_lo = i_sw - 1
 let t_flo = bad
 meas tran t_flo when tail=$&f_lo rise=1 td=$&ton
-let t_fhi = bad
-meas tran t_fhi when tail=$&f_hi rise=1 td=$&ton
-if t_flo = bad | t_fhi = bad
+if t_flo = bad
   let nfail = nfail + 1
 end
-let fast = (f_hi - f_lo) / ((t_fhi - t_flo) * 1e9)
+let fast = 1 / ((t_sw - t_flo) * 1e9)
 
 * the same two slopes on the ramp itself
 let tr1 = t_cross - 3n
@@ -144,14 +145,14 @@ let cmp_delay = (t_brk - t_cross) * 1e9
 let sw_delay = (t_sw - t_cross) * 1e9
 let slow_ns = (t_end - t_sw) * 1e9
 let clamp_ns = (toff - t_clamp) * 1e9
-let ratio = fast / slow
+let slope_ratio = fast / slow
 let overshoot = fast * sw_delay
 let idd_ma = -1e3*idd
 let power = 1e3*pavg
 set brk_32 = "$&break"
 echo "fast_ma_ns = $&fast"
 echo "slow_ma_ns = $&slow"
-echo "ratio = $&ratio"
+echo "slope_ratio = $&slope_ratio"
 echo "ramp_ratio = $&ramp_ratio"
 echo "break_ma = $&break"
 echo "end_ma = $&iend"
@@ -200,24 +201,43 @@ foreach dac_code 0 63
   tran 50p 0.16u 0 200p
   let tail = -1e3*i(vtail)
   let ton = 20.5n
-  let t_cross = bad
-  meas tran t_cross when v(xq.ramp)=v(vbrk) cross=1 td=$&ton
   let t_sw = bad
   meas tran t_sw when v(xq.fast_on)=0.9 fall=1 td=$&ton
-  if t_cross = bad | t_sw = bad
+  let t_end = bad
+  meas tran t_end when v(xq.slow_on)=0.9 fall=1 td=$&ton
+  if t_sw = bad | t_end = bad
     let nfail = nfail + 1
   end
-  let ts1 = t_sw + 15n
-  let ts2 = t_sw + 65n
-  meas tran is1 find tail at=$&ts1
-  meas tran is2 find tail at=$&ts2
-  let slow = (is2 - is1) / ((ts2 - ts1) * 1e9)
-  let break = is1 - slow*(ts1 - t_sw)*1e9
+  let ts1 = t_sw + 10n
+  let ts2 = t_end - 2n
+  let tsm = 0.5*(ts1 + ts2)
+  let tsw = ts2 - ts1
+  let tail_t = (time - tsm)*tail
+  meas tran is_avg avg tail from=$&ts1 to=$&ts2
+  meas tran is_mom integ tail_t from=$&ts1 to=$&ts2
+  let slow = 12*is_mom/(tsw*tsw*tsw) * 1e-9
+  let break = is_avg - slow*(tsm - t_sw)*1e9
+  meas tran i_sw find tail at=$&t_sw
+  let f_lo = i_sw - 1
+  let t_flo = bad
+  meas tran t_flo when tail=$&f_lo rise=1 td=$&ton
+  if t_flo = bad
+    let f_lo = 0.05*i_sw
+    meas tran t_flo when tail=$&f_lo rise=1 td=$&ton
+  end
+  if t_flo = bad
+    let nfail = nfail + 1
+  end
+  let fast = (i_sw - f_lo) / ((t_sw - t_flo) * 1e9)
+  let ratio_code = fast / slow
   set brk_$dac_code = "$&break"
+  set ratio_$dac_code = "$&ratio_code"
 end
 echo "break_code0_ma = $brk_0"
 echo "break_code32_ma = $brk_32"
 echo "break_code63_ma = $brk_63"
+echo "slope_ratio_code0 = $ratio_0"
+echo "slope_ratio_code63 = $ratio_63"
 let lsb = 1e3*($brk_63 - $brk_0)/63
 echo "dac_lsb_ua = $&lsb"
 

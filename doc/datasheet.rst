@@ -92,14 +92,15 @@ hand-written subcircuit in ``spice/``.
        coupling 0.89 pF
    * - rudq_quench
      - ramp MIM reset to a pedestal, 25 + 1 unit current sinks (I_fast and
-       I_slow), degenerated V-to-I subtracting from a 26-unit I_max source
-       into the tail mirror input, continuous-time comparator against vbrk,
-       one-shot ending the slow window, hold gating
-     - V-to-I 16.5 mA/V of tail, slow window about 90 ns
+       I_slow), degenerated V-to-I subtracting from a 56-unit I_max source
+       into a mirror input of two tail units, continuous-time comparator
+       against vbrk, one-shot ending the slow window, hold gating
+     - V-to-I 16.5 mA/V of tail, slow window about 90 ns, I_max about
+       12.5 mA
    * - rudq_dac
-     - 6-bit binary current DAC of 133 singly drawn units into a replica of
-       the V-to-I, giving vbrk
-     - about 95 µA of breakpoint a code, 1.13 mA to 7.17 mA at tt
+     - 6-bit binary current DAC of 80 singly drawn units into a replica of
+       the V-to-I, giving vbrk, with an offset of three I_max source units
+     - about 105 µA of breakpoint a code, 1.00 mA to 7.59 mA at tt
    * - rudq_det
      - NMOS peak followers on the tank against their own idle level,
        sampled on a capacitor in the off-time and lifted by a capacitor
@@ -141,13 +142,13 @@ gives the typical waveform, in tail current.
      - fast slope / 25
      - about 90 ns from the comparator trip
    * - fast again
-     - to I_max, about 11.7 mA
+     - to I_max, about 12.5 mA
      - fast slope
      - about 25 ns
    * - clamp
      - I_max
      - 0
-     - about 47 ns, covering the last 20 ns
+     - about 45 ns, covering the last 20 ns
 
 4.2 Trim
 --------

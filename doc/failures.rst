@@ -35,21 +35,59 @@ clamp is reached when the V-to-I cuts off, so no clamp comparator is needed.
 -------------------------------
 
 The ramp voltage has a slope ratio of 24.6, but the tail current read in
-``bench/quench_ramp.sp`` shows 33.5. The single mirror input diode on vtg
-drives the gates of 48 tail units (about 0.9 pF), a pole of 1.5 to 3 ns. The
-tail lags the ramp by about 0.5 mA at the breakpoint and catches up during
-the fast segment, which inflates the measured fast slope. In the whole
-macro the onset bench reads ratios of 32 (ff_cold) to 48 (ss_cold). Open: a
-faster mirror input (a source follower or a larger diode with a scaled
-ratio).
+``bench/quench_ramp.sp`` showed 33.5. The single mirror input diode on vtg
+drove the gates of 48 tail units (about 0.9 pF), a pole of 1.5 to 3 ns. The
+tail lagged the ramp by about 0.5 mA at the breakpoint and caught up during
+the fast segment, which inflated the measured fast slope. In the whole
+macro the onset bench read ratios of 32 (ff_cold) to 48 (ss_cold).
+
+The mirror input is now two tail units (a 24:1 mirror), and the I_max
+source, the V-to-I and the trickle are doubled with it, so the tail currents
+are unchanged and the pole is halved. The ramp MIM went from 23 to 21 µm a
+side, because the doubled V-to-I gates had slowed the ramp by about 9%. The
+deck now takes the ratio as the fast slope over the last milliampere before
+the switch to I_slow, divided by the slow slope fitted across the slow
+segment from 10 ns after the switch. The table gives it at code 32 and
+code 63.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code 32
+     - Code 63
+   * - tt
+     - 26.8
+     - 25.7
+   * - ss_cold
+     - 24.8
+     - 24.6
+   * - ss_hot
+     - 25.5
+     - 25.6
+   * - ff_cold
+     - 29.3
+     - 27.2
+
+Below a breakpoint of about 2 mA the ratio cannot be read this way. At
+ff_cold and code 8 the fast segment lasts about 5 ns, a few mirror time
+constants at these currents, so the tail reaches only about 1 mA at the
+switch against 1.63 mA of static breakpoint and makes up the rest in the
+first 4 ns of the slow segment. Onset at ff_cold lies in this range. Open:
+the onset bench's reading at the searched code decides whether a faster
+mirror input is still needed there.
 
 1.4 Clamp shorter than budget
 -----------------------------
 
-The clamp lasts 47 ns at typical against the 50 ns budget, because the knee
+The clamp lasted 47 ns at typical against the 50 ns budget, because the knee
 into the clamp is soft (about 8 ns to 99%) and the tail starts late by the
-vtg pole of 1.3. The last 20 ns of the on-time are still at the clamp. Open,
-with 1.3.
+vtg pole of 1.3. The faster mirror input of 1.3 did not lengthen it. The
+ramp now starts 14% above the clamp source (1.12), which costs about 2 ns,
+and the larger I_max takes the ramp further down. In ``bench/quench_ramp.sp``
+the clamp lasts 45.0 ns at tt, 23.8 ns at ss_cold, 30.5 ns at ss_hot and
+60.5 ns at ff_cold, so the last 20 ns of the on-time are at the clamp at
+every corner. Open: the budget of 50 ns at typical is not met.
 
 1.5 Tail headroom at ss_cold
 ----------------------------
@@ -115,6 +153,41 @@ switched off, so their nodes do not kick the gate line. In 20 seeds of
 ``bench/dac_transfer.sp`` every DAC is monotonic and the worst DNL is
 0.27 LSB. The larger gate line (4.3 pF) then needed 0.46 µs to recover from
 pd, so the DAC's bias branch now stays on through pd.
+
+1.11 Clamp and breakpoint offset on separate draws
+--------------------------------------------------
+
+The I_max source (26 units as one instance with m) and its diode (m=2) took
+one mismatch draw each, and the DAC's offset came from the DAC's own line,
+so the clamp and the breakpoint at code 63 moved independently. In 10
+seeds of the quench at ss_hot, I_max had a standard deviation of 0.73 mA
+(6.3%) and the code-63 breakpoint one of 0.58 mA. At about 1.3 dB/mA this
+takes pout below 0 dBm and code 63 below onset at ss_hot.
+
+Every unit whose ratio sets a figure is now a separate instance: the I_max
+source, the diodes of both quench lines, the pedestal, the one-shot source
+and the bias mirror to the quench line. The quench's pfet line is fed
+40 µA into four diodes. The DAC's offset is three units of that line
+instead of 51 units of the DAC line, so an error of the line moves the
+clamp and the offset together and cancels in the breakpoint. To keep the
+span, the DAC's reference line went from 19 to 17 units. In the same 10
+seeds the standard deviation is 0.22 mA (1.8%) for I_max and 0.18 mA for
+the code-63 breakpoint. ``bench/dac_transfer.sp`` reads a worst DNL of
+0.014 LSB at tt without mismatch, and the DAC stays monotonic.
+
+1.12 Port power margin at ss_hot
+--------------------------------
+
+The burst's peak port power was 0.66 dBm at ss_hot with I_max at about
+11.7 mA, too little margin for the clamp's mismatch of 1.11. The I_max
+source went from 26 to 28 units a mirror input unit, which raises I_max by
+7% (12.50 mA at tt, 12.30 mA at ss_hot, 11.90 mA at ss_cold and 12.58 mA
+at ff_cold in ``bench/quench_ramp.sp``, whose tail drain is held at 0.9 V).
+The pedestal went from 7 to 8 units so that the ramp still starts above the
+clamp source. The held breakpoint at tt now spans 1.00 to 7.59 mA, 1.41 to
+7.57 mA at ss_hot and 0.72 to 7.43 mA at ff_cold. The quench and bias draw
+2.25 mW at tt against 1.28 mW before, most of it in the branches that were
+doubled in 1.3.
 
 2. Benches
 ==========

@@ -2,7 +2,7 @@
 * rudq_dac.sp      6-bit breakpoint DAC into a V-to-I replica
 * ============================================================================
 
-.subckt rudq_dac code5 code4 code3 code2 code1 code0 vbrk ib_dac vdd vss
+.subckt rudq_dac code5 code4 code3 code2 code1 code0 vbrk ib_dac ib_qp vdd vss
 
 * ----------------------------------------------------------------------------
 * Input inverters
@@ -35,7 +35,7 @@ xmcbf0p      code0_buf code0_b   vdd       vdd  sky130_fd_pr__pfet_01v8  w=2 l=0
 * ----------------------------------------------------------------------------
 * Reference line
 * ----------------------------------------------------------------------------
-* 10 uA over 19 units, about 0.52 uA a unit
+* 10 uA over 17 units, about 0.59 uA a unit
 * w=1 l=6 unit, 0.27 V of vdsat and about 1.4% sigma of current
 xmref0       ib_dac    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmref1       ib_dac    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -54,72 +54,24 @@ xmref13      ib_dac    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6
 xmref14      ib_dac    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmref15      ib_dac    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmref16      ib_dac    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmref17      ib_dac    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmref18      ib_dac    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ----------------------------------------------------------------------------
 * Offset units
 * ----------------------------------------------------------------------------
-* 51 units set the breakpoint at code 63
-xmoff0       vbrk      ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmoff1       vbrk      ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmoff2       vbrk      ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmoff3       vbrk      ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmoff4       vbrk      ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmoff5       vbrk      ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmoff6       vbrk      ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmoff7       vbrk      ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmoff8       vbrk      ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmoff9       vbrk      ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmoff10      vbrk      ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmoff11      vbrk      ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmoff12      vbrk      ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmoff13      vbrk      ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmoff14      vbrk      ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmoff15      vbrk      ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmoff16      vbrk      ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmoff17      vbrk      ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmoff18      vbrk      ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmoff19      vbrk      ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmoff20      vbrk      ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmoff21      vbrk      ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmoff22      vbrk      ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmoff23      vbrk      ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmoff24      vbrk      ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmoff25      vbrk      ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmoff26      vbrk      ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmoff27      vbrk      ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmoff28      vbrk      ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmoff29      vbrk      ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmoff30      vbrk      ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmoff31      vbrk      ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmoff32      vbrk      ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmoff33      vbrk      ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmoff34      vbrk      ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmoff35      vbrk      ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmoff36      vbrk      ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmoff37      vbrk      ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmoff38      vbrk      ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmoff39      vbrk      ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmoff40      vbrk      ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmoff41      vbrk      ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmoff42      vbrk      ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmoff43      vbrk      ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmoff44      vbrk      ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmoff45      vbrk      ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmoff46      vbrk      ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmoff47      vbrk      ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmoff48      vbrk      ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmoff49      vbrk      ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmoff50      vbrk      ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Three clamp source units of the quench's line set the breakpoint at code
+* 63. The clamp and the offset then take the same line's error, which
+* cancels in their difference, the breakpoint.
+xmoff0       vbrk      ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmoff1       vbrk      ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmoff2       vbrk      ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ----------------------------------------------------------------------------
 * Binary units
 * ----------------------------------------------------------------------------
 * Every weight is drawn as separate units so that each one takes its own
 * mismatch draw. Copies made with m share one draw.
-* The 133 units of this file are meant for one 7 x 19 array, with bit 0 at
-* its centre and the other bits in point-symmetric pairs about it.
+* The 80 units on ib_dac and one dummy are meant for one 9 x 9 array, with
+* bit 0 at its centre and the other bits in point-symmetric pairs about it.
 
 * bit 0
 xmbit0u0     bit0_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -17,54 +17,149 @@ xmhinp       hold_b    hold      vdd       vdd  sky130_fd_pr__pfet_01v8  w=2 l=0
 * ----------------------------------------------------------------------------
 * Bias lines
 * ----------------------------------------------------------------------------
-* 20 uA diode, 10 uA a unit
-xmpb         ib_qp     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
-* 10 uA diode, 1 uA a unit
-xmnb         ib_qn     ib_qn     vss       vss  sky130_fd_pr__nfet_01v8  w=0.5 l=1 nf=1     ad=0.145 as=0.145 pd=1.58 ps=1.58 m=10
+* 40 uA into four diodes, 10 uA a unit. The clamp source, the pedestal and
+* the DAC's offset all mirror this one line, so its error moves the clamp
+* and the breakpoint offset together.
+xmpb1        ib_qp     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpb2        ib_qp     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpb3        ib_qp     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpb4        ib_qp     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 10 uA into ten diodes, 1 uA a unit
+xmnb1        ib_qn     ib_qn     vss       vss  sky130_fd_pr__nfet_01v8  w=0.5 l=1 nf=1     ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmnb2        ib_qn     ib_qn     vss       vss  sky130_fd_pr__nfet_01v8  w=0.5 l=1 nf=1     ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmnb3        ib_qn     ib_qn     vss       vss  sky130_fd_pr__nfet_01v8  w=0.5 l=1 nf=1     ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmnb4        ib_qn     ib_qn     vss       vss  sky130_fd_pr__nfet_01v8  w=0.5 l=1 nf=1     ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmnb5        ib_qn     ib_qn     vss       vss  sky130_fd_pr__nfet_01v8  w=0.5 l=1 nf=1     ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmnb6        ib_qn     ib_qn     vss       vss  sky130_fd_pr__nfet_01v8  w=0.5 l=1 nf=1     ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmnb7        ib_qn     ib_qn     vss       vss  sky130_fd_pr__nfet_01v8  w=0.5 l=1 nf=1     ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmnb8        ib_qn     ib_qn     vss       vss  sky130_fd_pr__nfet_01v8  w=0.5 l=1 nf=1     ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmnb9        ib_qn     ib_qn     vss       vss  sky130_fd_pr__nfet_01v8  w=0.5 l=1 nf=1     ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmnb10       ib_qn     ib_qn     vss       vss  sky130_fd_pr__nfet_01v8  w=0.5 l=1 nf=1     ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * ----------------------------------------------------------------------------
 * Clamp source and V-to-I
 * ----------------------------------------------------------------------------
 * The V-to-I subtracts from a fixed source, so the tail rises as the ramp
 * falls and settles at the source current once the V-to-I is cut off.
-* 26 units, 12 mA of tail with the core drain at 0.9 V
-xmmax        max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58 m=26
-* 40 mV drop at 260 uA
-xmmaxon      vtg       quench_b  max_d     vdd  sky130_fd_pr__pfet_01v8  w=40 l=0.15 nf=1   ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmmaxoff     vss       on        max_d     vdd  sky130_fd_pr__pfet_01v8  w=10 l=0.15 nf=1   ad=2.9 as=2.9 pd=20.58 ps=20.58
-* tail mirror input, one unit of the core's 48
-xmvtg        vtg       vtg       vss       vss  sky130_fd_pr__nfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
-* A 1 uA trickle keeps the mirror input near threshold between bursts, so the
-* first nanoseconds of the ramp are not spent charging the core's tail gates.
-xmtrk        vtg       ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=1 nf=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The mirror input is two tail units, a 24:1 mirror, which halves the pole
+* of vtg against the 48 tail gates. The source, the V-to-I and the trickle
+* are doubled with it, so the tail currents stay those of a 48:1 mirror.
+
+* 56 units, 28 a mirror input unit, 12.5 mA of tail at the clamp
+xmmax1       max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmmax2       max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmmax3       max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmmax4       max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmmax5       max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmmax6       max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmmax7       max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmmax8       max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmmax9       max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmmax10      max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmmax11      max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmmax12      max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmmax13      max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmmax14      max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmmax15      max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmmax16      max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmmax17      max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmmax18      max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmmax19      max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmmax20      max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmmax21      max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmmax22      max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmmax23      max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmmax24      max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmmax25      max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmmax26      max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmmax27      max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmmax28      max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmmax29      max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmmax30      max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmmax31      max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmmax32      max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmmax33      max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmmax34      max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmmax35      max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmmax36      max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmmax37      max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmmax38      max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmmax39      max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmmax40      max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmmax41      max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmmax42      max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmmax43      max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmmax44      max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmmax45      max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmmax46      max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmmax47      max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmmax48      max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmmax49      max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmmax50      max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmmax51      max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmmax52      max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmmax53      max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmmax54      max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmmax55      max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmmax56      max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 40 mV drop at 560 uA
+xmmaxon      vtg       quench_b  max_d     vdd  sky130_fd_pr__pfet_01v8  w=80 l=0.15 nf=1   ad=23.2 as=23.2 pd=160.58 ps=160.58
+xmmaxoff     vss       on        max_d     vdd  sky130_fd_pr__pfet_01v8  w=20 l=0.15 nf=1   ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* tail mirror input, two units of the core's 48
+xmvtg1       vtg       vtg       vss       vss  sky130_fd_pr__nfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmvtg2       vtg       vtg       vss       vss  sky130_fd_pr__nfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
+* A 1 uA trickle a unit keeps the mirror input near threshold between
+* bursts, so the first nanoseconds of the ramp are not spent charging the
+* core's tail gates.
+xmtrk1       vtg       ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=1 nf=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmtrk2       vtg       ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=1 nf=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * Between bursts the V-to-I current is dumped to vdd, which holds its drain
 * near the level it meets on reconnection and avoids a kick into the ramp.
-xmvion       vtg       on        vi_d      vss  sky130_fd_pr__nfet_01v8  w=20 l=0.15 nf=1   ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmvioff      vdd       quench_b  vi_d      vss  sky130_fd_pr__nfet_01v8  w=20 l=0.15 nf=1   ad=5.8 as=5.8 pd=40.58 ps=40.58
-* V-to-I, 2 kohm against about 0.4 kohm of 1/gm, 16.5 mA/V of tail
+xmvion       vtg       on        vi_d      vss  sky130_fd_pr__nfet_01v8  w=40 l=0.15 nf=1   ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmvioff      vdd       quench_b  vi_d      vss  sky130_fd_pr__nfet_01v8  w=40 l=0.15 nf=1   ad=11.6 as=11.6 pd=80.58 ps=80.58
+* V-to-I of eight units, 1 kohm against about 0.2 kohm of 1/gm, 16.5 mA/V
+* of tail through the 24:1 mirror
 xmvi1        vi_d      ramp      vi_s      vss  sky130_fd_pr__nfet_01v8  w=25 l=0.5 nf=1    ad=7.25 as=7.25 pd=50.58 ps=50.58
 xmvi2        vi_d      ramp      vi_s      vss  sky130_fd_pr__nfet_01v8  w=25 l=0.5 nf=1    ad=7.25 as=7.25 pd=50.58 ps=50.58
 xmvi3        vi_d      ramp      vi_s      vss  sky130_fd_pr__nfet_01v8  w=25 l=0.5 nf=1    ad=7.25 as=7.25 pd=50.58 ps=50.58
 xmvi4        vi_d      ramp      vi_s      vss  sky130_fd_pr__nfet_01v8  w=25 l=0.5 nf=1    ad=7.25 as=7.25 pd=50.58 ps=50.58
+xmvi5        vi_d      ramp      vi_s      vss  sky130_fd_pr__nfet_01v8  w=25 l=0.5 nf=1    ad=7.25 as=7.25 pd=50.58 ps=50.58
+xmvi6        vi_d      ramp      vi_s      vss  sky130_fd_pr__nfet_01v8  w=25 l=0.5 nf=1    ad=7.25 as=7.25 pd=50.58 ps=50.58
+xmvi7        vi_d      ramp      vi_s      vss  sky130_fd_pr__nfet_01v8  w=25 l=0.5 nf=1    ad=7.25 as=7.25 pd=50.58 ps=50.58
+xmvi8        vi_d      ramp      vi_s      vss  sky130_fd_pr__nfet_01v8  w=25 l=0.5 nf=1    ad=7.25 as=7.25 pd=50.58 ps=50.58
 xrvi1        vi_s      vss       vss            sky130_fd_pr__res_high_po w=1.41 l=34
 xrvi2        vi_s      vss       vss            sky130_fd_pr__res_high_po w=1.41 l=34
 xrvi3        vi_s      vss       vss            sky130_fd_pr__res_high_po w=1.41 l=34
 xrvi4        vi_s      vss       vss            sky130_fd_pr__res_high_po w=1.41 l=34
+xrvi5        vi_s      vss       vss            sky130_fd_pr__res_high_po w=1.41 l=34
+xrvi6        vi_s      vss       vss            sky130_fd_pr__res_high_po w=1.41 l=34
+xrvi7        vi_s      vss       vss            sky130_fd_pr__res_high_po w=1.41 l=34
+xrvi8        vi_s      vss       vss            sky130_fd_pr__res_high_po w=1.41 l=34
 
 * ----------------------------------------------------------------------------
 * Pedestal replica
 * ----------------------------------------------------------------------------
-* One V-to-I unit, a quarter of the main one, at 70 uA. The ramp then starts
-* 8% above the clamp source current and the tail rises within 2 ns of the edge.
-xmped        ped       ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58 m=7
+* One V-to-I unit at 80 uA, an eighth of the main one. The ramp then starts
+* 14% above the clamp source current and the tail rises within 3 ns of the
+* edge.
+xmped1       ped       ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmped2       ped       ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmped3       ped       ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmped4       ped       ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmped5       ped       ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmped6       ped       ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmped7       ped       ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmped8       ped       ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmpedr       ped       ped       ped_s     vss  sky130_fd_pr__nfet_01v8  w=25 l=0.5 nf=1    ad=7.25 as=7.25 pd=50.58 ps=50.58
 xrped        ped_s     vss       vss            sky130_fd_pr__res_high_po w=1.41 l=34
 
 * ----------------------------------------------------------------------------
 * Ramp capacitor and reset
 * ----------------------------------------------------------------------------
-* about 20 mV/ns at I_fast
-xcr1         ramp      vss                      sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+* about 22 mV/ns at I_fast with the V-to-I gates
+xcr1         ramp      vss                      sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 * transmission gate, the pedestal is near 1.3 V
 xmrstn       ramp      quench_b  ped       vss  sky130_fd_pr__nfet_01v8  w=2 l=0.15 nf=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmrstp       ramp      on        ped       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.15 nf=1    ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -159,7 +254,11 @@ xmosrp       os_run    os_run_b  vdd       vdd  sky130_fd_pr__pfet_01v8  w=2 l=0
 xmospre      os_c      os_run    vdd       vdd  sky130_fd_pr__pfet_01v8  w=2 l=0.15 nf=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmossw       os_c      os_run    os_m      vss  sky130_fd_pr__nfet_01v8  w=1 l=0.15 nf=1    ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 5 uA, five ramp units
-xmossrc      os_m      ib_qn     vss       vss  sky130_fd_pr__nfet_01v8  w=0.5 l=1 nf=1     ad=0.145 as=0.145 pd=1.58 ps=1.58 m=5
+xmossrc1     os_m      ib_qn     vss       vss  sky130_fd_pr__nfet_01v8  w=0.5 l=1 nf=1     ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmossrc2     os_m      ib_qn     vss       vss  sky130_fd_pr__nfet_01v8  w=0.5 l=1 nf=1     ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmossrc3     os_m      ib_qn     vss       vss  sky130_fd_pr__nfet_01v8  w=0.5 l=1 nf=1     ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmossrc4     os_m      ib_qn     vss       vss  sky130_fd_pr__nfet_01v8  w=0.5 l=1 nf=1     ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmossrc5     os_m      ib_qn     vss       vss  sky130_fd_pr__nfet_01v8  w=0.5 l=1 nf=1     ad=0.145 as=0.145 pd=1.58 ps=1.58
 * 90 ns to the inverter threshold
 xcos         os_c      vss                      sky130_fd_pr__cap_mim_m3_1 w=15.3 l=15.3
 xmosdn       os_done   os_c      vss       vss  sky130_fd_pr__nfet_01v8  w=1 l=0.15 nf=1    ad=0.29 as=0.29 pd=2.58 ps=2.58

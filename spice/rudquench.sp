@@ -17,7 +17,7 @@ xcore    tank_p tank_n ant_p ant_n vtg bank4 bank3 bank2 bank1 bank0 vdd vss
 * Quench, breakpoint and detector
 * ----------------------------------------------------------------------------
 xquench  quench hold vbrk vtg ib_qp ib_qn vdd vss             rudq_quench
-xdac     code5 code4 code3 code2 code1 code0 vbrk ib_dac vdd vss
+xdac     code5 code4 code3 code2 code1 code0 vbrk ib_dac ib_qp vdd vss
 +                                                             rudq_dac
 xdet     tank_p tank_n vdd quench ib_det onset clk_ctrl vdd vss
 +                                                             rudq_det

@@ -261,3 +261,16 @@ def test_ramp_knees_without_a_second_fast_segment_fails():
     time, current = dual_slope(32e-9, 400e-9)
     with pytest.raises(MeasureError):
         measure.ramp_knees(time, current, 0, 300e-9)
+
+
+def test_slope_before_reads_the_fast_slope():
+    time, current = dual_slope(32e-9, 90e-9)
+    t_break, _, _, _, _, _ = measure.ramp_knees(time, current, 0, 300e-9)
+    fast = measure.slope_before(time, current, t_break - 0.5e-9)
+    assert fast == pytest.approx(0.3e6, rel=0.02)
+
+
+def test_slope_before_narrows_near_the_start():
+    time = np.arange(0, 40e-9, 20e-12)
+    current = np.clip(0.3e6 * (time - 10e-9), 0, None)
+    assert measure.slope_before(time, current, 12e-9) == pytest.approx(0.3e6, rel=0.02)

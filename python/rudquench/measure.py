@@ -226,6 +226,29 @@ def ramp_knees(time, current, start, stop, ratio=5.0, smooth=1e-9):
             float(fast), slow)
 
 
+
+def slope_before(time, current, t_break, span=1e-3):
+    """Mean slope over the last span of current that the ramp climbs before t_break.
+
+    The span shrinks to half the current at t_break when the ramp starts
+    closer to the break than that.
+    """
+    time, current = _trace(time, current)
+    if not time[0] < t_break <= time[-1]:
+        raise MeasureError(f"break at {t_break:g} is outside the trace")
+    i_break = float(np.interp(t_break, time, current))
+    span = min(span, 0.5 * i_break)
+    if span <= 0:
+        raise MeasureError("ramp does not rise before the break")
+    keep = time <= t_break
+    below = np.nonzero(current[keep] < i_break - span)[0]
+    if below.size == 0:
+        raise MeasureError("ramp starts above the slope window")
+    k = below[-1]
+    level = i_break - span
+    t_start = time[k] + (level - current[k]) * (time[k + 1] - time[k]) / (current[k + 1] - current[k])
+    return span / (t_break - t_start)
+
 def worst(values, kind):
     """Least or largest of a list; fails on an empty or non-finite list."""
     values = [float(v) for v in values]

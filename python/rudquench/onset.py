@@ -15,6 +15,7 @@ RESET_NS      = 50
 START_NS      = 400
 RUN_ON_TIME   = 8
 MAX_STEP_PS   = 20
+KNEE_LAG_S    = 0.5e-9
 SAVED         = ("ant_p ant_n done range_err hold code0 code1 code2 code3 code4 code5 "
                  "l.xdut.xcoil.l_half_p#branch l.xdut.xcoil.l_half_n#branch")
 
@@ -102,9 +103,13 @@ def search_and_run(session, corner):
                         start=on_start(RUN_ON_TIME))
     knees = measure.ramp_knees(time, tail, on_start(RUN_ON_TIME) - 5e-9, on_end(RUN_ON_TIME))
     t_break, i_break, t_end, i_end, fast, slow = knees
+    # The knee finder marks the break half its slope window late.
+    last = measure.slope_before(time, tail, t_break - KNEE_LAG_S)
     print(f"run on-time: break at {(t_break - on_start(RUN_ON_TIME)) * 1e9:.1f} ns, "
           f"slow segment {1e9 * (t_end - t_break):.1f} ns, fast {fast * 1e-6:.3f} mA/ns, "
           f"slow {slow * 1e-6:.4f} mA/ns, ratio {fast / slow:.1f}")
+    print(f"run on-time: fast over the last mA before the break {last * 1e-6:.3f} mA/ns, "
+          f"slope ratio {last / slow:.1f}")
     return code, i_break, i_end
 
 
