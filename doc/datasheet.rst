@@ -111,7 +111,7 @@ hand-written subcircuit in ``spice/``.
    * - rudq_bias
      - NMOS diode on iref, mirrors to every block behind power-down switches
        that leave the gate lines biased
-     - settles to 1% in under 30 ns after pd falls
+     - settles to 1% in under 35 ns after pd falls
 
 4. Operation
 ============
@@ -179,9 +179,11 @@ simulated yet and is listed in ``signoff/pending``.
 --------------
 
 pd opens the output branches of the bias block and leaves its gate lines
-biased, so the quench and detector currents return within 30 ns of pd
-falling. The DAC's branch stays on through pd, because its gate line of
-4.3 pF took 0.46 µs to recover, so about 70 µA still flows in power-down. The search logic sees pd asynchronously: a running search is
+biased, so the quench and detector currents return within 35 ns of pd
+falling. The DAC's branch stays on through pd, because its gate line (then
+4.3 pF) took 0.46 µs to recover, so about 50 µA still flows in power-down.
+The DAC's three offset units sit on the quench's pfet line and return with
+it. The search logic sees pd asynchronously: a running search is
 aborted and the previous code restored. pd never changes a finished code, so
 a burst after power-down needs no new search at unchanged conditions.
 
