@@ -221,6 +221,7 @@ foreach dac_code 0 63
   let f_lo = i_sw - 1
   let t_flo = bad
   meas tran t_flo when tail=$&f_lo rise=1 td=$&ton
+  * code 0 breaks near 1 mA, so its span starts at 5% of the switch current
   if t_flo = bad
     let f_lo = 0.05*i_sw
     meas tran t_flo when tail=$&f_lo rise=1 td=$&ton
@@ -236,7 +237,6 @@ end
 echo "break_code0_ma = $brk_0"
 echo "break_code32_ma = $brk_32"
 echo "break_code63_ma = $brk_63"
-echo "slope_ratio_code0 = $ratio_0"
 echo "slope_ratio_code63 = $ratio_63"
 let lsb = 1e3*($brk_63 - $brk_0)/63
 echo "dac_lsb_ua = $&lsb"
