@@ -73,9 +73,13 @@ Below a breakpoint of about 2 mA the ratio cannot be read this way. At
 ff_cold and code 8 the fast segment lasts about 5 ns, a few mirror time
 constants at these currents, so the tail reaches only about 1 mA at the
 switch against 1.63 mA of static breakpoint and makes up the rest in the
-first 4 ns of the slow segment. Onset at ff_cold lies in this range. Open:
-the onset bench's reading at the searched code decides whether a faster
-mirror input is still needed there.
+first 4 ns of the slow segment. Onset at ff_cold lies in this range.
+
+The onset bench now also prints the ratio by this definition at the
+searched code. At tt it searched code 10 (breakpoint 2.04 mA, onset
+2.67 mA) and read 23.4, while the knee finder's own ratio, whose fast slope
+is the 98th percentile of the whole on-time, read 46.7. Open: the macro's
+ratio at the other corners, ff_cold first.
 
 1.4 Clamp shorter than budget
 -----------------------------
