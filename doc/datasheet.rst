@@ -92,14 +92,15 @@ hand-written subcircuit in ``spice/``.
        coupling 0.89 pF
    * - rudq_quench
      - ramp MIM reset to a pedestal, 25 + 1 unit current sinks (I_fast and
-       I_slow), degenerated V-to-I subtracting from a 26-unit I_max source
-       into the tail mirror input, continuous-time comparator against vbrk,
-       one-shot ending the slow window, hold gating
-     - V-to-I 16.5 mA/V of tail, slow window about 90 ns
+       I_slow), degenerated V-to-I subtracting from a 56-unit I_max source
+       into a mirror input of two tail units, continuous-time comparator
+       against vbrk, one-shot ending the slow window, hold gating
+     - V-to-I 16.5 mA/V of tail, slow window about 90 ns, I_max about
+       12.5 mA
    * - rudq_dac
-     - 6-bit binary current DAC of 133 singly drawn units into a replica of
-       the V-to-I, giving vbrk
-     - about 95 µA of breakpoint a code, 1.13 mA to 7.17 mA at tt
+     - 6-bit binary current DAC of 80 singly drawn units into a replica of
+       the V-to-I, giving vbrk, with an offset of three I_max source units
+     - about 105 µA of breakpoint a code, 1.00 mA to 7.59 mA at tt
    * - rudq_det
      - NMOS peak followers on the tank against their own idle level,
        sampled on a capacitor in the off-time and lifted by a capacitor
@@ -110,7 +111,7 @@ hand-written subcircuit in ``spice/``.
    * - rudq_bias
      - NMOS diode on iref, mirrors to every block behind power-down switches
        that leave the gate lines biased
-     - settles to 1% in under 30 ns after pd falls
+     - settles to 1% in under 35 ns after pd falls
 
 4. Operation
 ============
@@ -141,13 +142,13 @@ gives the typical waveform, in tail current.
      - fast slope / 25
      - about 90 ns from the comparator trip
    * - fast again
-     - to I_max, about 11.7 mA
+     - to I_max, about 12.5 mA
      - fast slope
      - about 25 ns
    * - clamp
      - I_max
      - 0
-     - about 47 ns, covering the last 20 ns
+     - about 45 ns, covering the last 20 ns
 
 4.2 Trim
 --------
@@ -178,9 +179,11 @@ simulated yet and is listed in ``signoff/pending``.
 --------------
 
 pd opens the output branches of the bias block and leaves its gate lines
-biased, so the quench and detector currents return within 30 ns of pd
-falling. The DAC's branch stays on through pd, because its gate line of
-4.3 pF took 0.46 µs to recover, so about 70 µA still flows in power-down. The search logic sees pd asynchronously: a running search is
+biased, so the quench and detector currents return within 35 ns of pd
+falling. The DAC's branch stays on through pd, because its gate line (then
+4.3 pF) took 0.46 µs to recover, so about 50 µA still flows in power-down.
+The DAC's three offset units sit on the quench's pfet line and return with
+it. The search logic sees pd asynchronously: a running search is
 aborted and the previous code restored. pd never changes a finished code, so
 a burst after power-down needs no new search at unchanged conditions.
 
