@@ -33,13 +33,14 @@ CONTROL_LIMIT    = 25.0
 BOLTZMANN        = 1.380649e-23
 NOISE_STEP_PS    = 200
 NOISE_LEAD_NS    = 10
+INPUT_LEAD_NS    = 30
 
 # Step plan. The trapezoidal rule runs the tank slow by a known amount at a
-# fixed step, so the input is placed on the tank's simulated frequency of
-# each segment: the search at SEARCH_STEP, the bursts at BURST_STEP. The
-# off-times need only the bias and logic.
-BURST_STEP       = 40e-12
-SEARCH_STEP      = 50e-12
+# fixed step, so the input is placed on the tank's simulated frequency at
+# ON_STEP. With the co-simulated logic and the carrier both present ngspice
+# holds about 20 ps anyway, so a longer step saves nothing. The off-times
+# need only the bias and logic.
+ON_STEP          = 20e-12
 COARSE_STEP      = 500e-12
 STEP_LEAD_NS     = 5
 
@@ -107,16 +108,20 @@ def noise_samples(sigma, seed, windows):
 
 
 def step_plan():
-    windows = []
-    for index in range(LAST_ON_TIME + 1):
-        step = SEARCH_STEP if index < PD1_ON_TIME else BURST_STEP
-        windows.append((on_start(index) - STEP_LEAD_NS * 1e-9, on_end(index) + 2e-9, step))
+    windows = [(on_start(index) - STEP_LEAD_NS * 1e-9, on_end(index) + 2e-9, ON_STEP)
+               for index in range(LAST_ON_TIME + 1)]
     return StepPlan(COARSE_STEP, windows)
 
 
-def retune_time():
-    """Between the search and the bursts, in the off-time before the first release."""
-    return on_start(PD1_ON_TIME) - 0.5 * (QUENCH_PERIOD_NS - QUENCH_HIGH_NS) * 1e-9
+def input_windows():
+    """The input is on from INPUT_LEAD_NS before each on-time to its end.
+
+    In the off-time the tank is passive and forgets its state within a few
+    nanoseconds, so the input there sets nothing; with the co-simulated
+    logic present, a carrier in the off-time holds ngspice to 36 ps steps.
+    """
+    return [(on_start(index) - INPUT_LEAD_NS * 1e-9, on_end(index) + 2e-9)
+            for index in range(LAST_ON_TIME + 1)]
 
 
 def bench_body(code, true_frequency, temp_c, seed):
@@ -124,13 +129,12 @@ def bench_body(code, true_frequency, temp_c, seed):
     windows = [(on_start(index) - NOISE_LEAD_NS * 1e-9, on_end(index))
                for index in range(LAST_ON_TIME + 1)]
     noise = noise_samples(source_noise_rms(temp_c, true_frequency), seed, windows)
-    search = measure.trapezoidal_simulated_frequency(true_frequency, SEARCH_STEP)
-    bursts = measure.trapezoidal_simulated_frequency(true_frequency, BURST_STEP)
+    frequency = measure.trapezoidal_simulated_frequency(true_frequency, ON_STEP)
     body = (testbench.supplies(pd_text, ramp_ns=20)
             + testbench.bank_pins(code)
             + testbench.quench_clock(FIRST_ON_NS)
-            + testbench.antenna_source(testbench.EMF_75DBM, search, input_steps(), noise,
-                                       [(retune_time(), bursts)])
+            + testbench.antenna_source(testbench.EMF_75DBM, frequency, input_steps(), noise,
+                                       windows=input_windows())
             + testbench.logic(RESET_NS)
             + testbench.top())
     return body, release1, release2
@@ -199,9 +203,9 @@ def run(corner):
     session = testbench.open_session("trim", testbench.free_running_bench())
     trimmed = trim.run_in(session, corner, span=False)
     code, true_frequency = trimmed["bank_code"], trimmed["freq_ghz"] * 1e9
-    frequency = measure.trapezoidal_simulated_frequency(true_frequency, BURST_STEP)
-    print(f"bank code {code}, free-running {true_frequency / 1e9:.4f} GHz, bursts fitted at "
-          f"{frequency / 1e9:.4f} GHz (the tank's frequency at a {BURST_STEP * 1e12:.0f} ps step)")
+    frequency = measure.trapezoidal_simulated_frequency(true_frequency, ON_STEP)
+    print(f"bank code {code}, free-running {true_frequency / 1e9:.4f} GHz, input at "
+          f"{frequency / 1e9:.4f} GHz (the tank's frequency at a {ON_STEP * 1e12:.0f} ps step)")
 
     seed = int(corner.seed or 1)
     body, release1, release2 = bench_body(code, true_frequency, corner.temp, seed)

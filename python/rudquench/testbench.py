@@ -115,22 +115,21 @@ rant_n   ant_n    0        50
 """
 
 
-def antenna_source(emf, frequency, steps=(), noise=None, retunes=()):
+def antenna_source(emf, frequency, steps=(), noise=None, windows=()):
     """100 ohm differential source whose phase steps by (time, degrees) in steps.
 
-    retunes holds (time, frequency) where the carrier moves with its phase
-    kept. noise is (times, volts) of seeded samples in series with the
-    source, or None. All go in as expressions of time, which set no
-    breakpoints, so the coarse steps between on-times are not cut.
+    noise is (times, volts) of seeded samples in series with the source, or
+    None. windows, where given, are the (start, stop) times in which the
+    carrier is on; its phase runs on between them. All go in as expressions
+    of time, which set no breakpoints, so the coarse steps between on-times
+    are not cut.
     """
     carrier = f"{frequency:.9g}*time"
-    previous = frequency
-    for time, new in retunes:
-        carrier += f" + {new - previous:.9g}*(time-{time:.6e})*u(time-{time:.6e})"
-        previous = new
     phase = " + ".join(f"{degrees:.6g}*u(time-{time:.6e})" for time, degrees in steps) or "0"
+    gate = " + ".join(f"(u(time-{start:.6e})-u(time-{stop:.6e}))" for start, stop in windows)
+    amplitude = f"{emf:.6g}*({gate})" if windows else f"{emf:.6g}"
     lines = ["* antenna, 100 ohm differential source with phase steps",
-             f"bemf     ant_emf_p ant_emf_n  v = {emf:.6g}*cos(2*pi*({carrier})"
+             f"bemf     ant_emf_p ant_emf_n  v = {amplitude}*cos(2*pi*({carrier})"
              f" + (pi/180)*({phase}))"]
     if noise is None:
         lines.append("vnoise   ant_emf_n ant_mid  dc 0")
