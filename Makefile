@@ -2,15 +2,16 @@
 # Makefile   build, simulate and sign off the Rudquench macro
 # ============================================================================
 
-PYTHON   ?= python3
-SIGNOFF  ?= signoff
-CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-CORNER   ?= tt
+PYTHON      ?= python3
+SIGNOFF     ?= signoff
+CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER      ?= tt
 
-BLOCKS   := core_tank quench_ramp bias_settle det_threshold ctrl_cosim
-RUN      := build/signoff/rudquench/spec
+CROSSINGS   := ff_hot ff_cold_high ss_hot_low sf_hot sf_cold fs_hot fs_cold ss_cold_low ff_hot_low
+CROSS_DECKS := core_tank quench_ramp dac_transfer det_threshold bias_settle ctrl_cosim
+RUN         := build/signoff/rudquench/spec
 
-.PHONY: all setup rtl unit sim trim onset blocks plots test signoff pending clean
+.PHONY: all setup rtl unit sim trim onset blocks crossings plots test signoff pending clean
 
 all: rtl
 
@@ -46,14 +47,18 @@ trim: rtl
 onset: rtl
 	$(SIGNOFF) sim signoff/rudquench.toml onset --corner $(CORNER)
 
-# block testbenches at typical, one log each
-blocks: rtl
-	@mkdir -p build/blocks
-	@status=0; for bench in $(BLOCKS); do \
-	  echo "== $$bench"; \
-	  ngspice -b bench/$$bench.sp > build/blocks/$$bench.log 2>&1 || status=1; \
-	  grep -E "^[a-z_0-9]+ = " build/blocks/$$bench.log; \
-	done; exit $$status
+# block decks at typical, one log each under build/blocks/tt
+blocks: rtl build/corners/tt/corner.spice
+	$(PYTHON) bench/blocks.py --corners tt
+
+# crossed corners, each block's shortest deck, with the tt runs beside them
+crossings: rtl $(patsubst %,build/corners/%/corner.spice,tt $(CROSSINGS))
+	$(PYTHON) bench/blocks.py --corners tt $(CROSSINGS) --decks $(CROSS_DECKS) \
+	  --folder build/crossings --table build/crossings/table.rst
+
+# models, supply and temperature of one corner of bench/corners.txt
+build/corners/%/corner.spice: bench/corners.txt bench/corner.py
+	$(PYTHON) bench/corner.py $* build/corners/$*
 
 # datasheet curves, from the typical runs of the last signoff run
 plots:

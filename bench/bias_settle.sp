@@ -4,13 +4,12 @@ Rudquench bias outputs settling after power-down
 * bias_settle.sp   bias currents after a power-down pulse
 * ============================================================================
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include $RUDQ_CORNER/corner.spice
 .include spice/rudq_bias.sp
 .include spice/rudq_dac.sp
 .include spice/rudq_quench.sp
 
-.param vsup = 1.8
-.temp 27
+.param vsup = {corner_vdd}
 .option method=gear
 
 * ----------------------------------------------------------------------------

@@ -6,14 +6,13 @@ Rudquench core and coil, frequency, port power and onset
 * ============================================================================
 * Circuit
 * ============================================================================
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include $RUDQ_CORNER/corner.spice
 .include spice/rudq_coil.sp
 .include spice/rudq_core.sp
 
-.param supply = 1.8
+.param supply = {corner_vdd}
 .param iref   = 250u
 .param code4 = 0 code3 = 0 code2 = 0 code1 = 0 code0 = 0
-.temp 27
 
 vdd       vdd    0      {supply}
 vtail     vdd    ctap   0
@@ -179,7 +178,7 @@ foreach tail_step 2.0 2.25 2.5 2.75 3.0 3.25 3.5 3.75 4.0 4.25 4.5 4.75 5.0 5.25
   reset
   op
   let tail_now = i(vtail)
-  let gmid_now = @m.xcore.xpair_p.msky130_fd_pr__nfet_01v8[gm] / @m.xcore.xpair_p.msky130_fd_pr__nfet_01v8[id]
+  let gmid_now = @m.xcore.xpair_p1.msky130_fd_pr__nfet_01v8[gm] / @m.xcore.xpair_p1.msky130_fd_pr__nfet_01v8[id]
   set i_now = "$&tail_now"
   set gmid = "$&gmid_now"
   ac lin 121 1.9g 3.1g

@@ -3,10 +3,10 @@ Rudquench ctrl_cosim: breakpoint search through d_cosim
 * ctrl_cosim.sp   rudq_ctrl search co-simulated against bench onset
 * ============================================================================
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include $RUDQ_CORNER/corner.spice
 
 .option noinit
-.param supply = 1.8
+.param supply = {corner_vdd}
 .param onset_code = 40
 
 * ============================================================================

@@ -4,15 +4,14 @@ Rudquench breakpoint DAC transfer, linearity and settling
 * dac_transfer.sp   static transfer and code-step settling of rudq_dac
 * ============================================================================
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include $RUDQ_CORNER/corner.spice
 .include spice/rudq_bias.sp
 .include spice/rudq_dac.sp
 
 * Mismatch samples replace the .lib line with the continuous models of the
 * kit, MC_MM_SWITCH=1 and a fixed .option seed, whose draw reset keeps.
 
-.param vsup = 1.8
-.temp 27
+.param vsup = {corner_vdd}
 .option method=gear
 
 * ----------------------------------------------------------------------------

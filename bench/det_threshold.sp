@@ -3,13 +3,12 @@ Rudquench det_threshold: onset threshold, delays and supply current
 * det_threshold.sp   rudq_det threshold sweep and strobe timing
 * ============================================================================
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include $RUDQ_CORNER/corner.spice
 .include spice/rudq_det.sp
 
 .option noinit
-.temp 27
 
-.param supply    = 1.8
+.param supply    = {corner_vdd}
 .param freq      = 2.44g
 .param period    = 600n
 .param amp_first = 0.06
@@ -178,6 +177,13 @@ let track_residue_mv = (track_level - idle_level) * 1000
 let onset_idle = -1
 meas tran onset_idle find v(onset) at=5.35e-6
 
+* flag after the idle first cycle
+let onset_first_idle = -1
+meas tran onset_first_idle find v(onset) at=560n
+if onset_first_idle < -0.5
+  let failed = failed + 1
+end
+
 * clk_ctrl after quench falling
 let clk_quench = -1
 let clk_rise = -1
@@ -210,6 +216,7 @@ echo "threshold_mv = $&threshold_mv"
 echo "threshold_dbm = $&threshold_dbm"
 echo "onset_delay_ns = $&onset_delay_ns"
 echo "clear_delay_ns = $&clear_delay_ns"
+echo "onset_first_idle = $&onset_first_idle"
 echo "onset_after_idle = $&onset_idle"
 echo "settle_ns = $&settle_ns"
 echo "track_residue_mv = $&track_residue_mv"

@@ -4,15 +4,14 @@ Rudquench quench generator, breakpoint DAC and bias at the tail mirror
 * quench_ramp.sp   tail current of the dual-slope quench
 * ============================================================================
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include $RUDQ_CORNER/corner.spice
 .include spice/rudq_bias.sp
 .include spice/rudq_dac.sp
 .include spice/rudq_quench.sp
 
-.param vsup = 1.8
+.param vsup = {corner_vdd}
 .param code = 32
 .param hold = 0
-.temp 27
 .option method=gear
 
 * ----------------------------------------------------------------------------

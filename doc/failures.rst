@@ -169,3 +169,28 @@ steps, which halved the simulated time per minute. The samples are now held
 for 200 ps, with their variance raised by the sinc² loss at the carrier so
 that the density there is still 4kTR (a unit test checks it by periodogram),
 and the bench's limit is 45 minutes. The ff_cold run takes 30 minutes in CI.
+
+2.7 Block decks tied to one kit path and corner
+-----------------------------------------------
+
+Every block deck named the kit by its install path (``/opt/pdk``) and held
+the typical corner, 1.8 V and 27 C in its own lines, so the decks could not
+run on a machine whose kit lies elsewhere, nor at any other corner. The kit's
+``sky130.lib.spice`` has no section that crosses a process with a
+resistor and capacitor corner: tt, ss, ff, sf and fs carry nominal res/cap,
+and ll, hh, hl and lh carry tt devices. Two ``.lib`` lines would load the
+models twice. ``bench/corner.py`` now writes ``build/corners/NAME/corner.spice``
+(and ``corner_mm.spice`` with mismatch) from the process section with its
+res/cap files swapped, paths under ``$PDK_ROOT``, plus ``corner_vdd`` and
+``.temp``. Every deck includes ``$RUDQ_CORNER/corner.spice`` and stops with
+an error when the variable or the file is missing.
+
+2.8 Core deck's gm/ID probe lost with the split pair
+----------------------------------------------------
+
+When the pair was split into six units a side, ``bench/core_tank.sp`` still
+probed ``xpair_p``. Every onset point printed ngspice errors, onset_gm_id
+read 0, and the deck still reported ``failures = 0``, because the probe was
+not counted. It now probes ``xpair_p1``, and ``bench/blocks.py`` fails a run
+on any error line that ngspice prints, besides its exit status and the
+deck's own failure count.

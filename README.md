@@ -69,6 +69,19 @@ Two commands do all set-up and work on a fresh machine with the tools below:
 `make trim` and `make onset` run the other two benches at one corner
 (`CORNER=ss_hot`, for example).
 
+`make blocks` runs every block deck in `bench/` at the typical corner and
+fails when a deck fails or prints a failure. `make crossings` runs each
+block's shortest deck at the crossed corners of `bench/corners.txt` and
+judges the blocks against their needs in the macro (`doc/crossings.rst`).
+Neither is part of CI. The decks take the kit from `$PDK_ROOT` and the
+corner from `$RUDQ_CORNER`, a folder that holds the generated
+`corner.spice` (models, `corner_vdd` and `.temp`), so a single deck runs as
+
+```
+make build/corners/ss_hot/corner.spice
+RUDQ_CORNER=build/corners/ss_hot ngspice -b bench/quench_ramp.sp
+```
+
 The project needs `signoff`, the sign-off command installed on the machine,
 with ngspice 45 (shared library included), Verilator and the SKY130 PDK under
 `$PDK_ROOT`. Only `SIGNOFF PASS`, the last line of `signoff run`, is signed
@@ -81,8 +94,8 @@ off. Every figure that is not met yet, and every part not built yet, stands in
 |---|---|
 | `spice/` | one block a file, the coil model and the analog top `rudquench.sp` |
 | `rtl/` | the search logic `rudq_ctrl.sv`, its co-simulation wrapper and build script |
-| `bench/` | block testbenches (plain ngspice decks) and the drivers of the command benches |
+| `bench/` | block testbenches (plain ngspice decks), their corner table and runner, and the drivers of the command benches |
 | `python/rudquench/` | trim procedure, command benches, measurements and the ngspice session |
 | `tests/` | unit tests of the measurements, `faults/` with the planted faults |
 | `signoff/` | the configuration, the locked limits and `pending` |
-| `doc/` | datasheet, plan review and design failures |
+| `doc/` | datasheet, plan review, crossed corners and design failures |
