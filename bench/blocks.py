@@ -31,10 +31,15 @@ def run_deck(deck, corner, folder):
     with log.open("w") as output:
         status = subprocess.call(["ngspice", "-b", f"bench/{deck}.sp"], cwd=ROOT,
                                  stdout=output, stderr=subprocess.STDOUT, env=environment)
-    seconds = time.monotonic() - start
+    return read_log(deck, corner, log, status, time.monotonic() - start)
 
+
+def read_log(deck, corner, log, status, seconds):
     figures = {}
     errors = []
+    if not log.is_file():
+        return dict(deck=deck, corner=corner, figures=figures, errors=["no log"],
+                    seconds=seconds, log=log)
     for line in log.read_text(errors="replace").splitlines():
         match = FIGURE.match(line)
         if match:
@@ -55,10 +60,14 @@ def run_deck(deck, corner, folder):
                 seconds=seconds, log=log)
 
 
-def run_all(decks, corners, folder, jobs):
+def run_all(decks, corners, folder, jobs, from_logs=False):
     pairs = [(deck, corner) for corner in corners for deck in decks]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = [pool.submit(run_deck, deck, corner, folder) for deck, corner in pairs]
+        if from_logs:
+            futures = [pool.submit(read_log, deck, corner, folder / corner / f"{deck}.log", 0, 0)
+                       for deck, corner in pairs]
+        else:
+            futures = [pool.submit(run_deck, deck, corner, folder) for deck, corner in pairs]
         results = {}
         for future in futures:
             result = future.result()
@@ -87,7 +96,7 @@ def port_power_at_clamp(core, quench):
 
 def onset_codes(core, quench):
     needed = {"break_code0_ma", "break_code63_ma"}
-    if "onset_ma" not in core or not needed <= quench.keys():
+    if core.get("onset_ma", 0) <= 0 or not needed <= quench.keys():
         return math.nan
     lsb = (quench["break_code63_ma"] - quench["break_code0_ma"]) / 63
     return (core["onset_ma"] - quench["break_code0_ma"]) / lsb
@@ -106,6 +115,7 @@ CHECKS = [
     ("core",   "core_tank",     "span_pct",          "%",     lambda x: x >= 10,   "at least 10"),
     ("core",   "core_tank",     "f_code0_ghz",       "GHz",   None,                ""),
     ("core",   "core_tank",     "f_code31_ghz",      "GHz",   None,                ""),
+    ("core",   "core_tank",     "near_code",         "",      None,                ""),
     ("core",   "derived",       "pout_clamp_dbm",    "dBm",   lambda x: x >= 0,    "at least 0 at I_max"),
     ("core",   "core_tank",     "onset_ma",          "mA",    None,                ""),
     ("core",   "derived",       "onset_code",        "codes", lambda x: DAC_MARGIN_CODES <= x < 63,
@@ -122,8 +132,8 @@ CHECKS = [
     ("dac",    "dac_transfer",  "tail63_ma",         "mA",    None,                ""),
     ("dac",    "dac_transfer",  "settle_ns",         "ns",    lambda x: x < 400,   "below 400"),
     ("det",    "det_threshold", "threshold_mv",      "mV",    lambda x: x < 235,   "found below 235"),
-    ("det",    "det_threshold", "onset_first_idle",  "",      lambda x: x < 0.9,   "low"),
-    ("det",    "det_threshold", "onset_after_idle",  "",      lambda x: x < 0.9,   "low"),
+    ("det",    "det_threshold", "onset_first_idle",  "V",     lambda x: x < 0.9,   "below 0.9"),
+    ("det",    "det_threshold", "onset_after_idle",  "V",     lambda x: x < 0.9,   "below 0.9"),
     ("det",    "det_threshold", "clk_delay_ns",      "ns",    None,                ""),
     ("bias",   "bias_settle",   "settle_ns",         "ns",    lambda x: x <= 100,  "at most 100"),
     ("bias",   "bias_settle",   "ib_det_ua",         "µA",    None,                ""),
@@ -148,7 +158,7 @@ def judge(results, corners, decks):
             if deck != "derived" and deck not in decks:
                 continue
             value = figures.get(deck, {}).get(name)
-            table[corner, name] = value
+            table[corner, deck, name] = value
             if test is None:
                 continue
             if value is None:
@@ -171,6 +181,10 @@ def cell(value, test):
     return text
 
 
+TITLES = {"core": "Core and coil", "quench": "Quench generator", "dac": "Breakpoint DAC",
+          "det": "Onset detector", "bias": "Bias", "ctrl": "Search logic"}
+
+
 def write_table(path, table, corners, decks):
     lines = []
     for block in dict.fromkeys(check[0] for check in CHECKS):
@@ -178,15 +192,17 @@ def write_table(path, table, corners, decks):
                 if check[0] == block and (check[1] == "derived" or check[1] in decks)]
         if not rows:
             continue
-        lines += [f"{block}", "", ".. list-table::", "   :header-rows: 1", "",
+        lines += [f".. list-table:: {TITLES[block]} (schematic)", "   :header-rows: 1", "",
                   "   * - Corner"]
-        for _, _, name, unit, _, words in rows:
-            heading = name + (f" ({unit})" if unit else "")
-            lines.append(f"     - {heading}" + (f" [{words}]" if words else ""))
+        for _, _, name, unit, _, _ in rows:
+            lines.append(f"     - {name}" + (f" ({unit})" if unit else ""))
+        lines.append("   * - required")
+        for _, _, _, _, _, words in rows:
+            lines.append(f"     - {words}" if words else "     -")
         for corner in corners:
             lines.append(f"   * - {corner}")
-            for _, _, name, _, test, _ in rows:
-                lines.append(f"     - {cell(table.get((corner, name)), test)}")
+            for _, deck, name, _, test, _ in rows:
+                lines.append(f"     - {cell(table.get((corner, deck, name)), test)}")
         lines.append("")
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines))
@@ -204,10 +220,13 @@ def main():
     parser.add_argument("--folder", type=Path, default=ROOT / "build" / "blocks")
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--table", type=Path)
+    parser.add_argument("--from-logs", action="store_true",
+                        help="judge the logs of an earlier run without simulating")
     arguments = parser.parse_args()
 
     start = time.monotonic()
-    results = run_all(arguments.decks, arguments.corners, arguments.folder, arguments.jobs)
+    results = run_all(arguments.decks, arguments.corners, arguments.folder, arguments.jobs,
+                      arguments.from_logs)
     failed = [result for result in results.values() if result["errors"]]
 
     if arguments.table:

@@ -120,17 +120,20 @@ echo "span_pct = $&span_pct"
 echo "lsb_mid_mhz = $&lsb_mid_mhz"
 
 * ============================================================================
-* Port power at 9.3 mA
+* Port power at the code nearest 2.440 GHz
 * ============================================================================
-* This and the rest run at whichever of codes 15 and 16 is nearer 2.440 GHz.
-let near15 = abs($f_code15 - 2.44) lt abs($f_code16 - 2.44)
-if near15
-  set near_code = 15
-  set pout_12ma = $p_code15
-else
-  set near_code = 16
-  set pout_12ma = $p_code16
+* This and the rest run at the code nearest 2.440 GHz, placed from the reads
+* at codes 15 and 16 with the bank taken as linear in 1/f^2. A resistor or
+* capacitor corner moves that code well away from 15, and the tank loss and
+* onset move with the frequency.
+let code_near = 15 + floor((1 / 2.44^2 - 1 / $f_code15^2) / (1 / $f_code16^2 - 1 / $f_code15^2) + 0.5)
+if code_near < 0
+  let code_near = 0
 end
+if code_near > 31
+  let code_near = 31
+end
+set near_code = "$&code_near"
 let bit4 = floor($near_code / 16)
 let bit3 = floor($near_code / 8) - 2 * floor($near_code / 16)
 let bit2 = floor($near_code / 4) - 2 * floor($near_code / 8)
@@ -141,8 +144,30 @@ alterparam code3 = $&bit3
 alterparam code2 = $&bit2
 alterparam code1 = $&bit1
 alterparam code0 = $&bit0
+alterparam iref = $iref12
+reset
+tran 20p 150n 0 20p
+let vtank = v(tank_p) - v(tank_n)
+let vport = v(ant_p) - v(ant_n)
+let period80 = 0
+let port_max = 0
+meas tran period80 trig vtank val=0 rise=1 td=105n targ vtank val=0 rise=81 td=105n
+meas tran port_max max vport from=110n to=150n
+meas tran port_min min vport from=110n to=150n
+if (period80 = 0) | (port_max = 0)
+  echo "error: no oscillation at code $near_code"
+  set failures = 1
+  let period80 = 1
+end
+let f_near = 80 / period80 / 1e9
+let pout = 10 * log10(((port_max - port_min) / 2)^2 / 200 / 1m)
 echo "near_code = $near_code"
-echo "pout_12ma_dbm = $pout_12ma"
+echo "f_near_ghz = $&f_near"
+echo "pout_12ma_dbm = $&pout"
+
+* ============================================================================
+* Port power at 9.3 mA
+* ============================================================================
 
 let iref_9ma = $iref12 * 9.3 / 12
 alterparam iref = $&iref_9ma
@@ -166,13 +191,14 @@ echo "tail_9p3ma_ma = $&tail_ma"
 * Onset
 * ============================================================================
 * The net differential conductance is read where the small-signal tank
-* admittance is real, at DC points from 2.0 mA to 6.0 mA of tail current.
+* admittance is real, at DC points from 0.75 mA to 7.0 mA of tail current,
+* which holds onset from sf and ff at -40 C to ss at 85 C.
 set onset = 0
 set onset_gmid = 0
 set g_last = 0
 set i_last = 0
 set gmid_last = 0
-foreach tail_step 2.0 2.25 2.5 2.75 3.0 3.25 3.5 3.75 4.0 4.25 4.5 4.75 5.0 5.25 5.5 5.75 6.0
+foreach tail_step 0.75 1.0 1.25 1.5 1.75 2.0 2.25 2.5 2.75 3.0 3.25 3.5 3.75 4.0 4.25 4.5 4.75 5.0 5.25 5.5 5.75 6.0 6.25 6.5 6.75 7.0
   let iref_step = $iref12 * $tail_step / 12
   alterparam iref = $&iref_step
   reset
@@ -206,7 +232,7 @@ end
 let onset_ma = $onset * 1000
 let onset_gm_id = $onset_gmid
 if onset_ma = 0
-  echo "error: no onset between 2 mA and 6 mA"
+  echo "error: no onset between 0.75 mA and 7 mA"
   set failures = 1
 end
 echo "onset_ma = $&onset_ma"

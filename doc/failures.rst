@@ -194,3 +194,23 @@ read 0, and the deck still reported ``failures = 0``, because the probe was
 not counted. It now probes ``xpair_p1``, and ``bench/blocks.py`` fails a run
 on any error line that ngspice prints, besides its exit status and the
 deck's own failure count.
+
+2.9 Onset below the core deck's sweep at sf_cold
+------------------------------------------------
+
+At sf, 1.89 V and -40 C the core deck found no onset, because the net tank
+conductance was already negative at 2.0 mA, the lowest point of its sweep.
+The sweep now runs from 0.75 mA to 7.0 mA of tail current, which also holds
+the 6.3 mA onset seen at ss_hot on the whole macro.
+
+2.10 Core deck read at the wrong bank code off typical
+------------------------------------------------------
+
+The core deck took port power and onset at code 15 or 16, whichever was
+nearer 2.440 GHz. At the capacitor corners the trimmed code lies near 8
+(high) or 21 (low), so the deck read 90 to 150 MHz away from 2.440 GHz,
+where the coil's parallel loss is another, and its onset was off by up to
+0.12 mA (2.95 mA against 3.07 mA at ss_hot_low). The deck now places the code nearest 2.440 GHz from its reads at
+codes 15 and 16, with the bank taken as linear in 1/f², and runs a read of
+its own there (2.4307 GHz at code 14 at typical, 2.4346 GHz at code 22 at
+ss_cold_low).
