@@ -19,10 +19,10 @@ None of these runs is part of the sign-off or of CI.
 1. Corners
 ==========
 
-The crossings below were run besides the typical corner. The first seven
-are fixed by the specification's ranges. The last two were added because
-they combine the least MIM capacitance with the lowest supply, which no
-sign-off corner does.
+The table gives the crossings, which were run beside the typical corner.
+The seven after tt are the crossings that the specification's ranges call
+for. The last two were added because they combine the least MIM capacitance
+and resistance with the lowest supply, which no sign-off corner does.
 
 .. list-table::
    :header-rows: 1
