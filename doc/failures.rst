@@ -247,8 +247,6 @@ for 200 ps, with their variance raised by the sinc² loss at the carrier so
 that the density there is still 4kTR (a unit test checks it by periodogram),
 and the bench's limit is 45 minutes. The ff_cold run takes 30 minutes in CI.
 
-3. Layout
-=========
 
 3.1 Gate contacts alternating on the pair
 -----------------------------------------
@@ -284,3 +282,102 @@ The first DRC run reported 82 metal1 areas under 0.083 um² at the single
 gate pads that were left unconnected on the clamps and inverters. The clamp
 gates are now strapped to the switch gate bars at both ends, and the
 inverter pads that carry no strap are extended.
+=======
+2.7 Block decks tied to one kit path and corner
+-----------------------------------------------
+
+Every block deck named the kit by its install path (``/opt/pdk``) and held
+the typical corner, 1.8 V and 27 C in its own lines, so the decks could not
+run on a machine whose kit lies elsewhere, nor at any other corner. The kit's
+``sky130.lib.spice`` has no section that crosses a process with a
+resistor and capacitor corner: tt, ss, ff, sf and fs carry nominal res/cap,
+and ll, hh, hl and lh carry tt devices. Two ``.lib`` lines would load the
+models twice. ``bench/corner.py`` now writes ``build/corners/NAME/corner.spice``
+(and ``corner_mm.spice`` with mismatch) from the process section with its
+res/cap files swapped, paths under ``$PDK_ROOT``, plus ``corner_vdd`` and
+``.temp``. Every deck includes ``$RUDQ_CORNER/corner.spice`` and stops with
+an error when the variable or the file is missing.
+
+2.8 Core deck's gm/ID probe lost with the split pair
+----------------------------------------------------
+
+When the pair was split into six units a side, ``bench/core_tank.sp`` still
+probed ``xpair_p``. Every onset point printed ngspice errors, onset_gm_id
+read 0, and the deck still reported ``failures = 0``, because the probe was
+not counted. It now probes ``xpair_p1``, and ``bench/blocks.py`` fails a run
+on any error line that ngspice prints, besides its exit status and the
+deck's own failure count.
+
+2.9 Onset below the core deck's sweep at sf_cold
+------------------------------------------------
+
+At sf, 1.89 V and -40 C the core deck found no onset, because the net tank
+conductance was already negative at 2.0 mA, the lowest point of its sweep.
+The sweep now runs from 0.75 mA to 7.0 mA of tail current, which also holds
+the 6.3 mA onset seen at ss_hot on the whole macro.
+
+2.10 Core deck read at the wrong bank code off typical
+------------------------------------------------------
+
+The core deck took port power and onset at code 15 or 16, whichever was
+nearer 2.440 GHz. At the capacitor corners the trimmed code lies near 8
+(high) or 21 (low), so the deck read 90 to 150 MHz away from 2.440 GHz,
+where the coil's parallel loss is another, and its onset was off by up to
+0.12 mA (2.95 mA against 3.07 mA at ss_hot_low). The deck now places the code nearest 2.440 GHz from its reads at
+codes 15 and 16, with the bank taken as linear in 1/f², and runs a read of
+its own there (2.4307 GHz at code 14 at typical, 2.4346 GHz at code 22 at
+ss_cold_low).
+
+2.11 Frequency read slow by the trapezoidal rule
+------------------------------------------------
+
+Every free-running frequency was read at a 20 ps step, at which the
+trapezoidal rule runs an LC tank slow by tan⁻¹(ωh/2)/(ωh/2): 27, 18 and
+13 MHz at codes 0, 15 and 31 against a 2.5 ps reference at tt. The held code
+at ff_cold then ran about 19 MHz above its printed figure. Reads now run at a
+fixed 20 ps step, checked point by point, and are corrected with
+f = tan(π f_n h)/(π h), which leaves 0.73, 0.36 and 0.19 MHz against the
+reference (``make freq-step``). The bank unit was widened from 5.75 to
+5.9 µm, so code 31 sits 11 MHz below the bank_bottom limit on the
+extracted core.
+
+Benches that drive the tank at a chosen step place the input on the tank's
+simulated frequency at that step, atan(π f h)/(π h), so input and tank stay
+on one frequency in the simulation.
+
+2.12 Run time of the whole-macro transients
+-------------------------------------------
+
+The burst and onset runs reached their limits in a loaded run. A step plan
+set through the shared library's step callback (``ngSpice_Init_Sync``)
+clips the step to a fixed value inside on-times and lets it grow outside.
+Two findings limited the gain. First, with the search logic co-simulated,
+ngspice takes about 36 ps steps through the whole off-time and rejects one
+step in three, whatever the clip, trtol or the bridges' delays: one quench
+period took 23,990 points and 268 s against 11,567 points and 128 s with
+the logic's outputs held static. The input bridges alone show it, a bridge
+in a small deck does not, and its cause was not found. Second, inside an
+on-time the step stays near 20 ps whatever the clip while the logic is
+present. The onset bench therefore runs the search as single on-times with
+the trial code on the DAC pins (the successive approximation of the RTL,
+checked against rtl/rudq_ctrl.sv in Icarus at every threshold), and the
+burst bench keeps the co-simulation.
+
+With a step callback, ngspice trims its last step short of the final time
+and can stall there with a timestep too small. Every transient runs two
+coarse steps past its stop, and only a stall after the stop is taken as its
+end.
+
+2.13 Onset bench probing device names
+-------------------------------------
+
+The onset bench read ``@c.xdut.xcore...`` capacitor values for its same-chip
+check and for the de-embedding of the coupling capacitors, which the flat,
+renumbered extracted core does not have. The same-chip check now compares DC
+values of top-level nets (iref, ib_det) across its analyses, and the tank
+conductance is read with the test current driven into the tank nodes, so
+nothing is de-embedded. The witness net is the bench's own iref net, since a
+port of the macro takes the name of the net it is connected to.
+
+3. Layout
+==
