@@ -248,41 +248,6 @@ that the density there is still 4kTR (a unit test checks it by periodogram),
 and the bench's limit is 45 minutes. The ff_cold run takes 30 minutes in CI.
 
 
-3.1 Gate contacts alternating on the pair
------------------------------------------
-
-The kit's generator puts a gate contact at only one end of each finger, top
-and bottom in turn, when the gate is shorter than 0.26 um. The pair's
-0.25 um fingers therefore had one contact each, against the strapping at
-both finger ends that the gate resistance estimate assumes. The pair is
-placed with ``min_allc 0.2``, which gives every finger a contact at both
-ends. The poly heads are then 0.21 um apart, exactly the poly spacing rule.
-
-3.2 Finger pitch of the 0.15 um devices
----------------------------------------
-
-The switch, clamp and inverter straps were first drawn at a finger pitch of
-0.44 um (gate length plus 0.29 um). The generator widens a 0.15 um finger to
-its minimum effective length of 0.185 um, so the pitch is 0.48 um. The clamp
-gate straps missed the switch gate bar, and LVS showed every clamp with a
-floating gate. The straps now use 0.48 um.
-
-3.3 Shared diffusion with the dummies
--------------------------------------
-
-Dummy fingers drawn in the same diffusion as the tail or the pair share
-their inner strip with a real source, so they are not wholly shorted and LVS
-keeps them as extra devices. The dummies are separate two-finger cells whose
-guard rings abut the array, with every strip and gate on vss.
-
-3.4 Minimum metal1 area at unused gate pads
--------------------------------------------
-
-The first DRC run reported 82 metal1 areas under 0.083 um² at the single
-gate pads that were left unconnected on the clamps and inverters. The clamp
-gates are now strapped to the switch gate bars at both ends, and the
-inverter pads that carry no strap are extended.
-=======
 2.7 Block decks tied to one kit path and corner
 -----------------------------------------------
 
@@ -379,5 +344,42 @@ conductance is read with the test current driven into the tank nodes, so
 nothing is de-embedded. The witness net is the bench's own iref net, since a
 port of the macro takes the name of the net it is connected to.
 
+
 3. Layout
-==
+=========
+
+3.1 Gate contacts alternating on the pair
+-----------------------------------------
+
+The kit's generator puts a gate contact at only one end of each finger, top
+and bottom in turn, when the gate is shorter than 0.26 um. The pair's
+0.25 um fingers therefore had one contact each, against the strapping at
+both finger ends that the gate resistance estimate assumes. The pair is
+placed with ``min_allc 0.2``, which gives every finger a contact at both
+ends. The poly heads are then 0.21 um apart, exactly the poly spacing rule.
+
+3.2 Finger pitch of the 0.15 um devices
+---------------------------------------
+
+The switch, clamp and inverter straps were first drawn at a finger pitch of
+0.44 um (gate length plus 0.29 um). The generator widens a 0.15 um finger to
+its minimum effective length of 0.185 um, so the pitch is 0.48 um. The clamp
+gate straps missed the switch gate bar, and LVS showed every clamp with a
+floating gate. The straps now use 0.48 um.
+
+3.3 Shared diffusion with the dummies
+-------------------------------------
+
+Dummy fingers drawn in the same diffusion as the tail or the pair share
+their inner strip with a real source, so they are not wholly shorted and LVS
+keeps them as extra devices. The dummies are separate two-finger cells whose
+guard rings abut the array, with every strip and gate on vss.
+
+3.4 Minimum metal1 area at unused gate pads
+-------------------------------------------
+
+The first DRC run reported 82 metal1 areas under 0.083 um² at the single
+gate pads that were left unconnected on the clamps and inverters. The clamp
+gates are now strapped to the switch gate bars at both ends, and the
+inverter pads that carry no strap are extended.
+=======
