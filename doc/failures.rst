@@ -382,4 +382,3 @@ The first DRC run reported 82 metal1 areas under 0.083 um² at the single
 gate pads that were left unconnected on the clamps and inverters. The clamp
 gates are now strapped to the switch gate bars at both ends, and the
 inverter pads that carry no strap are extended.
-=======
