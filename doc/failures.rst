@@ -96,10 +96,11 @@ every corner. Open: the budget of 50 ns at typical is not met.
 1.5 Tail headroom at ss_cold
 ----------------------------
 
-The tail node sits at 0.476 V at ss_cold with 12 mA, against 0.5 V in the
-budget. The pair's gate-source voltage at 6 mA a side, with the pair sized
-for gm/ID of about 8 at onset, sets it. The tail still carries its full
-current there. Open: a wider pair trades gm/ID at onset for headroom.
+The tail node sat at 0.476 V at ss_cold with 12 mA, against 0.5 V in the
+budget, set by the pair's gate-source voltage at 6 mA a side. Closed by the
+pair of 1.13: with 72 µm a side ``bench/core_tank.sp`` at ss_cold reads
+0.509 V at the operating point and at least 0.512 V while oscillating at
+12 mA (schematic core).
 
 1.6 StrongARM decision tied to the time step
 --------------------------------------------
@@ -192,6 +193,31 @@ clamp source. The held breakpoint at tt now spans 1.00 to 7.59 mA, 1.41 to
 7.57 mA at ss_hot and 0.72 to 7.43 mA at ff_cold. The quench and bias draw
 2.25 mW at tt against 1.28 mW before, most of it in the branches that were
 doubled in 1.3.
+
+1.13 Pair drawn as one long finger
+----------------------------------
+
+Each side of the pair was one 60 µm finger of 0.25 µm poly, about 11.6 kΩ of
+gate from end to end. Against its gate capacitance that is an ω R_g C_gs of
+1.5 to 5.9 at 2.44 GHz, which the kit's models (no gate resistance) and a
+capacitance-only extraction never show, and one finger cannot be drawn
+interdigitated. The pair is now 12 fingers of 6 µm a side, drawn as six
+2-finger units, contacted at both gate ends (about 96 Ω a finger, ω R_g C_gs
+about 0.02). The wider pair also lowers the gate-source voltage at the clamp,
+so the tail node rose by about 40 mV (0.603 V at tt with 12 mA).
+
+1.14 Tank wiring of the drawn core
+----------------------------------
+
+The first extraction of the drawn core put about 320 fF of wiring on each
+tank node (72 fF between the two, the rest to the switch nodes, vss and the
+antenna pins), about 0.2 pF across the tank. Code 0 fell from 2.79 GHz to
+2.62 GHz at tt, below the bank_top limit of 2.684 GHz, and the whole bank
+moved down by six codes. The fixed MIM pair, which sets the frequency and
+not the span, was cut from 16.3 to 14.7 µm a side to take the wiring's
+place. On the extracted core the tank bench then reads 2.803 and 2.183 GHz
+at codes 0 and 31 at tt.
+
 
 2. Benches
 ==========
