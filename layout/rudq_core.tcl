@@ -120,6 +120,7 @@ set bank_y    33.0
 set rail_vss  -46.0
 set rail_vdd  -33.0
 set bits {0 1 1 2 2 2 2 3 3 3 3 3 3 3 3 4 4 4 4 4 4 4 4 4 4 4 4 4 4 4 4}
+set rows [llength $bits]
 set bit_gap  {0 1 1 3 2 5 3 11 4 19}
 
 proc row_y {row} {
@@ -257,7 +258,7 @@ foreach x {-3.2 -1.6 0.0 1.6 3.2} {
 # axis. Fingers of l=0.15 sit at 0.48 um, the kit's minimum effective length
 # plus the contact pitch.
 set pitch 0.48
-for {set row 0} {$row < 31} {incr row} {
+for {set row 0} {$row < $rows} {incr row} {
     set y [row_y $row]
     set bit [lindex $bits $row]
     set ring [device xswitch_r$row sky130_fd_pr__nfet_01v8 0 $y 0 w 3.2 l 0.15 nf 5]
@@ -327,7 +328,7 @@ for {set row 0} {$row < 31} {incr row} {
 set plate_out [expr {$plate_in + 2 * $plate_hw}]
 
 # on_b lines joined within a bit, carried into its control gap
-for {set row 1} {$row < 31} {incr row} {
+for {set row 1} {$row < $rows} {incr row} {
     if {[lindex $bits $row] == [lindex $bits [expr {$row - 1}]]} {
         rect metal3 -0.2 [expr {[row_y $row] - $row_pitch}] 0.2 [row_y $row]
     }
@@ -420,7 +421,7 @@ foreach {bit gap} $bit_gap {
 # ----------------------------------------------------------------------------
 # Rails
 # ----------------------------------------------------------------------------
-set top_row_y [row_y 30]
+set top_row_y [row_y [expr {$rows - 1}]]
 rect metal3 [expr {$rail_vss - 0.8}] [expr {$tail_y - 2.0}] [expr {$rail_vss + 0.8}] [expr {$top_row_y + 4}]
 rect metal3 [expr {$rail_vdd - 0.8}] [expr {$bank_y - 8}] [expr {$rail_vdd + 0.8}] [expr {$top_row_y + 4}]
 vbox via2 [expr {$rail_vss - 0.8}] [expr {$tail_y - 1.6}] [expr {$rail_vss + 0.8}] [expr {$tail_y - 0.6}]
