@@ -9,7 +9,7 @@ import subprocess
 import pytest
 
 from rudquench import measure
-from rudquench.onset import TANK_PROBE, WITNESS_NETS, SameChip, successive_approximation
+from rudquench.onset import TANK_PROBE, WITNESS_NETS, SameChip, successive_approximation, walk_search
 
 
 def values(*numbers):
@@ -94,3 +94,18 @@ def test_search_matches_the_logic_at_every_threshold(tmp_path):
         expected_code, expected_err, _ = threshold_search(threshold)
         assert done == 1
         assert (code, bool(range_err)) == (expected_code, expected_err), row
+
+
+@pytest.mark.parametrize("threshold", [0, 6, 7, 8, 20, 40, 62, 63])
+@pytest.mark.parametrize("start", [0, 10, 33, 63, 70, -4])
+def test_walk_reaches_the_code_of_the_successive_approximation(threshold, start):
+    flagged = lambda code: code > threshold
+    code, range_err, _ = walk_search(flagged, start)
+    assert (code, range_err) == successive_approximation(flagged)[:2]
+
+
+def test_walk_checks_both_sides_of_the_boundary():
+    _, _, trials = walk_search(lambda code: code > 40, 39)
+    assert trials == [(39, False), (40, False), (41, True)]
+    _, _, trials = walk_search(lambda code: code > 40, 43)
+    assert trials == [(43, True), (42, True), (41, True), (40, False)]

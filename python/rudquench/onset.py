@@ -72,9 +72,13 @@ def witness_op(session):
 # Every trial of the search is one on-time from the settled DC state of an
 # off-time, with the trial code on the DAC pins and hold high, as the search
 # logic drives them. The decision is the macro's own onset flag where
-# clk_ctrl rises, which is where the logic samples it. The successive
-# approximation is that of rtl/rudq_ctrl.sv, which the burst bench runs in
-# co-simulation.
+# clk_ctrl rises, which is where the logic samples it.
+#
+# While the flag rises with the code, the successive approximation of
+# rtl/rudq_ctrl.sv ends on the highest unflagged code less the margin. The
+# bench finds that code by walking from a prediction, which takes two or
+# three on-times in place of six, and checks the flag on both sides of it.
+# The burst bench runs the logic itself in co-simulation.
 
 CODE_BITS     = 6
 MARGIN_CODES  = 7
@@ -95,6 +99,33 @@ def successive_approximation(flagged, bits=CODE_BITS, margin=MARGIN_CODES):
             return (0 if decided < margin else decided - margin), out_of_range, trials
         trial = decided | (mask >> 1)
         mask >>= 1
+
+
+def walk_search(flagged, start, bits=CODE_BITS, margin=MARGIN_CODES):
+    """The search's result from the highest unflagged code, walking from start.
+
+    Returns (code, range_err, trials) as successive_approximation does for a
+    flag that rises with the code.
+    """
+    top = (1 << bits) - 1
+    code = min(max(int(start), 0), top)
+    trials = []
+
+    def decide(trial):
+        flag = bool(flagged(trial))
+        trials.append((trial, flag))
+        return flag
+
+    if decide(code):
+        while code > 0 and decide(code - 1):
+            code -= 1
+        highest = code - 1
+    else:
+        while code < top and not decide(code + 1):
+            code += 1
+        highest = code
+    out_of_range = highest < margin or highest == top
+    return (0 if highest < margin else highest - margin), out_of_range, trials
 
 
 def trial_body(bank, code, hold, frequency):
@@ -124,6 +155,14 @@ class Trials:
         self.session.tran(plan, stop)
         return self.session.vector("time")
 
+    def held(self, code, window=(40e-9, 60e-9)):
+        """Tail current with code held and hold high, where the ramp stops at the breakpoint."""
+        start = on_start(0)
+        time = self.on_time(code, start + window[1])
+        tail = tail_current(self.session)
+        keep = (time >= start + window[0]) & (time <= start + window[1])
+        return float(np.median(tail[keep]))
+
     def flagged(self, code):
         time = self.on_time(code, on_end(0) + DECISION_NS * 1e-9)
         clk = self.session.vector("v(clk_ctrl)")
@@ -132,12 +171,27 @@ class Trials:
         return flag > 0.5 * self.corner.vdd
 
 
-def search_code(session, corner, bank, frequency):
-    """Searched code at the corner, trial by trial; fails on range_err."""
+PREDICT_CODES = (16, 48)
+
+
+def search_code(session, corner, bank, frequency, i_onset):
+    """Searched code at the corner; fails on range_err.
+
+    The walk starts at the code whose held breakpoint, interpolated between
+    two short trials, meets the onset current.
+    """
     testbench.load(session, "trial", trial_body(bank, 0, 1, frequency))
     session.checked(f"alterparam vdd={corner.vdd}")
     trials = Trials(session, corner)
-    code, range_err, decisions = successive_approximation(trials.flagged)
+    low, high = PREDICT_CODES
+    i_low, i_high = trials.held(low), trials.held(high)
+    if i_high <= i_low:
+        raise measure.MeasureError(f"held breakpoint does not rise with the code: "
+                                   f"{i_low * 1e3:.3f} mA at {low}, {i_high * 1e3:.3f} mA at {high}")
+    start = round(low + (i_onset - i_low) * (high - low) / (i_high - i_low))
+    print(f"held breakpoint {i_low * 1e3:.3f} mA at code {low}, {i_high * 1e3:.3f} mA at code "
+          f"{high}; walk from code {start}")
+    code, range_err, decisions = walk_search(trials.flagged, start)
     print("search trials: " + ", ".join(f"{t}{'*' if f else ''}" for t, f in decisions)
           + f" (* flagged), code {code}, range_err {range_err}")
     if range_err:
@@ -228,7 +282,6 @@ def onset_current(session, corner, frequency):
 
 
 def run(corner):
-    testbench.require_logic()
     chip = SameChip()
     session = testbench.open_session("trim", testbench.free_running_bench())
     chip.check(witness_op(session), "trim")
@@ -238,15 +291,15 @@ def run(corner):
     print(f"bank code {bank}, free-running {trimmed['freq_ghz']:.4f} GHz, input at "
           f"{frequency / 1e9:.4f} GHz (the tank's frequency at a {SEARCH_STEP * 1e12:.0f} ps step)")
 
-    code = search_code(session, corner, bank, frequency)
-    i_break, i_end, ratio = run_knees(session, corner, bank, code, frequency, chip)
-
     testbench.load(session, "conductance", conductance_body(bank))
     session.checked("alterparam iref_ua=10")
     session.checked("reset")
     session.checked(f"option temp={corner.temp}")
     chip.check(witness_op(session), "conductance")
     i_onset, sweep = onset_current(session, corner, trimmed["freq_ghz"] * 1e9)
+
+    code = search_code(session, corner, bank, frequency, i_onset)
+    i_break, i_end, ratio = run_knees(session, corner, bank, code, frequency, chip)
     np.savez_compressed(corner.folder / "conductance.npz", sweep=np.array(sweep),
                         onset=i_onset, i_break=i_break, i_end=i_end)
     below, above = measure.onset_margins(i_break, i_end, i_onset)

@@ -56,12 +56,15 @@ def drift_case(session, corner, bank, search_at, run_at):
     testbench.load(session, "trim", testbench.free_running_bench())
     true_frequency = trim.FrequencyReader(session, search.vdd, search.temp)(bank)
     frequency = measure.trapezoidal_simulated_frequency(true_frequency, onset.SEARCH_STEP)
-    code = onset.search_code(session, search, bank, frequency)
-    i_break, i_end, _ = onset.run_knees(session, run, bank, code, frequency)
 
     testbench.load(session, "conductance", onset.conductance_body(bank))
+    session.checked(f"alterparam vdd={search.vdd}")
+    search_onset, _ = onset.onset_current(session, search, true_frequency)
     session.checked(f"alterparam vdd={run.vdd}")
     i_onset, _ = onset.onset_current(session, run, true_frequency)
+
+    code = onset.search_code(session, search, bank, frequency, search_onset)
+    i_break, i_end, _ = onset.run_knees(session, run, bank, code, frequency)
     below, above = measure.onset_margins(i_break, i_end, i_onset)
     print(f"searched at {search.vdd:.3f} V {search.temp:.0f} C: code {code}; run at "
           f"{run.vdd:.3f} V {run.temp:.0f} C: break {i_break * 1e3:.3f} mA, onset "
@@ -113,15 +116,6 @@ def clamp_figures(session, bank):
     return i_max, float(measure.dbm_from_peak(peak))
 
 
-def held_break(trials, code):
-    """Tail current with code held and hold high, where the ramp stops at the breakpoint."""
-    start = onset.on_start(0)
-    time = trials.on_time(code, start + HOLD_WINDOW[1])
-    tail = onset.tail_current(trials.session)
-    keep = (time >= start + HOLD_WINDOW[0]) & (time <= start + HOLD_WINDOW[1])
-    return float(np.median(tail[keep]))
-
-
 def mismatch_hot(corner):
     session = testbench.open_session("trim", testbench.free_running_bench())
     trimmed = trim.run_in(session, corner, span=False)
@@ -131,7 +125,7 @@ def mismatch_hot(corner):
                                                         onset.SEARCH_STEP)
     testbench.load(session, "trial", onset.trial_body(bank, 0, 1, frequency))
     trials = onset.Trials(session, corner)
-    i_low, i_high = held_break(trials, 0), held_break(trials, 63)
+    i_low, i_high = trials.held(0, HOLD_WINDOW), trials.held(63, HOLD_WINDOW)
     testbench.load(session, "conductance", onset.conductance_body(bank))
     i_onset, _ = onset.onset_current(session, corner, trimmed["freq_ghz"] * 1e9)
     return {
