@@ -207,7 +207,7 @@ foreach tail_step 0.75 1.0 1.25 1.5 1.75 2.0 2.25 2.5 2.75 3.0 3.25 3.5 3.75 4.0
   let gmid_now = @m.xcore.xpair_p1.msky130_fd_pr__nfet_01v8[gm] / @m.xcore.xpair_p1.msky130_fd_pr__nfet_01v8[id]
   set i_now = "$&tail_now"
   set gmid = "$&gmid_now"
-  ac lin 121 1.9g 3.1g
+  ac lin 171 1.9g 3.6g
   let ytank = 1 / (v(tank_n) - v(tank_p))
   let yre = real(ytank)
   let yim = imag(ytank)
@@ -260,7 +260,7 @@ foreach code 0 $near_code
   alterparam code1 = $&bit1
   alterparam code0 = $&bit0
   reset
-  ac lin 241 1.9g 3.1g
+  ac lin 341 1.9g 3.6g
   let ytank = 1 / (v(tank_n) - v(tank_p))
   let yim = imag(ytank)
   let f_full = 0
@@ -272,7 +272,7 @@ foreach code 0 $near_code
     let c_mim = @c.xcore.{$mim}.c1[capacitance] * 0.9 / @c.xcore.{$mim}.c1[m]
     alter @c.xcore.{$mim}.c1[capacitance] = $&c_mim
   end
-  ac lin 241 1.9g 3.1g
+  ac lin 341 1.9g 3.6g
   let ytank = 1 / (v(tank_n) - v(tank_p))
   let yim = imag(ytank)
   let f_scaled = 0
