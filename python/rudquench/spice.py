@@ -107,6 +107,7 @@ class Session:
         self._ident = ctypes.c_int(0)
         self._lib.ngSpice_Init_Sync(None, None, self._sync, ctypes.byref(self._ident), None)
         self.command("set num_threads=1")
+        self.options = ("bypass=1",)
 
     def _on_print(self, text, _ident, _user):
         line = text.decode(errors="replace")
@@ -179,7 +180,14 @@ class Session:
         return printed
 
     def load(self, deck_path):
+        """Load a deck and set the session's options on its circuit.
+
+        Device bypass skips the evaluation of devices whose terminal voltages
+        did not move, most of the DAC and the bias in every step.
+        """
         self.checked(f"source {deck_path}")
+        for option in self.options:
+            self.checked(f"option {option}")
 
     def vector(self, name):
         info = self._lib.ngGet_Vec_Info(name.encode())

@@ -11,8 +11,8 @@ TARGET_HZ   = 2.440e9
 BANK_BITS   = 5
 TRIM_TEMP   = 27.0
 TRIM_VDD    = 1.80
-READ_NS     = 15
-WINDOW_NS   = 10
+READ_NS     = 11
+WINDOW_NS   = 6
 READ_STEP   = 20e-12
 
 
@@ -69,7 +69,7 @@ class FrequencyReader:
         tank = self.session.vector("v(xdut.tank_p)") - self.session.vector("v(xdut.tank_n)")
         self.reads += 1
 
-        # settled within 5 ns of the kick
+        # settled within 5 ns of the kick, 15 periods in the window
         start, stop = (READ_NS - WINDOW_NS) * 1e-9, READ_NS * 1e-9
         measure.fixed_step(time, start, stop, self.step)
         simulated = measure.frequency(time, tank, start, stop)
