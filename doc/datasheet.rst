@@ -160,8 +160,12 @@ the application.
    the free-running frequency at 27 C and 1.8 V. ``python/rudquench/trim.py``
    does a binary search of the bank code for the frequency nearest
    2.440 GHz, compares the result with both neighbours and sets the code on
-   the bank pins. Frequency falls as the code rises. A read takes 100 ns from
-   a kicked start, counted over its last 40 ns.
+   the bank pins. Frequency falls as the code rises. In simulation a read
+   runs 11 ns from a kicked start at a fixed 20 ps step and counts the
+   periods of its last 6 ns. The trapezoidal rule runs the tank slow at that
+   step, so the read f_n is corrected to f = tan(π f_n h)/(π h), which agrees
+   with a 2.5 ps reference within 0.73 MHz at codes 0, 15 and 31
+   (``make freq-step``, schematic, tt).
 2. The tester raises start. The search logic holds the tail at the trial
    breakpoint (hold high) and tries DAC bits from the MSB, one per quench
    period. A set onset flag clears the bit under test. The last decision
@@ -317,7 +321,10 @@ All three are from the schematic at tt.
 ======================
 
 Figures not yet met, and parts not built yet, are listed in
-``signoff/pending`` and printed by CI. The oscillator core is not drawn yet,
-so every figure above is taken on the schematic with estimated wire loads.
-The noise of the antenna source in the burst bench is the thermal noise of
-its 100 Ω, without the device noise that a ``.noise`` estimate would add.
+``signoff/pending`` and printed by CI. The oscillator core (pair, tail, bank,
+fixed and coupling capacitors) is drawn, passes DRC and LVS, and every bench
+of the macro simulates its capacitance-only extraction, with the other
+blocks as schematic. The noise of the antenna source in the burst bench is
+the thermal noise of its 100 Ω, without the device noise that a ``.noise``
+estimate would add. The model, the search logic's own bench, its reset test
+and its routed flow are not built yet.
