@@ -212,10 +212,13 @@ failing case, the fix taken and the run that covers it.
      - A whole sign-off run took about 410 CPU-minutes, and all four burst
        runs reached their limit under load.
      - high
-     - Each transient runs under a step plan set through the shared
-       library's step callback: a fixed step inside on-times, 0.5 ns
-       outside. Trim reads last 15 ns. The input sits on the tank's
-       simulated frequency at each step.
+     - Transients run under a step plan set through the shared library's
+       step callback: 20 ps inside on-times, up to 0.5 ns outside, where
+       the carrier is switched off. Trim reads last 11 ns. The onset bench
+       runs its search as single on-times, walking from a predicted code.
+       Devices whose voltages did not move are bypassed. The targets of 30
+       minutes and 180 CPU-minutes are not met; the figures are in the
+       README.
      - CI prints the sign-off runs' wall and CPU time; README records them
    * - C6
      - The tail's slope ratio read 33 to 48 against the ramp's 25, because
