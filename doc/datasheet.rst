@@ -88,8 +88,8 @@ hand-written subcircuit in ``spice/``.
    * - rudq_core
      - cross-coupled pair, tail of 48 mirror units on vtg, 5-bit binary MIM
        bank with series NMOS switches, fixed MIM, coupling MIM to the antenna
-     - pair 60/0.25 µm, tail 48 × 4/0.5 µm, bank unit 70 fF a side,
-       coupling 0.89 pF
+     - pair 12 fingers of 6/0.25 µm a side, tail 48 × 4/0.5 µm, bank unit
+       74 fF a side, fixed 0.86 pF diff, coupling 0.89 pF
    * - rudq_quench
      - ramp MIM reset to a pedestal, 25 + 1 unit current sinks (I_fast and
        I_slow), degenerated V-to-I subtracting from a 56-unit I_max source
@@ -112,6 +112,27 @@ hand-written subcircuit in ``spice/``.
      - NMOS diode on iref, mirrors to every block behind power-down switches
        that leave the gate lines biased
      - settles to 1% in under 35 ns after pd falls
+
+3.1 Drawn core
+--------------
+
+The oscillator core ``rudq_core`` is drawn by ``layout/rudq_core.tcl``, a
+Magic script that places the kit's device generators and wires them with
+explicit paint. The pair is one row of 2-finger units of the two sides in
+turn, with dummies at both ends and a gate contact at both ends of every
+finger. The 48 tail units form one device row with a dummy at each end. The
+31 bank rows are mirrored about the tank's axis, the tank_n half a copy of
+the tank_p half. The tank nodes run on metal 5. The core measures about
+72 × 308 µm (22,189 µm²) and passes Magic's and KLayout's DRC and an LVS
+match in ``signoff run signoff/rudquench_core.toml``. Its capacitance-only
+extraction adds about 0.2 pF across the tank, which the fixed capacitor
+already leaves out.
+
+.. figure:: rudq_core_layout.png
+
+   The drawn core: coupling and fixed capacitors at the top, the mirrored
+   bank rows with their switches on the axis, the pair and the tail array
+   at the bottom.
 
 4. Operation
 ============
