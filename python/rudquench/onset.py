@@ -17,7 +17,7 @@ SAVED         = ("ant_p ant_n onset clk_ctrl iref xdut.ib_det "
 # Step plan. Search on-times only need the growth of the tank, whose sign a
 # coarser trapezoidal step keeps, and the run on-time only the tail current.
 # The input sits on the tank's simulated frequency at that step.
-SEARCH_STEP   = 40e-12
+SEARCH_STEP   = 60e-12
 COARSE_STEP   = 500e-12
 STEP_LEAD_NS  = 5
 DECISION_NS   = 40
@@ -227,7 +227,7 @@ def run_knees(session, corner, bank, code, frequency, chip=None):
 # multiple of the reference current. Sweeping iref then sets the tail at DC
 # with every device of the macro in its operating state.
 
-IREF_SWEEP_UA = (0.5, 1.0, 1.5, 2.5, 3.5, 4.5, 5.5, 6.5, 7.5)
+IREF_SWEEP_UA = (0.5, 1.5, 3.0, 4.5, 6.0, 7.5)
 
 
 def conductance_body(code):

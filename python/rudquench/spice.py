@@ -107,7 +107,7 @@ class Session:
         self._ident = ctypes.c_int(0)
         self._lib.ngSpice_Init_Sync(None, None, self._sync, ctypes.byref(self._ident), None)
         self.command("set num_threads=1")
-        self.options = ("bypass=1",)
+        self.options = ("bypass=1", "reltol=2e-3")
 
     def _on_print(self, text, _ident, _user):
         line = text.decode(errors="replace")
@@ -183,7 +183,9 @@ class Session:
         """Load a deck and set the session's options on its circuit.
 
         Device bypass skips the evaluation of devices whose terminal voltages
-        did not move, most of the DAC and the bias in every step.
+        did not move, most of the DAC and the bias in every step. A relative
+        tolerance of 2e-3 saves Newton iterations; the frequencies and phases
+        that the benches read are set by the time step, not by it.
         """
         self.checked(f"source {deck_path}")
         for option in self.options:
