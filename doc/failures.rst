@@ -337,22 +337,47 @@ simulated frequency at that step, atan(π f h)/(π h), so input and tank stay
 on one frequency in the simulation.
 
 2.12 Run time of the whole-macro transients
--------------------------------------------
+--------------------------------------------
 
-The burst and onset runs reached their limits in a loaded run. A step plan
-set through the shared library's step callback (``ngSpice_Init_Sync``)
-clips the step to a fixed value inside on-times and lets it grow outside.
-Two findings limited the gain. First, with the search logic co-simulated,
-ngspice takes about 36 ps steps through the whole off-time and rejects one
-step in three, whatever the clip, trtol or the bridges' delays: one quench
-period took 23,990 points and 268 s against 11,567 points and 128 s with
-the logic's outputs held static. The input bridges alone show it, a bridge
-in a small deck does not, and its cause was not found. Second, inside an
-on-time the step stays near 20 ps whatever the clip while the logic is
-present. The onset bench therefore runs the search as single on-times with
-the trial code on the DAC pins (the successive approximation of the RTL,
-checked against rtl/rudq_ctrl.sv in Icarus at every threshold), and the
-burst bench keeps the co-simulation.
+In a loaded run the burst and onset benches reached their time limits, and
+an onset run of the old benches did not finish within 30 minutes at tt. The
+cost is about 12 ms of device evaluation a step alone and 20 to 27 ms with
+eight runs on the machine, with about 9,000 steps in every on-time.
+
+Each transient now runs under a step plan set through the shared library's
+step callback (``ngSpice_Init_Sync``), which clips the step inside chosen
+windows and lets it grow to 0.5 ns outside. Two findings limited the gain.
+With the search logic co-simulated and the 2.44 GHz input present, ngspice
+holds steps near 36 ps through the whole off-time and rejects one step in
+three, whatever the clip, trtol or the bridges' delays: one quench period
+took 23,990 points and 268 s against 11,567 points and 128 s with the
+logic's outputs held static. The input bridges alone show it, and only
+while the carrier is present; a bridge in a small deck does not, and an RC
+filter in front of the bridges does not help. Inside an on-time the step
+stays near 20 ps whatever the clip while both are present.
+
+The fixes taken:
+
+* The burst bench's carrier is on only from 30 ns before each on-time to
+  its end, where the tank forgets its state within a few nanoseconds. One
+  period then takes 11,436 points.
+* The onset bench runs its search as single on-times without the logic,
+  from the settled DC state of an off-time, at a 60 ps step, where the
+  trapezoidal rule keeps the sign of the tank's growth and so its onset.
+  It walks from a code predicted by two short held-breakpoint trials to
+  the flag boundary, which reaches the code of the successive
+  approximation of rtl/rudq_ctrl.sv for a flag that rises with the code
+  (checked against the RTL in Icarus at every threshold). The burst bench
+  runs the logic itself.
+* Devices whose voltages did not move are bypassed (15% in one period),
+  and the relative tolerance is 2e-3.
+* Trim reads last 11 ns.
+
+The targets of 30 minutes and 180 CPU-minutes for the whole of ``make
+test`` are not met; the README records the times of the last whole run. The
+comparison of the new settings with the old ones at tt was not completed:
+the old benches did not finish within their limits on the loaded machine,
+so no figure of the old settings on the present circuit exists.
 
 With a step callback, ngspice trims its last step short of the final time
 and can stall there with a timestep too small. Every transient runs two
