@@ -272,6 +272,10 @@ steps, which halved the simulated time per minute. The samples are now held
 for 200 ps, with their variance raised by the sinc² loss at the carrier so
 that the density there is still 4kTR (a unit test checks it by periodogram),
 and the bench's limit is 45 minutes. The ff_cold run takes 30 minutes in CI.
+Every held sample was still a breakpoint, which cut the step after it. The
+seeded samples are now joined by straight lines in a ``pwl`` function of
+time inside each on-time and zero between them, which sets no breakpoint,
+with their variance raised by the sinc⁴ loss of the joining.
 
 
 2.7 Block decks tied to one kit path and corner
