@@ -23,39 +23,29 @@ phase, without lowering the quench rate.
 
 ## Results
 
-The figures below come from `signoff run signoff/rudquench.toml` on the
-schematic with estimated wire loads (the core is not drawn yet), at the four
-corners of the specification: tt (1.80 V, 27 C), ss_cold (ss, 1.71 V, -40 C),
-ss_hot (ss, 1.71 V, 85 C) and ff_cold (ff, 1.89 V, -40 C), with resistor and
-capacitor corners that follow the process. The bench that printed each figure
-is named in the last column.
+The figures below come from the last whole run of `make test`
+(`signoff run signoff/rudquench.toml`) at the four corners of the
+specification: tt (1.80 V, 27 C), ss_cold (ss, 1.71 V, -40 C), ss_hot (ss,
+1.71 V, 85 C) and ff_cold (ff, 1.89 V, -40 C), with resistor and capacitor
+corners that follow the process. Every bench simulates the drawn core's
+capacitance-only extraction with the other blocks as schematic. The bench
+that printed each figure is named in the last column.
 
-| Figure | Limit | tt | ss_cold | ss_hot | ff_cold | Bench |
-|---|---|---|---|---|---|---|
-| Free-running frequency, trimmed code held (GHz) | 2.415 to 2.465 | 2.4348 | 2.4429 | 2.4353 | 2.4500 | trim |
-| Bank code found at 27 C, 1.8 V | | 15 | 8 | 8 | 23 | trim |
-| Bank span about its centre (%) | ≥ 10 | 11.86 | 12.41 | 12.30 | 11.39 | trim |
-| Code 0 / code 31 frequency (GHz) | ≥ 2.684 / ≤ 2.196 | 2.7725 / 2.1846 | | | | trim |
-| Least / largest phase step (deg) | 65 / 115 | 85.9 / 93.5 | 87.4 / 92.0 | 87.9 / 91.5 | 86.1 / 92.8 | burst |
-| Peak output power, last 20 ns (dBm) | ≥ 0 | 2.44 | 2.15 | 0.66 | 3.15 | burst |
-| First coherent burst after pd (µs) | ≤ 1.5 | 0.27 | 0.73 | 0.74 | 0.25 | burst |
-| Search cycles | ≤ 8 | 7 | 7 | 7 | 7 | burst |
-| Coherent bursts of 4 | 4 | 4 | 4 | 4 | 4 | burst |
-| Average power (mW) | ≤ 8 at tt | 4.92 | 3.88 | 5.08 | 5.19 | burst |
-| Onset current (mA) | | 3.29 | 2.75 | 6.32 | 1.91 | onset |
-| Breakpoint below onset (%) | ≥ 0 | 17.6 | 20.3 | 6.9 | 35.9 | onset |
-| End of slow segment above onset (%) | ≥ 0 | 24.1 | 29.4 | 8.3 | 62.5 | onset |
-| Same two, least of 20 mismatch samples at tt (%) | ≥ 0 | 15.1 / 12.3 | | | | onset |
-| Dual-slope gain (model) | ≥ 8 dB | not built | | | | model |
-| Model rise time against transistors | ≤ 15% | not built | | | | model |
-| Sensitivity (model, estimate, stretch) | ≤ -95 dBm | not built | | | | model |
-| Logic bench, reset test, routed flow | 0 failures, slack ≥ 0 | not built | | | | logic, flow |
+@@TABLE@@
 
-The planted bank fault (`tests/faults/bank_msb_weight.patch`) is caught by
-the bank_bottom row. CI took 57 minutes on 8 cores, of which `signoff run`
-took 55. The longest single run is the burst bench at ff_cold, 30 minutes.
-Rows that are not met or not built are listed in `signoff/pending`.
+The onset rows run on the extracted core, while the specification takes
+onset from the schematic; both are held. The drawn core alone
+(`signoff run signoff/rudquench_core.toml`) passes DRC (Magic and KLayout),
+LVS and the core_span row at every corner, with @@CORESPAN@@. The core
+measures 72 × 308 µm (22,189 µm²).
 
+![Drawn core](doc/rudq_core_layout.png)
+
+The planted faults are caught: the bank fault
+(`tests/faults/bank_msb_weight.patch`, bit 4 drawn and netlisted with the
+units of bit 3) by the bank_bottom row on the extracted core, and the layout
+fault (`tests/faults/pair_straps_swapped.patch`) by LVS. @@TIMES@@ Rows that
+are not met or not built are listed in `signoff/pending`.
 
 ## Use
 
@@ -67,7 +57,15 @@ Two commands do all set-up and work on a fresh machine with the tools below:
 | `make test` | everything CI runs: builds the logic, runs the unit tests, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 
 `make trim` and `make onset` run the other two benches at one corner
-(`CORNER=ss_hot`, for example).
+(`CORNER=ss_hot`, for example). `make layout` draws the core into
+`build/layout/rudq_core.gds`, and `make layout-png` redraws its picture.
+
+Three studies run outside CI, from `studies/rudquench_studies.toml`, and their
+results are recorded in the datasheet: `make freq-step` (corrected 20 ps
+frequency reads against a 2.5 ps reference), `make held-drift` (a code
+searched at one end of the allowed supply and temperature drift and run at
+the other) and `make mismatch-hot` (20 fixed seeds at ss_hot: clamp current
+and power, DAC ends against onset).
 
 `make blocks` runs every block deck in `bench/` at the typical corner and
 fails when a deck fails or prints a failure. `make crossings` runs each
@@ -83,8 +81,8 @@ RUDQ_CORNER=build/corners/ss_hot ngspice -b bench/quench_ramp.sp
 ```
 
 The project needs `signoff`, the sign-off command installed on the machine,
-with ngspice 45 (shared library included), Verilator and the SKY130 PDK under
-`$PDK_ROOT`. Only `SIGNOFF PASS`, the last line of `signoff run`, is signed
+with ngspice 45 (shared library included), Verilator, Icarus Verilog, Magic,
+KLayout and the SKY130 PDK under `$PDK_ROOT`. Only `SIGNOFF PASS`, the last line of `signoff run`, is signed
 off. Every figure that is not met yet, and every part not built yet, stands in
 `signoff/pending`, which CI prints.
 
