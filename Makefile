@@ -91,15 +91,15 @@ plots:
 STUDIES := studies/rudquench_studies.toml
 
 # corrected 20 ps reads against a 2.5 ps reference, codes 0, 15 and 31 at tt
-freq-step: rtl
+freq-step: rtl layout
 	$(SIGNOFF) sim $(STUDIES) freq_step --corner tt --out build/studies/freq_step
 
 # search at one end of the allowed drift, burst at the other, both ways
-held-drift: rtl
+held-drift: rtl layout
 	$(SIGNOFF) sim $(STUDIES) held_drift --corner tt --out build/studies/held_drift
 
 # 20 fixed seeds at ss_hot: I_max, clamp power, DAC ends against onset
-mismatch-hot: rtl
+mismatch-hot: rtl layout
 	$(SIGNOFF) sim $(STUDIES) mismatch_hot --corner ss_hot -j $(JOBS) --out build/studies/mismatch_hot
 
 # ----------------------------------------------------------------------------
