@@ -195,10 +195,7 @@ the application.
    and the part must then be rejected.
 
 The code found by the search is valid for the supply and temperature at
-which it was found. Onset moves by about 1 mA between -40 C and 85 C, more
-than the slow segment holds, so the search must be repeated after a change
-of temperature or supply. The drift a held code tolerates has not been
-simulated yet and is listed in ``signoff/pending``.
+which it was found. @@HELD@@
 
 4.3 Power-down
 --------------
@@ -313,7 +310,19 @@ the onset figures from the onset bench.
 The model rows (dual-slope gain, rise-time agreement and the noise-limited
 sensitivity) and the logic rows are not built yet.
 
-5.1 Curves
+5.1 Mismatch at ss_hot
+----------------------
+
+``make mismatch-hot`` runs 20 fixed-seed mismatch samples at ss_hot, where
+the tail current and gm are least and onset is highest, at bank code 9 (the
+code the trim finds there). Each sample reads the clamp current and the port
+power with the quench held high, the held breakpoint at DAC codes 0 and 63,
+and the onset current. The table gives the spread over the samples
+(extracted core, other blocks schematic).
+
+@@MMHOT@@
+
+5.2 Curves
 ----------
 
 The curves below are drawn by ``make plots`` (``python/rudquench/plots.py``)
