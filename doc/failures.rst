@@ -78,8 +78,13 @@ first 4 ns of the slow segment. Onset at ff_cold lies in this range.
 The onset bench now also prints the ratio by this definition at the
 searched code. At tt it searched code 10 (breakpoint 2.04 mA, onset
 2.67 mA) and read 23.4, while the knee finder's own ratio, whose fast slope
-is the 98th percentile of the whole on-time, read 46.7. Open: the macro's
-ratio at the other corners, ff_cold first.
+is the 98th percentile of the whole on-time, read 46.7.
+
+On the extracted core, whose drawn gate line adds to the load on vtg, the
+onset bench of the whole sign-off run reads 30.2 at tt, 38.4 at ss_cold and
+26.6 at ss_hot at the searched code, against the project's row of 20 to 30.
+Open, listed in ``signoff/pending``: the next step is a mirror input of four
+units with the sources scaled again, which halves the pole once more.
 
 1.4 Clamp shorter than budget
 -----------------------------
