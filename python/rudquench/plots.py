@@ -80,7 +80,7 @@ def main():
         if not needed.exists():
             print(f"missing {needed}", file=sys.stderr)
             return 1
-    label = "schematic, tt, 1.8 V, 27 C"
+    label = "extracted core, tt, 1.8 V, 27 C"
     tail_plot(onset_run, out, f"onset bench, {label}")
     conductance_plot(onset_run, out, f"onset bench, {label}")
     burst_plot(burst_run, out, f"burst bench, {label}")
