@@ -80,11 +80,15 @@ searched code. At tt it searched code 10 (breakpoint 2.04 mA, onset
 2.67 mA) and read 23.4, while the knee finder's own ratio, whose fast slope
 is the 98th percentile of the whole on-time, read 46.7.
 
-On the extracted core, whose drawn gate line adds to the load on vtg, the
-onset bench of the whole sign-off run reads 30.2 at tt, 38.4 at ss_cold and
-26.6 at ss_hot at the searched code, against the project's row of 20 to 30.
-Open, listed in ``signoff/pending``: the next step is a mirror input of four
-units with the sources scaled again, which halves the pole once more.
+On the extracted core the onset bench reads 26.1 at tt, 35.4 at ss_cold,
+26.0 at ss_hot and 15.8 at ff_cold at the searched code (the waveforms of
+the whole sign-off run, knees as in 2.14), and 23.3 to 26.9 in the first
+four samples at tt, against the project's row of 20 to 30. At ss_cold the
+fast segment is still slowed by the vtg pole, and at ff_cold the searched
+breakpoint of 1.1 mA lies in the soft start, where the last milliampere is
+not yet at the fast slope. Open, listed in ``signoff/pending``: the next
+step is a mirror input of four units with the sources scaled again, which
+halves the pole once more.
 
 1.4 Clamp shorter than budget
 -----------------------------
@@ -403,6 +407,19 @@ values of top-level nets (iref, ib_det) across its analyses, and the tank
 conductance is read with the test current driven into the tank nodes, so
 nothing is de-embedded. The witness net is the bench's own iref net, since a
 port of the macro takes the name of the net it is connected to.
+
+
+2.14 Knee finder caught by the clamp's ripple
+---------------------------------------------
+
+At the 60 ps search step the onset bench at ff_cold took a 0.4 ns pause in
+the clamp for the slow segment and then failed. The burst's ripple on the
+tail current at the clamp sets the 98th percentile of the slope, which the
+knee finder takes as the fast slope, so the real ramp read as slow, and the
+knees moved with the window's end (0.23 mA at tt). The knees are now sought
+only up to where the tail first reaches 65% of its peak in the on-time,
+which gave breakpoints of 1.12 to 4.44 mA at the four corners on the saved
+waveforms of the whole run, each 0.1 to 0.2 mA above its earlier reading.
 
 
 3. Layout

@@ -21,6 +21,7 @@ SEARCH_STEP   = 60e-12
 COARSE_STEP   = 500e-12
 STEP_LEAD_NS  = 5
 DECISION_NS   = 40
+KNEE_SHARE    = 0.65
 
 # Bias nets of the top level whose DC value carries the sample's mismatch.
 # They are the same in every analysis at 10 uA of reference current.
@@ -211,7 +212,14 @@ def run_knees(session, corner, bank, code, frequency, chip=None):
     np.savez_compressed(corner.folder / "run_waveforms.npz", time=time, tail=tail,
                         port=session.vector("v(ant_p)") - session.vector("v(ant_n)"),
                         start=on_start(0))
-    knees = measure.ramp_knees(time, tail, on_start(0) - 5e-9, on_end(0))
+    # The burst's ripple on the tail at the clamp, sampled at the search step,
+    # reads as steep slopes, so the knees are sought before the tail reaches
+    # KNEE_SHARE of its peak.
+    on = (time >= on_start(0)) & (time <= on_end(0))
+    if not on.any():
+        raise measure.MeasureError("no samples in the run on-time")
+    above = np.nonzero(on & (tail > KNEE_SHARE * tail[on].max()))[0]
+    knees = measure.ramp_knees(time, tail, on_start(0) - 5e-9, float(time[above[0]]))
     t_break, i_break, t_end, i_end, _, _ = knees
     fast, slow = measure.slope_ratio_parts(time, tail, t_break, i_break, t_end)
     print(f"run on-time: break at {(t_break - on_start(0)) * 1e9:.1f} ns, "
