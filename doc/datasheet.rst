@@ -212,12 +212,13 @@ a burst after power-down needs no new search at unchanged conditions.
 5. Characteristics
 ==================
 
-The table gives the figures of ``signoff run signoff/rudquench.toml`` on the
-schematic with estimated wire loads. The corners are tt (1.80 V, 27 C),
-ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 85 C) and ff_cold (1.89 V, -40 C),
-with resistor and capacitor corners that follow the process. The frequency
-and span come from the trim bench, the burst figures from the burst bench and
-the onset figures from the onset bench.
+The table gives the figures of the benches of ``signoff/rudquench.toml`` in
+the last whole run, on the drawn core's capacitance-only extraction with the
+other blocks as schematic. The corners are tt (1.80 V, 27 C), ss_cold
+(1.71 V, -40 C), ss_hot (1.71 V, 85 C) and ff_cold (1.89 V, -40 C), with
+resistor and capacitor corners that follow the process. The frequency and
+span come from the trim bench, the burst figures from the burst bench and the
+onset figures from the onset bench.
 
 .. list-table::
    :header-rows: 1
