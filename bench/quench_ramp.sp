@@ -217,14 +217,14 @@ foreach dac_code 0 63
   let slow = 12*is_mom/(tsw*tsw*tsw) * 1e-9
   let break = is_avg - slow*(tsm - t_sw)*1e9
   meas tran i_sw find tail at=$&t_sw
+  * code 0 breaks near 1 mA, so its span starts at 5% of the switch current
+  * there, which also keeps the measure from an empty interval
   let f_lo = i_sw - 1
+  if f_lo < 0.05*i_sw
+    let f_lo = 0.05*i_sw
+  end
   let t_flo = bad
   meas tran t_flo when tail=$&f_lo rise=1 td=$&ton
-  * code 0 breaks near 1 mA, so its span starts at 5% of the switch current
-  if t_flo = bad
-    let f_lo = 0.05*i_sw
-    meas tran t_flo when tail=$&f_lo rise=1 td=$&ton
-  end
   if t_flo = bad
     let nfail = nfail + 1
   end
