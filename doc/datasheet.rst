@@ -229,84 +229,126 @@ onset figures from the onset bench.
      - ss_cold
      - ss_hot
      - ff_cold
+     - Bench
    * - Free-running frequency, trimmed code held (GHz)
      - 2.415 to 2.465
-     - 2.4348
-     - 2.4429
-     - 2.4353
-     - 2.4500
+     - 2.4478
+     - 2.4538
+     - 2.4446
+     - 2.4444
+     - trim
+   * - Bank code found at 27 C, 1.8 V
+     - 
+     - 15
+     - 9
+     - 9
+     - 23
+     - trim
    * - Bank span about its centre (%)
      - ≥ 10
-     - 11.86
-     - 12.41
-     - 12.30
-     - 11.39
+     - 12.46
+     - 13.22
+     - 13.09
+     - 11.75
+     - trim
    * - Code 0 / code 31 frequency (GHz)
-     - ≥ 2.684 / ≤ 2.196
-     - 2.7725 / 2.1846
-     -
-     -
-     -
+     - ≥ 2.684 / ≤ 2.196 at tt
+     - 2.8071 / 2.1851
+     - 2.6944 / 2.0651
+     - 2.6813 / 2.0607
+     - 2.9421 / 2.3234
+     - trim
    * - Least / largest phase step (deg)
      - 65 / 115
-     - 85.9 / 93.5
-     - 87.4 / 92.0
-     - 87.9 / 91.5
-     - 86.1 / 92.8
+     - 83.3 / 95.0
+     - 86.9 / 97.5
+     - 87.6 / 92.5
+     - 83.8 / 94.4
+     - burst
    * - Peak output power, last 20 ns (dBm)
      - ≥ 0
-     - 2.44
-     - 2.15
-     - 0.66
-     - 3.15
+     - 3.18
+     - 2.87
+     - 2.05
+     - 3.66
+     - burst
    * - First coherent burst after pd (µs)
      - ≤ 1.5
-     - 0.27
+     - 0.71
      - 0.73
-     - 0.74
-     - 0.25
+     - 0.28
+     - 0.70
+     - burst
    * - Search cycles
      - ≤ 8
      - 7
      - 7
      - 7
      - 7
+     - burst
    * - Coherent bursts of 4
      - 4
      - 4
      - 4
      - 4
      - 4
+     - burst
+   * - Control on-times, output off the input step (deg)
+     - ≤ 25
+     - 6.3
+     - 5.7
+     - 2.1
+     - 6.1
+     - burst
    * - Average power (mW)
      - ≤ 8 at tt
-     - 4.92
-     - 3.88
-     - 5.08
-     - 5.19
+     - 5.92
+     - 4.76
+     - 5.70
+     - 6.38
+     - burst
    * - Onset current (mA)
-     -
-     - 3.29
-     - 2.75
-     - 6.32
-     - 1.91
+     - 
+     - 2.88
+     - 2.47
+     - 4.89
+     - 1.81
+     - onset
    * - Breakpoint below onset (%)
      - ≥ 0
-     - 17.6
-     - 20.3
-     - 6.9
-     - 35.9
+     - 21.4
+     - 18.6
+     - 9.1
+     - 38.1
+     - onset
    * - End of slow segment above onset (%)
      - ≥ 0
-     - 24.1
-     - 29.4
-     - 8.3
-     - 62.5
-   * - Same two, least of 20 mismatch samples at tt (%)
+     - 26.7
+     - 25.2
+     - 12.4
+     - 41.7
+     - onset
+   * - Tail slope ratio
+     - 20 to 30 (own row)
+     - 26.1
+     - 35.4
+     - 26.0
+     - 15.8
+     - onset
+   * - Breakpoint below / end above onset, least of 12 mismatch samples at tt (%)
      - ≥ 0
-     - 15.1 / 12.3
-     -
-     -
-     -
+     - 16.1 / 14.4
+     - 
+     - 
+     - 
+     - onset
+   * - Tail slope ratio, range of the 12 samples
+     - 20 to 30 (own row)
+     - 20.5 to 38.0
+     - 
+     - 
+     - 
+     - onset
 
 The model rows (dual-slope gain, rise-time agreement and the noise-limited
 sensitivity) and the logic rows are not built yet.

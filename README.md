@@ -23,7 +23,7 @@ phase, without lowering the quench rate.
 
 ## Results
 
-The figures below come from the last whole run of `make test`
+The figures below come from a run of `.ci/run` on a clean clone
 (`signoff run signoff/rudquench.toml`) at the four corners of the
 specification: tt (1.80 V, 27 C), ss_cold (ss, 1.71 V, -40 C), ss_hot (ss,
 1.71 V, 85 C) and ff_cold (ff, 1.89 V, -40 C), with resistor and capacitor
@@ -31,12 +31,39 @@ corners that follow the process. Every bench simulates the drawn core's
 capacitance-only extraction with the other blocks as schematic. The bench
 that printed each figure is named in the last column.
 
-@@TABLE@@
+That run was stopped after the burst runs and 12 of the 20 mismatch samples.
+Its onset runs used an earlier knee search, which failed at ff_cold, so the
+onset figures of tt, ss_cold, ss_hot and the 12 samples were recomputed from
+the waveforms that the runs saved, with the knee search of the committed
+bench, and ff_cold comes from `signoff sim signoff/rudquench.toml onset
+--corner ff_cold` with the committed bench. The searched codes of the onset
+bench (12, 11, 32, 5) match the co-simulated search of the burst bench (12,
+11, 31, 5) within one code.
+
+| Figure | Limit | tt | ss_cold | ss_hot | ff_cold | Bench |
+|---|---|---|---|---|---|---|
+| Free-running frequency, trimmed code held (GHz) | 2.415 to 2.465 | 2.4478 | 2.4538 | 2.4446 | 2.4444 | trim |
+| Bank code found at 27 C, 1.8 V |  | 15 | 9 | 9 | 23 | trim |
+| Bank span about its centre (%) | ≥ 10 | 12.46 | 13.22 | 13.09 | 11.75 | trim |
+| Code 0 / code 31 frequency (GHz) | ≥ 2.684 / ≤ 2.196 at tt | 2.8071 / 2.1851 | 2.6944 / 2.0651 | 2.6813 / 2.0607 | 2.9421 / 2.3234 | trim |
+| Least / largest phase step (deg) | 65 / 115 | 83.3 / 95.0 | 86.9 / 97.5 | 87.6 / 92.5 | 83.8 / 94.4 | burst |
+| Peak output power, last 20 ns (dBm) | ≥ 0 | 3.18 | 2.87 | 2.05 | 3.66 | burst |
+| First coherent burst after pd (µs) | ≤ 1.5 | 0.71 | 0.73 | 0.28 | 0.70 | burst |
+| Search cycles | ≤ 8 | 7 | 7 | 7 | 7 | burst |
+| Coherent bursts of 4 | 4 | 4 | 4 | 4 | 4 | burst |
+| Control on-times, output off the input step (deg) | ≤ 25 | 6.3 | 5.7 | 2.1 | 6.1 | burst |
+| Average power (mW) | ≤ 8 at tt | 5.92 | 4.76 | 5.70 | 6.38 | burst |
+| Onset current (mA) |  | 2.88 | 2.47 | 4.89 | 1.81 | onset |
+| Breakpoint below onset (%) | ≥ 0 | 21.4 | 18.6 | 9.1 | 38.1 | onset |
+| End of slow segment above onset (%) | ≥ 0 | 26.7 | 25.2 | 12.4 | 41.7 | onset |
+| Tail slope ratio | 20 to 30 (own row) | 26.1 | 35.4 | 26.0 | 15.8 | onset |
+| Breakpoint below / end above onset, least of 12 mismatch samples at tt (%) | ≥ 0 | 16.1 / 14.4 | | | | onset |
+| Tail slope ratio, range of the 12 samples | 20 to 30 (own row) | 20.5 to 38.0 | | | | onset |
 
 The onset rows run on the extracted core, while the specification takes
 onset from the schematic; both are held. The drawn core alone
 (`signoff run signoff/rudquench_core.toml`) passes DRC (Magic and KLayout),
-LVS and the core_span row at every corner, with @@CORESPAN@@. The core
+LVS and the core_span row at every corner, with 12.43% at tt on its own tank bench. The core
 measures 72 × 308 µm (22,189 µm²).
 
 ![Drawn core](doc/rudq_core_layout.png)
@@ -44,7 +71,14 @@ measures 72 × 308 µm (22,189 µm²).
 The planted faults are caught: the bank fault
 (`tests/faults/bank_msb_weight.patch`, bit 4 drawn and netlisted with the
 units of bit 3) by the bank_bottom row on the extracted core, and the layout
-fault (`tests/faults/pair_straps_swapped.patch`) by LVS. @@TIMES@@ Rows that
+fault (`tests/faults/pair_straps_swapped.patch`) by LVS. On this machine (8 cores, run beside other
+simulations at a load of 12 to 14) a trim run took 5 minutes, an onset run
+14 to 28 minutes and a burst run 74 to 92 minutes, the longest at ff_cold.
+The bench limits are three times these. The whole of `make test` takes about
+two hours at that load and is expected at about 90 minutes alone, against
+the targets of 30 minutes and 180 CPU-minutes, which are not met
+(`doc/failures.rst` 2.12). `make test` prints the wall and CPU time of each
+`signoff run`. Rows that
 are not met or not built are listed in `signoff/pending`.
 
 ## Use
