@@ -60,22 +60,25 @@ bench (12, 11, 32, 5) match the co-simulated search of the burst bench (12,
 | Breakpoint below / end above onset, least of 12 mismatch samples at tt (%) | ≥ 0 | 16.1 / 14.4 | | | | onset |
 | Tail slope ratio, range of the 12 samples | 20 to 30 (own row) | 20.5 to 38.0 | | | | onset |
 
-The onset rows run on the extracted core, while the specification takes
-onset from the schematic; both are held. The drawn core alone
-(`signoff run signoff/rudquench_core.toml`) passes DRC (Magic and KLayout),
-LVS and the core_span row at every corner, with 12.43% at tt on its own tank bench. The core
-measures 72 × 308 µm (22,189 µm²).
+The onset rows run on the extracted core, whereas the specification takes
+onset from the schematic; no separate schematic onset run was made for this
+table. The drawn core alone (`signoff run signoff/rudquench_core.toml`)
+passes DRC (Magic and KLayout), LVS and the core_span row at every corner,
+with 12.43% at tt on its own tank bench. The core measures 72 × 308 µm
+(22,189 µm²).
 
 ![Drawn core](doc/rudq_core_layout.png)
 
-The planted faults are caught: the bank fault
+The layout fault (`tests/faults/pair_straps_swapped.patch`) is caught by
+LVS in the core's sign-off run. The bank fault
 (`tests/faults/bank_msb_weight.patch`, bit 4 drawn and netlisted with the
-units of bit 3) by the bank_bottom row on the extracted core, and the layout
-fault (`tests/faults/pair_straps_swapped.patch`) by LVS. On this machine (8 cores, run beside other
+units of bit 3) is aimed at the bank_bottom row on the extracted core; its
+patched layout was built and matches LVS, but the run above was stopped
+before signoff reran it. On this machine (8 cores, run beside other
 simulations at a load of 12 to 14) a trim run took 5 minutes, an onset run
 14 to 28 minutes and a burst run 74 to 92 minutes, the longest at ff_cold.
 The bench limits are three times these. The whole of `make test` takes about
-two hours at that load and is expected at about 90 minutes alone, against
+two hours at that load and is estimated at about 90 minutes alone, against
 the targets of 30 minutes and 180 CPU-minutes, which are not met
 (`doc/failures.rst` 2.12). `make test` prints the wall and CPU time of each
 `signoff run`. Rows that
