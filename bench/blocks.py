@@ -120,7 +120,7 @@ CHECKS = [
     ("core",   "core_tank",     "onset_ma",          "mA",    None,                ""),
     ("core",   "derived",       "onset_code",        "codes", lambda x: DAC_MARGIN_CODES <= x < 63,
      f"{DAC_MARGIN_CODES} to 63"),
-    ("quench", "quench_ramp",   "ratio",             "",      lambda x: 20 <= x <= 30, "25 within 20%"),
+    ("quench", "quench_ramp",   "slope_ratio",       "",      lambda x: 20 <= x <= 30, "25 within 20%"),
     ("quench", "quench_ramp",   "slow_ns",           "ns",    lambda x: x >= 80,   "at least 80"),
     ("quench", "quench_ramp",   "i_max_ma",          "mA",    lambda x: x >= 11,   "at least 11"),
     ("quench", "quench_ramp",   "clamp_ns",          "ns",    lambda x: x >= 20,   "at least 20"),
