@@ -675,7 +675,7 @@ onset plus 3σ needs. The whole macro was not run at these crossings, so
 whether onset still falls inside the slow segment there is not known. The
 case is listed in ``signoff/pending``.
 
-Two figures pass with little margin. At ss_cold_low, onset sits about 7
+Two figures pass with little margin. At ss_cold_low, onset sits 8.8
 codes above the DAC's code 0, against the search's margin of 7, so a part
 there is close to range_err. At ff_cold_high the clamp lasts 23.7 ns
 against the 20 ns that the output window needs. Note that the core deck's
