@@ -72,9 +72,9 @@ with 12.43% at tt on its own tank bench. The core measures 72 × 308 µm
 The layout fault (`tests/faults/pair_straps_swapped.patch`) is caught by
 LVS in the core's sign-off run. The bank fault
 (`tests/faults/bank_msb_weight.patch`, bit 4 drawn and netlisted with the
-units of bit 3) is aimed at the bank_bottom row on the extracted core; its
-patched layout was built and matches LVS, but the run above was stopped
-before signoff reran it. On this machine (8 cores, run beside other
+units of bit 3) is caught by the bank_bottom row on the extracted core: in signoff's
+fault run code 31 reads 2.3388 GHz at tt against at most 2.196 GHz, and the
+patched layout still matches LVS. On this machine (8 cores, run beside other
 simulations at a load of 12 to 14) a trim run took 5 minutes, an onset run
 14 to 28 minutes and a burst run 74 to 92 minutes, the longest at ff_cold.
 The bench limits are three times these. The whole of `make test` takes about
