@@ -143,7 +143,8 @@ the plan are entered below.
      - medium
      - The datasheet tells the user to search again at the operating
        conditions.
-     - held-code run at the drift limits (not built yet)
+     - ``make held-drift``: a code searched at one end of ±20 C and
+       ±50 mV and run at the other, both ways (datasheet 4.2)
 
 The third case held that ngspice draws the mismatch again at every reset, so
 that one sample's search, run and DC points would come from different chips.
