@@ -407,10 +407,10 @@ and the onset current. The table gives the spread over the samples
      - 79.1
      - 4.9
 
-I_max spreads by 1.7% (σ), against about 5% when the source's units were
-copies made with ``m``, and the clamp keeps at least 1.89 dBm at the port in
-every sample, 1.9 dB above the pout limit. Code 63 stays at least 44.5%
-above onset, so the search cannot run out of range at ss_hot.
+I_max spreads by 2.0% (σ), against about 5% when the source's units were
+copies made with ``m``, and the clamp keeps at least 1.84 dBm at the port in
+every sample, 1.8 dB above the pout limit. Code 63 stays at least 44.5%
+above onset, so the search does not run out of range at ss_hot.
 
 5.2 Curves
 ----------
