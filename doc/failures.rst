@@ -201,7 +201,10 @@ The pedestal went from 7 to 8 units so that the ramp still starts above the
 clamp source. The held breakpoint at tt now spans 1.00 to 7.59 mA, 1.41 to
 7.57 mA at ss_hot and 0.72 to 7.43 mA at ff_cold. The quench and bias draw
 2.25 mW at tt against 1.28 mW before, most of it in the branches that were
-doubled in 1.3.
+doubled in 1.3. On the extracted core the burst bench reads 2.05 dBm at
+ss_hot (2.87 to 3.66 dBm at the other corners) and 5.92 mW of supply power
+at tt, and the 20 samples of ``make mismatch-hot`` keep at least 1.84 dBm at
+the clamp.
 
 1.13 Pair drawn as one long finger
 ----------------------------------
