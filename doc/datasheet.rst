@@ -195,7 +195,37 @@ the application.
    and the part must then be rejected.
 
 The code found by the search is valid for the supply and temperature at
-which it was found. @@HELD@@
+which it was found. It holds through a change of up to ±20 C and ±50 mV
+from those conditions. ``make held-drift`` searches at one end of that
+drift about tt and runs the held code at the other, on the extracted core,
+and onset stays inside the slow segment both ways, as the table shows. After
+a larger change of temperature or supply the search must be repeated.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Direction
+     - Search at
+     - Run at
+     - Code
+     - Breakpoint below onset
+     - End above onset
+   * - warming
+     - 1.85 V, 7 C
+     - 1.75 V, 47 C
+     - 10
+     - 39.5%
+     - 14.8%
+   * - cooling
+     - 1.75 V, 47 C
+     - 1.85 V, 7 C
+     - 14
+     - 7.4%
+     - 29.0%
+
+The warming row comes from a run of ``make held-drift`` that its time limit
+stopped in the second direction, and the cooling row from the same study run
+on its own.
 
 4.3 Power-down
 --------------

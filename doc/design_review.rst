@@ -141,8 +141,9 @@ the plan are entered below.
      - A code searched at 27 C is reused after the part cools to -40 C,
        where onset falls into the first fast segment.
      - medium
-     - The datasheet tells the user to search again at the operating
-       conditions.
+     - A held code keeps onset in the slow segment through ±20 C and
+       ±50 mV; the datasheet tells the user to search again after a
+       larger change.
      - ``make held-drift``: a code searched at one end of ±20 C and
        ±50 mV and run at the other, both ways (datasheet 4.2)
 
