@@ -445,9 +445,11 @@ above onset, so the search does not run out of range at ss_hot.
 5.2 Curves
 ----------
 
-The curves below are drawn by ``make plots`` (``python/rudquench/plots.py``)
-from the waveforms that the typical runs of the onset and burst benches save.
-All three are from the schematic at tt.
+The curves below are drawn by ``python/rudquench/plots.py`` (``make plots``)
+from the waveforms that the typical runs of the onset and burst benches saved
+in the run of section 5. All three are from the extracted core at tt. The
+breakpoint and the end of the slow segment marked on the tail current are
+those of the committed knee search.
 
 .. figure:: quench_tail.png
 
@@ -464,7 +466,10 @@ All three are from the schematic at tt.
 .. figure:: burst_envelope.png
 
    Power envelope at the antenna port from the first power-down release on,
-   with a -75 dBm input whose phase steps 90 degrees each period.
+   with a -75 dBm input that is on from 30 ns before each on-time and whose
+   phase steps 90 degrees each period, 0 and 180 degrees into the last two
+   (control) on-times. The long burst near 3 µs belongs to the on-time in
+   which pd is released 5 ns after its start.
 
 
 6. Verification status
