@@ -339,12 +339,12 @@ ss_cold_low).
 ------------------------------------------------
 
 Every free-running frequency was read at a 20 ps step, at which the
-trapezoidal rule runs an LC tank slow by tan⁻¹(ωh/2)/(ωh/2): 27, 18 and
-13 MHz at codes 0, 15 and 31 against a 2.5 ps reference at tt. The held code
-at ff_cold then ran about 19 MHz above its printed figure. Reads now run at a
-fixed 20 ps step, checked point by point, and are corrected with
-f = tan(π f_n h)/(π h), which leaves 0.73, 0.36 and 0.19 MHz against the
-reference (``make freq-step``). The bank unit was widened from 5.75 to
+trapezoidal rule runs an LC tank slow by tan⁻¹(ωh/2)/(ωh/2): 27.8, 18.7 and
+13.4 MHz at codes 0, 15 and 31 against a 2.5 ps reference at tt (extracted
+core). The held code at ff_cold then ran about 19 MHz above its printed
+figure. Reads now run at a fixed 20 ps step, checked point by point, and are
+corrected with f = tan(π f_n h)/(π h), which leaves 0.82, 0.38 and 0.18 MHz
+against the reference (``make freq-step``). The bank unit was widened from 5.75 to
 5.9 µm, so code 31 sits 11 MHz below the bank_bottom limit on the
 extracted core.
 
