@@ -162,6 +162,8 @@ class Trials:
         time = self.on_time(code, start + window[1])
         tail = tail_current(self.session)
         keep = (time >= start + window[0]) & (time <= start + window[1])
+        if np.count_nonzero(keep) < 4:
+            raise measure.MeasureError(f"fewer than 4 points of held tail current at code {code}")
         return float(np.median(tail[keep]))
 
     def flagged(self, code):

@@ -76,8 +76,10 @@ def static_logic(code=0, hold=0, parametric=False):
         if parametric:
             lines.append(f".param code{bit}={level}")
             level = f"code{bit}"
-        lines.append(f"vcode{bit}  code{bit}  0  dc {{{level}*vdd}}")
-    lines.append(f"vhold  hold  0  dc {{{hold}*vdd}}")
+        lines.append(f"vcode{bit}  code{bit}_pin  0  dc {{{level}*vdd}}")
+        lines.append(f"rcode{bit}  code{bit}_pin  code{bit}  100")
+    lines.append(f"vhold  hold_pin  0  dc {{{hold}*vdd}}")
+    lines.append("rhold  hold_pin  hold  100")
     return "\n".join(lines) + "\n"
 
 
