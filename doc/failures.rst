@@ -425,6 +425,74 @@ which gave breakpoints of 1.12 to 4.44 mA at the four corners on the saved
 waveforms of the whole run, each 0.1 to 0.2 mA above its earlier reading.
 
 
+2.15 Where the run time of an on-time goes
+-------------------------------------------
+
+Probes of single on-times on the extracted netlist at tt (one ngspice run
+each, beside a whole sign-off run, so at a load of about 9 on 8 cores) and
+of the saved decks of a whole onset run. They were run to find the lever
+for the targets of 2.12; none of them changed the benches.
+
+* The netlist holds 713 MOSFETs: 317 in the drawn core (217 of them bank
+  switch fingers, 155 of 3.2 µm and 62 of 1 µm), 201 in the quench, 122 in
+  the DAC, 76 in the detector and 20 in the bias. Device evaluation is two
+  thirds of the time of a step.
+* One on-time of the trial deck (no logic) at a 20 ps clip: 9,519 points,
+  3.2 Newton iterations a point, 189 s. Device bypass off: 8% slower.
+  abstol 1e-10 and vntol 1e-5: 3% fewer iterations. trtol 30: no rejected
+  points, 1% fewer points. The 20 ps clip sets the count of points, so no
+  tolerance gives a real gain.
+* The burst deck up to the end of on-time 1: 15,017 points inside the
+  on-times and 2,679 outside, so the on-times are 85% of the run.
+* One on-time of the burst deck at a 60 ps clip: with the co-simulated
+  logic, 7,836 points in the on-time at a median step of 21.9 ps and 3,456
+  of 12,799 points rejected; with the logic's outputs as fixed sources and
+  no XSPICE instance, 3,307 points at 53.9 ps. With only the input bridges
+  left in the deck (no d_cosim, no output bridges) it took 7,830 points,
+  and with the whole logic but clk_ctrl and onset bridged from constant
+  sources 7,836. The mere presence of XSPICE event instances holds the step
+  near 22 ps, whatever the bridged nets do; this is why a longer clip in
+  the burst bench's search on-times saved nothing.
+* An onset run at tt (times of its deck files): trim 3.3 min, conductance
+  sweep 2.9 min, six search trials 9.5 min, run on-time 1.8 min.
+* In the onset bench's run on-time the 60 ps clip gave steps of 54 ps
+  median (51 ps at the 10th percentile), so the tank runs about 1.3% above
+  the input, which is placed on the tank's frequency at 60 ps. The trial's
+  decision is the tank's own growth, to which the input is only the seed;
+  its effect on the searched code was not measured.
+* The same on-time at a 5 ps clip (input on the 5 ps frequency) reached
+  -20 dBm at 105.4 ns against 93.7 ns at 20 ps, with a phase against the
+  input of +65° against -5° and a final power of 3.25 against 3.17 dBm; at
+  20 ps, abstol and vntol alone moved the -20 dBm time by 8.8 ns and the
+  phase by 14°. The timing and phase of one burst from rest are that
+  sensitive to the numerics; the judged figures are differences between
+  bursts of one run, which were not rerun at 5 ps.
+
+Next steps, not taken: drive rudq_ctrl from the bench through the step
+callback (the Verilated model called at clk_ctrl edges, code and hold as
+external sources), which takes XSPICE out of the deck and lets the search
+on-times run at a longer step with their own input frequency; and bank
+switches with fewer, wider fingers.
+
+
+2.16 Onset run voided by an unreadable slope ratio
+---------------------------------------------------
+
+The CI run of the previous submission ended SIGNOFF FAIL on the spec check.
+A whole sign-off run on a copy of that tree showed the cause: at ff_cold
+the onset bench's search ended on code 4 (code 5 in the earlier single
+run), whose breakpoint of 0.95 mA lies less than a milliampere above the
+ramp's start (0.01 mA), so the slope ratio, which fits the last milliampere
+of fast slope before the break, raised an error. The bench exited 1 and
+all three onset rows at ff_cold read "not measured", the two locked ones
+with them. The bench now prints why the ratio was not read and leaves that
+figure out, so the slope_ratio row reads not measured at ff_cold and stays
+listed in ``signoff/pending``, while the onset margins, which need only the
+knees, are judged (47.4% below and 49.3% above onset, from that run's saved
+waveform). A unit test feeds the bench's reader a ramp whose break lies
+0.6 mA above its start.
+
+
 3. Layout
 =========
 

@@ -6,10 +6,12 @@ import math
 import pathlib
 import subprocess
 
+import numpy as np
 import pytest
 
 from rudquench import measure
-from rudquench.onset import TANK_PROBE, WITNESS_NETS, SameChip, successive_approximation, walk_search
+from rudquench.onset import (TANK_PROBE, WITNESS_NETS, SameChip, read_slope_ratio,
+                             successive_approximation, walk_search)
 
 
 def values(*numbers):
@@ -109,3 +111,24 @@ def test_walk_checks_both_sides_of_the_boundary():
     assert trials == [(39, False), (40, False), (41, True)]
     _, _, trials = walk_search(lambda code: code > 40, 43)
     assert trials == [(43, True), (42, True), (41, True), (40, False)]
+
+
+def two_slope_tail(fast, slow, start=0.0, t_break=10e-9, t_end=100e-9, stop=150e-9):
+    time = np.linspace(0, stop, 15001)
+    i_break = start + fast * t_break
+    tail = np.where(time < t_break, start + fast * time, i_break + slow * (time - t_break))
+    tail = np.where(time > t_end, i_break + slow * (t_end - t_break) + fast * (time - t_end), tail)
+    return time, tail, t_break, i_break, t_end
+
+
+@pytest.mark.parametrize("ratio", [25.0, 12.5])
+def test_slope_ratio_of_the_run_on_time(ratio, capsys):
+    time, tail, t_break, i_break, t_end = two_slope_tail(0.3e6, 0.3e6 / ratio)
+    assert read_slope_ratio(time, tail, t_break, i_break, t_end) == pytest.approx(ratio, rel=1e-3)
+
+
+def test_slope_ratio_left_out_below_a_milliampere_of_ramp(capsys):
+    # break 0.6 mA above the ramp's start: no last milliampere to fit
+    time, tail, t_break, i_break, t_end = two_slope_tail(0.06e6, 0.0024e6, start=0.3e-3)
+    assert read_slope_ratio(time, tail, t_break, i_break, t_end) is None
+    assert "slope ratio not read" in capsys.readouterr().out

@@ -223,11 +223,26 @@ def run_knees(session, corner, bank, code, frequency, chip=None):
     above = np.nonzero(on & (tail > KNEE_SHARE * tail[on].max()))[0]
     knees = measure.ramp_knees(time, tail, on_start(0) - 5e-9, float(time[above[0]]))
     t_break, i_break, t_end, i_end, _, _ = knees
-    fast, slow = measure.slope_ratio_parts(time, tail, t_break, i_break, t_end)
     print(f"run on-time: break at {(t_break - on_start(0)) * 1e9:.1f} ns, "
-          f"slow segment {1e9 * (t_end - t_break):.1f} ns, fast {fast * 1e-6:.3f} mA/ns, "
-          f"slow {slow * 1e-6:.4f} mA/ns")
-    return i_break, i_end, fast / slow
+          f"{i_break * 1e3:.3f} mA, slow segment {1e9 * (t_end - t_break):.1f} ns")
+    return i_break, i_end, read_slope_ratio(time, tail, t_break, i_break, t_end)
+
+
+def read_slope_ratio(time, tail, t_break, i_break, t_end):
+    """Slope ratio of the run on-time, or None where it can't be read.
+
+    Below a breakpoint about a milliampere above the ramp's start there is no
+    last milliampere of fast slope to fit. The reason is printed and the
+    figure is left out, so its row reads as not measured while the onset
+    margins, which need only the knees, are still judged.
+    """
+    try:
+        fast, slow = measure.slope_ratio_parts(time, tail, t_break, i_break, t_end)
+    except measure.MeasureError as error:
+        print(f"slope ratio not read: {error}")
+        return None
+    print(f"fast {fast * 1e-6:.3f} mA/ns, slow {slow * 1e-6:.4f} mA/ns")
+    return fast / slow
 
 
 # ----------------------------------------------------------------------------
@@ -313,7 +328,7 @@ def run(corner):
     np.savez_compressed(corner.folder / "conductance.npz", sweep=np.array(sweep),
                         onset=i_onset, i_break=i_break, i_end=i_end)
     below, above = measure.onset_margins(i_break, i_end, i_onset)
-    return {
+    result = {
         "searched_code":   code,
         "break_ma":        i_break * 1e3,
         "end_ma":          i_end * 1e3,
@@ -322,6 +337,7 @@ def run(corner):
         "below_onset_pct": below,
         "above_onset_pct": above,
     }
+    return {name: value for name, value in result.items() if value is not None}
 
 
 def main():
