@@ -243,8 +243,8 @@ a burst after power-down needs no new search at unchanged conditions.
 ==================
 
 The table gives the figures of the benches of ``signoff/rudquench.toml`` in
-the last whole run, on the drawn core's capacitance-only extraction with the
-other blocks as schematic. The corners are tt (1.80 V, 27 C), ss_cold
+the run of ``.ci/run`` on a clean clone of commit f3dfbae, on the drawn
+core's capacitance-only extraction with the other blocks as schematic. The corners are tt (1.80 V, 27 C), ss_cold
 (1.71 V, -40 C), ss_hot (1.71 V, 85 C) and ff_cold (1.89 V, -40 C), with
 resistor and capacitor corners that follow the process. The frequency and
 span come from the trim bench, the burst figures from the burst bench and the
@@ -349,32 +349,32 @@ onset figures from the onset bench.
      - 21.4
      - 18.6
      - 9.1
-     - 38.1
+     - 47.4
      - onset
    * - End of slow segment above onset (%)
      - ≥ 0
-     - 26.7
+     - 25.8
      - 25.2
      - 12.4
-     - 41.7
+     - 49.3
      - onset
    * - Tail slope ratio
      - 20 to 30 (own row)
      - 26.1
      - 35.4
      - 26.0
-     - 15.8
+     - not read (break 0.95 mA)
      - onset
-   * - Breakpoint below / end above onset, least of 12 mismatch samples at tt (%)
+   * - Breakpoint below / end above onset, least of 20 mismatch samples at tt (%)
      - ≥ 0
-     - 16.1 / 14.4
+     - 16.1 / 13.5
      - 
      - 
      - 
      - onset
-   * - Tail slope ratio, range of the 12 samples
+   * - Tail slope ratio, range of the 20 samples
      - 20 to 30 (own row)
-     - 20.5 to 38.0
+     - 20.5 to 38.0 (5 outside)
      - 
      - 
      - 

@@ -90,6 +90,14 @@ not yet at the fast slope. Open, listed in ``signoff/pending``: the next
 step is a mirror input of four units with the sources scaled again, which
 halves the pole once more.
 
+In the run of ``.ci/run`` on a clean clone of commit f3dfbae the onset
+bench searched code 4 at ff_cold, whose breakpoint of 0.95 mA lies less
+than a milliampere above the ramp's start, so the ratio is not read there
+(2.16); the other corners read as above, and the 20 samples at tt 20.5 to
+38.0, five of them outside 20 to 30. Two attempts are recorded (the single
+diode, 33 to 48; the two-unit mirror input, above); the four-unit input is
+the third, not yet made.
+
 1.4 Clamp shorter than budget
 -----------------------------
 
@@ -451,8 +459,12 @@ for the targets of 2.12; none of them changed the benches.
   left in the deck (no d_cosim, no output bridges) it took 7,830 points,
   and with the whole logic but clk_ctrl and onset bridged from constant
   sources 7,836. The mere presence of XSPICE event instances holds the step
-  near 22 ps, whatever the bridged nets do; this is why a longer clip in
-  the burst bench's search on-times saved nothing.
+  near 22 ps, whatever the bridged nets do, and so it does with ngspice's
+  own tmax of 60 ps and no step callback; this is why a longer clip in the
+  burst bench's search on-times saved nothing. At the bench's 20 ps clip
+  the input bridges cost 12,330 timepoints (1,374 rejected) against 9,836
+  (74 rejected) without XSPICE, while the burst itself is the same: -20 dBm
+  at 22.40 ns in both, phase 62.8° against 59.5°, 3.17 against 3.18 dBm.
 * An onset run at tt (times of its deck files): trim 3.3 min, conductance
   sweep 2.9 min, six search trials 9.5 min, run on-time 1.8 min.
 * In the onset bench's run on-time the 60 ps clip gave steps of 54 ps

@@ -23,22 +23,20 @@ phase, without lowering the quench rate.
 
 ## Results
 
-The figures below come from a run of `.ci/run` on a clean clone
-(`signoff run signoff/rudquench.toml`) at the four corners of the
-specification: tt (1.80 V, 27 C), ss_cold (ss, 1.71 V, -40 C), ss_hot (ss,
-1.71 V, 85 C) and ff_cold (ff, 1.89 V, -40 C), with resistor and capacitor
-corners that follow the process. Every bench simulates the drawn core's
-capacitance-only extraction with the other blocks as schematic. The bench
-that printed each figure is named in the last column.
+The figures below come from the run of `.ci/run` on a clean clone of
+commit f3dfbae (`signoff run signoff/rudquench.toml`) at the four corners of
+the specification: tt (1.80 V, 27 C), ss_cold (ss, 1.71 V, -40 C), ss_hot
+(ss, 1.71 V, 85 C) and ff_cold (ff, 1.89 V, -40 C), with resistor and
+capacitor corners that follow the process, and 20 fixed-seed mismatch
+samples at tt. Every bench simulates the drawn core's capacitance-only
+extraction with the other blocks as schematic. The bench that printed each
+figure is named in the last column.
 
-That run was stopped after the burst runs and 12 of the 20 mismatch samples.
-Its onset runs used an earlier knee search, which failed at ff_cold, so the
-onset figures of tt, ss_cold, ss_hot and the 12 samples were recomputed from
-the waveforms that the runs saved, with the knee search of the committed
-bench, and ff_cold comes from `signoff sim signoff/rudquench.toml onset
---corner ff_cold` with the committed bench. The searched codes of the onset
-bench (12, 11, 32, 5) match the co-simulated search of the burst bench (12,
-11, 31, 5) within one code.
+The searched codes of the onset bench (12, 11, 32, 4) match the co-simulated
+search of the burst bench (12, 11, 31, 5) within one code. At ff_cold the
+searched breakpoint lies 0.95 mA above the ramp's start, less than the
+milliampere over which the slope ratio fits the fast slope, so the ratio is
+not read there and its row reads not measured (`doc/failures.rst` 2.16).
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|---|
@@ -54,11 +52,11 @@ bench (12, 11, 32, 5) match the co-simulated search of the burst bench (12,
 | Control on-times, output off the input step (deg) | ≤ 25 | 6.3 | 5.7 | 2.1 | 6.1 | burst |
 | Average power (mW) | ≤ 8 at tt | 5.92 | 4.76 | 5.70 | 6.38 | burst |
 | Onset current (mA) |  | 2.88 | 2.47 | 4.89 | 1.81 | onset |
-| Breakpoint below onset (%) | ≥ 0 | 21.4 | 18.6 | 9.1 | 38.1 | onset |
-| End of slow segment above onset (%) | ≥ 0 | 26.7 | 25.2 | 12.4 | 41.7 | onset |
-| Tail slope ratio | 20 to 30 (own row) | 26.1 | 35.4 | 26.0 | 15.8 | onset |
-| Breakpoint below / end above onset, least of 12 mismatch samples at tt (%) | ≥ 0 | 16.1 / 14.4 | | | | onset |
-| Tail slope ratio, range of the 12 samples | 20 to 30 (own row) | 20.5 to 38.0 | | | | onset |
+| Breakpoint below onset (%) | ≥ 0 | 21.4 | 18.6 | 9.1 | 47.4 | onset |
+| End of slow segment above onset (%) | ≥ 0 | 25.8 | 25.2 | 12.4 | 49.3 | onset |
+| Tail slope ratio | 20 to 30 (own row) | 26.1 | 35.4 | 26.0 | not read (break 0.95 mA) | onset |
+| Breakpoint below / end above onset, least of 20 mismatch samples at tt (%) | ≥ 0 | 16.1 / 13.5 | | | | onset |
+| Tail slope ratio, range of the 20 samples | 20 to 30 (own row) | 20.5 to 38.0 (5 outside) | | | | onset |
 
 The onset rows run on the extracted core, whereas the specification takes
 onset from the schematic; no separate schematic onset run was made for this
@@ -74,13 +72,15 @@ LVS in the core's sign-off run. The bank fault
 (`tests/faults/bank_msb_weight.patch`, bit 4 drawn and netlisted with the
 units of bit 3) is caught by the bank_bottom row on the extracted core: in signoff's
 fault run code 31 reads 2.3388 GHz at tt against at most 2.196 GHz, and the
-patched layout still matches LVS. On this machine (8 cores, run beside other
-simulations at a load of 12 to 14) a trim run took 5 minutes, an onset run
-14 to 28 minutes and a burst run 74 to 92 minutes, the longest at ff_cold.
-The bench limits are three times these. The whole of `make test` takes about
-two hours at that load and is estimated at about 90 minutes alone, against
-the targets of 30 minutes and 180 CPU-minutes, which are not met
-(`doc/failures.rst` 2.12). `make test` prints the wall and CPU time of each
+patched layout still matches LVS. In that run (8 cores, beside a few single-core probes) a trim run took 3 to 4 minutes, an
+onset run 11 to 19 minutes (the longest at ss_cold) and a burst run 55 to 61
+minutes (the longest at ff_cold); `signoff run signoff/rudquench.toml` took
+4685 s (78 minutes) of wall time and 33,489 s (558 CPU-minutes) of CPU time,
+and the whole of `.ci/run` 4759 s. The bench limits (trim 20, onset 90,
+burst 240 minutes) are at least three times the longest runs of earlier,
+loaded runs (5, 28 and 92 minutes). The targets of 30 minutes and 180
+CPU-minutes for the whole of `make test` are not met (`doc/failures.rst`
+2.12 and 2.15). `make test` prints the wall and CPU time of each
 `signoff run`. Rows that
 are not met or not built are listed in `signoff/pending`.
 
