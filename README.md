@@ -77,8 +77,8 @@ onset run 11 to 19 minutes (the longest at ss_cold) and a burst run 55 to 61
 minutes (the longest at ff_cold); `signoff run signoff/rudquench.toml` took
 4685 s (78 minutes) of wall time and 33,489 s (558 CPU-minutes) of CPU time,
 and the whole of `.ci/run` 4759 s. The bench limits (trim 20, onset 90,
-burst 240 minutes) are at least three times the longest runs of earlier,
-loaded runs (5, 28 and 92 minutes). The targets of 30 minutes and 180
+burst 280 minutes) are at least three times the longest runs recorded, all
+in earlier, loaded runs (5, 28 and 92 minutes). The targets of 30 minutes and 180
 CPU-minutes for the whole of `make test` are not met (`doc/failures.rst`
 2.12 and 2.15). `make test` prints the wall and CPU time of each
 `signoff run`. Rows that
