@@ -403,6 +403,10 @@ comparison of the new settings with the old ones at tt was not completed:
 the old benches did not finish within their limits on the loaded machine,
 so no figure of the old settings on the present circuit exists.
 
+The burst bench's limit stood at 240 minutes, less than three times its
+longest recorded run (92 minutes, in a loaded run), while the README said it
+was three times; it is now 280 minutes.
+
 With a step callback, ngspice trims its last step short of the final time
 and can stall there with a timestep too small. Every transient runs two
 coarse steps past its stop, and only a stall after the stop is taken as its
