@@ -509,6 +509,95 @@ waveform). A unit test feeds the bench's reader a ramp whose break lies
 0.6 mA above its start.
 
 
+2.17 Search logic run beside the transient
+-------------------------------------------
+
+The XSPICE bridges of the co-simulated logic held the search on-times of the
+burst bench near 22 ps whatever the step plan (2.15). The burst bench now
+runs the Verilated ``rtl/rudq_ctrl.sv`` itself (``bench/ctrl_step.cpp``,
+built by ``make rtl``) beside the transient: ngspice hands the bench the
+levels of clk_ctrl, rst_n, start, pd and onset at every accepted time point,
+the logic is evaluated with the bridges' thresholds (0.4 and 0.6 of vdd),
+and its outputs drive code, hold, done and range_err as external sources
+that change 110 ps after the point that saw the edge and ramp over 100 ps,
+with a short step window there. A unit test checks the search against the
+successive approximation at several thresholds, range_err, the delay and
+the ramp.
+
+The step plan then changed in two places:
+
+* The search on-times (0 to 7) run at a 60 ps clip with the input on the
+  tank's frequency at 60 ps, as in the onset bench's trials, and the input
+  is retuned to the 20 ps frequency 50 ns after on-time 7.
+* A burst on-time keeps 20 ps until 3 ns after the port first reaches
+  0 dBm, and never before the 10 ns phase fit after its first -20 dBm, and
+  runs at 60 ps at the clamp. The bench fails an on-time whose phase fit or
+  0 dBm time falls on a step longer than 20 ps. The power at the clamp is
+  now the largest amplitude of sines fitted to two-period blocks at the
+  window's own frequency, because a linear resampling of a 60 ps trace
+  loses about 0.6 dB. On the saved 20 ps waveforms of the earlier run at tt
+  this reads 3.23 dBm against 3.18 dBm from the envelope, the envelope's
+  own interpolation loss.
+
+Runs of the burst bench at tt and ss_hot on this machine with six to eight
+other runs beside them, against the clean-clone run of commit 37ed093:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt before
+     - tt now
+     - ss_hot before
+     - ss_hot now
+   * - Searched code
+     - 12
+     - 12
+     - 31
+     - 32
+   * - Least / largest phase step (deg)
+     - 83.32 / 95.01
+     - 83.13 / 95.33
+     - 87.6 / 92.5
+     - 85.93 / 93.02
+   * - Peak output power (dBm)
+     - 3.18
+     - 3.26
+     - 2.05
+     - 2.20
+   * - First coherent burst (µs)
+     - 0.7096
+     - 0.7096
+     - 0.28
+     - 0.2805
+   * - Control error (deg)
+     - 6.28
+     - 6.42
+     - 2.1
+     - 1.92
+   * - Average power (mW)
+     - 5.919
+     - 5.919
+     - 5.70
+     - 5.72
+   * - Wall time (min)
+     - 66
+     - 59
+     - 64
+     - 57
+
+Every figure stays within 2°, 0.2 dB and one code. The search at ss_hot
+now ends on code 32, the code that the onset bench's 60 ps trials find
+there, where the 20 ps co-simulation had found 31. The run has 45% fewer
+time points (71,000 against 101,000 from on-time 8 on at tt, and about a
+third of the search on-times' points), but its time fell by only 10%. In
+single runs a time point at the 60 ps clip cost about 38 ms against 21 ms
+at 20 ps (3.8 against 3.2 Newton iterations a point, 14% of the points
+rejected against under 1%), so the coarser step saves less than its count
+of points. The targets of 2.12 remain out of reach with the present device
+count.
+
+
 3. Layout
 =========
 

@@ -345,3 +345,46 @@ def test_slope_ratio_fails_when_the_break_is_below_a_milliampere():
     time, current, _, _, t_end = two_slope_ramp(0.3e6, 0.012e6)
     with pytest.raises(MeasureError):
         measure.slope_ratio_parts(time, current, 2e-9, 0.6e-3, t_end)
+
+
+# ----------------------------------------------------------------------------
+# Amplitude at a coarse step
+# ----------------------------------------------------------------------------
+
+def coarse_sine(amplitude, frequency=2.32e9, step=54e-12, stop=40e-9, growth=0.0, seed=3):
+    """A sine sampled at an uneven step about step, as ngspice leaves it."""
+    rng = np.random.default_rng(seed)
+    steps = step * rng.uniform(0.9, 1.1, int(stop / step) + 10)
+    time = np.concatenate([[0.0], np.cumsum(steps)])
+    time = time[time <= stop]
+    envelope = amplitude * (1.0 + growth * time / stop)
+    return time, envelope * np.cos(2 * np.pi * frequency * time + 0.3) + 0.05
+
+
+def test_block_amplitude_of_a_coarse_sine():
+    time, value = coarse_sine(0.65)
+    assert measure.block_amplitude(time, value, 10e-9, 30e-9) == pytest.approx(0.65, rel=2e-3)
+
+
+def test_block_amplitude_takes_the_largest_block():
+    time, value = coarse_sine(0.5, growth=1.0)
+    found = measure.block_amplitude(time, value, 5e-9, 35e-9)
+    assert 0.5 * (1 + 33e-9 / 40e-9) < found < 0.5 * (1 + 35.1e-9 / 40e-9)
+
+
+def test_block_amplitude_fails_on_a_short_or_garbled_window():
+    time, value = coarse_sine(0.65)
+    with pytest.raises(measure.MeasureError):
+        measure.block_amplitude(time, value, 10e-9, 10.5e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.block_amplitude(time, np.full_like(value, np.nan), 10e-9, 30e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.block_amplitude(time, value, 30e-9, 10e-9)
+
+
+def test_largest_step_finds_the_long_step():
+    time = np.array([0.0, 20e-12, 40e-12, 100e-12, 120e-12, 140e-12])
+    assert measure.largest_step(time, 0.0, 140e-12) == pytest.approx(60e-12)
+    assert measure.largest_step(time[::-1][::-1], 0.0, 140e-12) == pytest.approx(60e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.largest_step(time, 0.0, 30e-12)

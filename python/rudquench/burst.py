@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from rudquench import measure, testbench, trim
+from rudquench import logic, measure, testbench, trim
 from rudquench.spice import StepPlan
 from rudquench.testbench import QUENCH_HIGH_NS, QUENCH_PERIOD_NS
 
@@ -37,14 +37,22 @@ INPUT_LEAD_NS    = 30
 
 # Step plan. The trapezoidal rule runs the tank slow by a known amount at a
 # fixed step, so the input is placed on the tank's simulated frequency at
-# ON_STEP. With the co-simulated logic and the carrier both present ngspice
-# holds about 20 ps anyway, so a longer step saves nothing. The off-times
+# the step of each on-time. The search on-times need only the sign of the
+# tank's growth, which a 60 ps step keeps, as in the onset bench; the input
+# is retuned to the 20 ps frequency in the off-time before the first burst.
+# A burst on-time holds 20 ps until FINE_AFTER_NS after the port first
+# reaches 0 dBm, past every phase and time that is read, and runs at
+# CLAMP_STEP at the clamp, where only the amplitude is read. The off-times
 # need only the bias and logic.
 ON_STEP          = 20e-12
+SEARCH_STEP      = 60e-12
+CLAMP_STEP       = 60e-12
 COARSE_STEP      = 500e-12
 STEP_LEAD_NS     = 5
+RETUNE_NS        = 50
+FINE_AFTER_NS    = 3
 
-SAVED            = ("ant_p ant_n vsupply#branch clk_ctrl onset hold done range_err start pd "
+SAVED            = ("ant_p ant_n vsupply#branch clk_ctrl onset hold done range_err start pd rst_n "
                     "code0 code1 code2 code3 code4 code5 xdut.vtg xdut.tank_p xdut.tank_n "
                     "l.xdut.xcoil.l_half_p#branch l.xdut.xcoil.l_half_n#branch")
 
@@ -107,10 +115,61 @@ def noise_samples(sigma, seed, windows):
     return np.array(times), np.array(volts)
 
 
+def on_step(index):
+    return SEARCH_STEP if index < PD1_ON_TIME else ON_STEP
+
+
+def retune_time():
+    return on_end(PD1_ON_TIME - 1) + RETUNE_NS * 1e-9
+
+
+def window_start(index):
+    return on_start(index) - STEP_LEAD_NS * 1e-9
+
+
 def step_plan():
-    windows = [(on_start(index) - STEP_LEAD_NS * 1e-9, on_end(index) + 2e-9, ON_STEP)
+    windows = [(window_start(index), on_end(index) + 2e-9, on_step(index))
                for index in range(LAST_ON_TIME + 1)]
+    windows += [(window_start(index), on_end(index) + 2e-9, CLAMP_STEP)
+                for index in range(PD1_ON_TIME, LAST_ON_TIME + 1)]
     return StepPlan(COARSE_STEP, windows)
+
+
+class FineWindows:
+    """The logic, and the end of each burst on-time's 20 ps window.
+
+    The window ends FINE_AFTER_NS after the port first reaches 0 dBm, and
+    no earlier than the phase fit after its first -20 dBm. The port's
+    instantaneous magnitude never exceeds its envelope, so both come after
+    the envelope's own crossings.
+    """
+
+    nets = logic.INPUTS + ("ant_p", "ant_n")
+
+    def __init__(self, vdd, plan):
+        self.plan = plan
+        self.logic = logic.Logic(vdd, plan)
+        self.fit_level = float(measure.peak_from_dbm(-20.0))
+        self.end_level = float(measure.peak_from_dbm(0.0))
+        self.fit_seen = {}
+        self.ended = set()
+
+    def on_point(self, time, volts):
+        self.logic.on_point(time, volts[:len(logic.INPUTS)])
+        index = math.floor((time * 1e9 - FIRST_ON_NS) / QUENCH_PERIOD_NS)
+        if not (PD1_ON_TIME <= index <= LAST_ON_TIME and index not in self.ended
+                and on_start(index) <= time <= on_end(index)):
+            return
+        port = abs(volts[-2] - volts[-1])
+        if port >= self.fit_level:
+            self.fit_seen.setdefault(index, time)
+        if port >= self.end_level:
+            stop = max(time, self.fit_seen[index] + FIT_NS * 1e-9) + FINE_AFTER_NS * 1e-9
+            self.plan.end_window(window_start(index), ON_STEP, stop)
+            self.ended.add(index)
+
+    def source(self, name, time):
+        return self.logic.source(name, time)
 
 
 def input_windows():
@@ -129,13 +188,15 @@ def bench_body(code, true_frequency, temp_c, seed):
     windows = [(on_start(index) - NOISE_LEAD_NS * 1e-9, on_end(index))
                for index in range(LAST_ON_TIME + 1)]
     noise = noise_samples(source_noise_rms(temp_c, true_frequency), seed, windows)
+    search = measure.trapezoidal_simulated_frequency(true_frequency, SEARCH_STEP)
     frequency = measure.trapezoidal_simulated_frequency(true_frequency, ON_STEP)
     body = (testbench.supplies(pd_text, ramp_ns=20)
             + testbench.bank_pins(code)
             + testbench.quench_clock(FIRST_ON_NS)
-            + testbench.antenna_source(testbench.EMF_75DBM, frequency, input_steps(), noise,
-                                       windows=input_windows())
-            + testbench.logic(RESET_NS)
+            + testbench.antenna_source(testbench.EMF_75DBM, search, input_steps(), noise,
+                                       windows=input_windows(),
+                                       retune=(retune_time(), frequency))
+            + logic.deck(RESET_NS)
             + testbench.top())
     return body, release1, release2
 
@@ -145,17 +206,29 @@ def bench_body(code, true_frequency, temp_c, seed):
 # ----------------------------------------------------------------------------
 
 def burst_figures(time, port, frequency, index, steps):
+    """Phase, times and power of one on-time's burst.
+
+    The envelope is read at the 20 ps frequency only up to the end of the
+    20 ps window, which must hold the phase fit and the 0 dBm time. The
+    power at the clamp, read at CLAMP_STEP, comes from sines fitted to
+    blocks of two periods at the frequency of the window itself.
+    """
     grid, env = measure.envelope(time, port, frequency)
     window = (grid >= on_start(index)) & (grid <= on_end(index) + 5e-9)
     level = measure.peak_from_dbm(-20.0)
     t20 = measure.crossing(grid[window], env[window], level, "rise")
     _, phase = measure.phase_fit(time, port, frequency, t20, FIT_NS * 1e-9)
-    last = (grid >= on_end(index) - LAST_NS * 1e-9) & (grid <= on_end(index))
-    power = float(measure.dbm_from_peak(env[last].max()))
     try:
         t0 = measure.crossing(grid[window], env[window], measure.peak_from_dbm(0.0), "rise")
     except measure.MeasureError:
         t0 = float("nan")
+    read_end = (t20 + FIT_NS * 1e-9) if math.isnan(t0) else max(t0, t20 + FIT_NS * 1e-9)
+    longest = measure.largest_step(time, t20 - 1e-9, read_end + 1e-9)
+    if longest > ON_STEP * 1.01:
+        raise measure.MeasureError(f"on-time {index}: a {longest * 1e12:.1f} ps step where the "
+                                   f"phase and the 0 dBm time are read")
+    amplitude = measure.block_amplitude(time, port, on_end(index) - LAST_NS * 1e-9, on_end(index))
+    power = float(measure.dbm_from_peak(amplitude))
     return {"t20": t20, "t0": t0, "phase": phase, "offset": measure.wrap_degrees(
         phase - input_phase(index, steps)), "power": power}
 
@@ -199,7 +272,7 @@ def control_errors(bursts, steps):
 
 
 def run(corner):
-    testbench.require_logic()
+    logic.require()
     session = testbench.open_session("trim", testbench.free_running_bench())
     trimmed = trim.run_in(session, corner, span=False)
     code, true_frequency = trimmed["bank_code"], trimmed["freq_ghz"] * 1e9
@@ -215,7 +288,7 @@ def run(corner):
 
     # clk_ctrl edge of this corner, for the start edge
     session.checked("save " + SAVED)
-    session.tran(plan, (FIRST_ON_NS + QUENCH_PERIOD_NS - 150) * 1e-9)
+    session.tran(plan, (FIRST_ON_NS + QUENCH_PERIOD_NS - 150) * 1e-9, logic.Logic(corner.vdd, plan))
     first_edge = clk_edge(session.vector("time"), session.vector("v(clk_ctrl)"), on_end(0))
     start_ns = first_edge * 1e9 + 1.0
     print(f"clk_ctrl edge {first_edge * 1e9:.2f} ns, start at {start_ns:.2f} ns")
@@ -224,7 +297,8 @@ def run(corner):
     session.checked("reset")
     session.checked(f"option temp={corner.temp}")
     session.checked("save " + SAVED)
-    session.tran(plan, on_end(LAST_ON_TIME) + 20e-9)
+    plan = step_plan()
+    session.tran(plan, on_end(LAST_ON_TIME) + 20e-9, FineWindows(corner.vdd, plan))
 
     time = session.vector("time")
     port = session.vector("v(ant_p)") - session.vector("v(ant_n)")

@@ -119,6 +119,44 @@ def fixed_step(time, start, stop, step, tolerance=0.01):
         raise MeasureError(f"step of {worst_step:.4g} s in a window read at {step:.4g} s")
 
 
+def largest_step(time, start, stop):
+    """Largest time step inside [start, stop]."""
+    time = np.asarray(time, dtype=float)
+    inside = time[(time >= start) & (time <= stop)]
+    if inside.size < 4:
+        raise MeasureError("window holds fewer than 4 points")
+    return float(np.diff(inside).max())
+
+
+def block_amplitude(time, value, start, stop, periods=2):
+    """Largest amplitude of a sine fitted to consecutive blocks of whole periods.
+
+    The frequency is read from the zero crossings of the window itself, and
+    each block is fitted on its own samples, so a trace at a step too coarse
+    to interpolate still gives its amplitude.
+    """
+    time, value = _trace(time, value)
+    t, v = _window(time, value, start, stop)
+    carrier = frequency(time, value, start, stop)
+    omega = 2.0 * np.pi * carrier
+    span = periods / carrier
+    amplitudes = []
+    edge = start
+    while edge + span <= stop:
+        keep = (t >= edge) & (t < edge + span)
+        if np.count_nonzero(keep) < 6:
+            raise MeasureError(f"fewer than 6 points in a block of {periods} periods")
+        block = t[keep]
+        basis = np.column_stack([np.cos(omega * block), np.sin(omega * block),
+                                 np.ones_like(block)])
+        (a, b, _), *_ = np.linalg.lstsq(basis, v[keep], rcond=None)
+        amplitudes.append(math.hypot(a, b))
+        edge += span
+    if not amplitudes:
+        raise MeasureError("window is shorter than one block")
+    return max(amplitudes)
+
+
 def trapezoidal_true_frequency(simulated, step):
     """Frequency of an LC oscillator whose trapezoidal simulation at a fixed step ran at simulated.
 

@@ -117,16 +117,23 @@ rant_n   ant_n    0        50
 """
 
 
-def antenna_source(emf, frequency, steps=(), noise=None, windows=()):
+def antenna_source(emf, frequency, steps=(), noise=None, windows=(), retune=None):
     """100 ohm differential source whose phase steps by (time, degrees) in steps.
 
     noise is (times, volts) of seeded samples in series with the source, or
     None. windows, where given, are the (start, stop) times in which the
-    carrier is on; its phase runs on between them. All go in as expressions
-    of time, which set no breakpoints, so the coarse steps between on-times
-    are not cut.
+    carrier is on; its phase runs on between them. retune, where given, is
+    (time, frequency): the carrier runs at that frequency from that time on,
+    with the phase it would have had at that frequency from time zero, so the
+    phase steps keep their meaning after it. All go in as expressions of
+    time, which set no breakpoints, so the coarse steps between on-times are
+    not cut.
     """
     carrier = f"{frequency:.9g}*time"
+    if retune is not None:
+        when, later = retune
+        carrier = (f"({carrier})*(1-u(time-{when:.6e})) + "
+                   f"({later:.9g}*time)*u(time-{when:.6e})")
     phase = " + ".join(f"{degrees:.6g}*u(time-{time:.6e})" for time, degrees in steps) or "0"
     gate = " + ".join(f"(u(time-{start:.6e})-u(time-{stop:.6e}))" for start, stop in windows)
     amplitude = f"{emf:.6g}*({gate})" if windows else f"{emf:.6g}"
@@ -177,35 +184,6 @@ def initial_kick():
     return """
 * start near the clamp with the tank unbalanced
 .ic v(xdut.tank_p)={vdd+0.05} v(xdut.tank_n)={vdd-0.05}
-"""
-
-
-LOGIC_LIBRARY = ROOT / "build" / "rtl" / "rudq_ctrl_cosim.so"
-
-
-def require_logic():
-    if not LOGIC_LIBRARY.exists():
-        raise SpiceError(f"{LOGIC_LIBRARY} is not built (make rtl)")
-
-
-def logic(reset_ns, start_ns=1e6):
-    require_logic()
-    library = LOGIC_LIBRARY
-    outputs = "range_err done hold code5 code4 code3 code2 code1 code0"
-    digital = " ".join(f"{name}_d" for name in outputs.split())
-    return f"""
-* tester levels for the logic
-.param start_ns={start_ns}
-vrst     rst_n    0        pwl(0 0 {reset_ns}n 0 {reset_ns + 0.1}n {{vdd}})
-vstart   start    0        pwl(0 0 {{start_ns*1e-9}} 0 {{(start_ns+0.1)*1e-9}} {{vdd}})
-
-* search logic, co-simulated
-.model logic_in  adc_bridge(in_low={{0.4*vdd}} in_high={{0.6*vdd}} rise_delay=10p fall_delay=10p)
-.model logic_out dac_bridge(out_low=0 out_high={{vdd}} t_rise=100p t_fall=100p)
-.model logic     d_cosim(simulation="{library}" delay=100p)
-alogic_in  [clk_ctrl rst_n start pd onset] [clk_d rst_d start_d pd_d onset_d] logic_in
-alogic     [clk_d rst_d start_d pd_d onset_d] [{digital}] logic
-alogic_out [{digital}] [{outputs}] logic_out
 """
 
 

@@ -1,0 +1,135 @@
+# ============================================================================
+# test_logic.py   rudq_ctrl run beside the transient
+# ============================================================================
+
+import pytest
+
+from rudquench import logic, onset
+from rudquench.spice import SpiceError, StepPlan
+
+VDD = 1.8
+
+
+def clocked_search(threshold, vdd=VDD, period=600e-9):
+    """Reset, start and clock edges fed as accepted points; onset rises above threshold."""
+    plan = StepPlan(500e-12)
+    ctrl = logic.Logic(vdd, plan)
+    time = 0.0
+    start = 0
+
+    def point(clk, rst_n, onset_flag):
+        ctrl.on_point(time, [clk * vdd, rst_n * vdd, start * vdd, 0.0, onset_flag * vdd])
+
+    point(0, 0, 0)
+    for cycle in range(12):
+        time = (cycle + 1) * period
+        start = int(cycle >= 2)
+        code = ctrl.word & 0x3f
+        hold = (ctrl.word >> 6) & 1
+        point(0, 1, 0)
+        time += 1e-9
+        point(1, 1, int(hold and code > threshold))
+        time += 1e-9
+        point(0, 1, 0)
+    return ctrl, plan
+
+
+@pytest.mark.parametrize("threshold", [9, 20, 40, 57])
+def test_search_ends_on_the_successive_approximation(threshold):
+    ctrl, _ = clocked_search(threshold)
+    expected, range_err, _ = onset.successive_approximation(lambda code: code > threshold)
+    assert ctrl.word & 0x3f == expected
+    assert (ctrl.word >> 7) & 1 == 1
+    assert (ctrl.word >> 8) & 1 == int(range_err)
+
+
+def test_search_below_the_margin_sets_range_err():
+    ctrl, _ = clocked_search(3)
+    assert ctrl.word & 0x3f == 0
+    assert (ctrl.word >> 8) & 1 == 1
+
+
+def test_output_ramps_after_the_delay():
+    ctrl, plan = clocked_search(20)
+    hold = ctrl.outputs["hold"]
+    rise = hold.starts[1]
+    assert hold.at(rise - 1e-12) == 0.0
+    assert hold.at(rise + 0.5 * logic.EDGE) == pytest.approx(0.5 * VDD)
+    assert hold.at(rise + logic.EDGE) == pytest.approx(VDD)
+    assert ctrl.source("vhold", rise + 2 * logic.EDGE) == pytest.approx(VDD)
+    assert plan.limit(rise + 10e-12) == logic.EDGE_STEP
+
+
+def test_change_is_delayed_from_the_point_that_saw_the_edge():
+    ctrl = logic.Logic(VDD, None)
+    ctrl.on_point(0.0, [0.0, 0.0, 0.0, 0.0, 0.0])
+    ctrl.on_point(1e-9, [0.0, VDD, 0.0, 0.0, 0.0])
+    ctrl.on_point(2e-9, [VDD, VDD, 0.0, 0.0, 0.0])
+    ctrl.on_point(3e-9, [0.0, VDD, VDD, 0.0, 0.0])
+    ctrl.on_point(4e-9, [VDD, VDD, VDD, 0.0, 0.0])
+    assert ctrl.outputs["hold"].starts[-1] == pytest.approx(4e-9 + logic.DELAY)
+    assert ctrl.outputs["code5"].starts[-1] == pytest.approx(4e-9 + logic.DELAY)
+    assert ctrl.outputs["code4"].starts == [0.0]
+
+
+def test_input_between_thresholds_keeps_its_level():
+    ctrl = logic.Logic(VDD, None)
+    ctrl.on_point(0.0, [0.0, 0.0, 0.0, 0.0, 0.0])
+    ctrl.on_point(1e-9, [0.55 * VDD, 0.0, 0.0, 0.0, 0.0])
+    assert ctrl.levels[0] == 0
+    ctrl.on_point(2e-9, [0.65 * VDD, 0.0, 0.0, 0.0, 0.0])
+    assert ctrl.levels[0] == 1
+    ctrl.on_point(3e-9, [0.45 * VDD, 0.0, 0.0, 0.0, 0.0])
+    assert ctrl.levels[0] == 1
+    ctrl.on_point(4e-9, [0.35 * VDD, 0.0, 0.0, 0.0, 0.0])
+    assert ctrl.levels[0] == 0
+
+
+def test_unknown_source_fails():
+    ctrl = logic.Logic(VDD, None)
+    with pytest.raises(SpiceError):
+        ctrl.source("vnothing", 0.0)
+
+
+def test_output_change_back_in_time_fails():
+    output = logic.Output(0.0)
+    output.change(2e-9, VDD)
+    with pytest.raises(SpiceError):
+        output.change(1e-9, 0.0)
+
+
+def test_deck_declares_every_output_external():
+    text = logic.deck(50)
+    for name in logic.OUTPUTS:
+        assert f"v{name}" in text
+    assert text.count("external") == len(logic.OUTPUTS)
+
+
+# ----------------------------------------------------------------------------
+# Step plan events
+# ----------------------------------------------------------------------------
+
+def test_event_window_is_landed_on_and_dropped_after():
+    plan = StepPlan(500e-12)
+    plan.add_event(1e-9, 1.2e-9, 25e-12)
+    assert plan.clip(0.8e-9, 500e-12) == pytest.approx(0.2e-9)
+    assert plan.clip(1.05e-9, 500e-12) == pytest.approx(25e-12)
+    assert plan.clip(2e-9, 500e-12) == pytest.approx(500e-12)
+    assert plan.events == []
+
+
+def test_end_window_shortens_only_its_own_window():
+    plan = StepPlan(500e-12, [(0.0, 10e-9, 20e-12), (0.0, 10e-9, 60e-12)])
+    plan.end_window(0.0, 20e-12, 4e-9)
+    assert plan.limit(3e-9) == 20e-12
+    assert plan.limit(5e-9) == 60e-12
+    plan.end_window(0.0, 20e-12, 8e-9)
+    assert plan.limit(5e-9) == 60e-12
+    with pytest.raises(SpiceError):
+        plan.end_window(1e-9, 20e-12, 4e-9)
+
+
+def test_bad_event_fails():
+    plan = StepPlan(500e-12)
+    with pytest.raises(SpiceError):
+        plan.add_event(2e-9, 1e-9, 25e-12)
