@@ -388,3 +388,103 @@ def test_largest_step_finds_the_long_step():
     assert measure.largest_step(time[::-1][::-1], 0.0, 140e-12) == pytest.approx(60e-12)
     with pytest.raises(measure.MeasureError):
         measure.largest_step(time, 0.0, 30e-12)
+
+# Searches
+# ----------------------------------------------------------------------------
+
+def threshold_decision(threshold):
+    return lambda code: (code > threshold, float(code))
+
+
+@pytest.mark.parametrize("threshold", [-1, 0, 19, 40, 62, 63])
+@pytest.mark.parametrize("guess", [-5.0, 0.0, 19.5, 33.2, 63.0, 90.0])
+def test_boundary_walk_finds_the_highest_clear_code(threshold, guess):
+    highest, trials = measure.boundary_walk(threshold_decision(threshold), lambda _: guess, 63)
+    assert highest == threshold
+    flagged = {code for code, flag in trials if flag}
+    clear = {code for code, flag in trials if not flag}
+    assert all(code > threshold for code in flagged) and all(code <= threshold for code in clear)
+
+
+def test_boundary_walk_takes_two_trials_from_a_good_prediction():
+    _, trials = measure.boundary_walk(threshold_decision(19), lambda _: 19.6, 63)
+    assert trials == [(19, False), (20, True)]
+    _, trials = measure.boundary_walk(threshold_decision(19), lambda _: 20.1, 63)
+    assert trials == [(20, True), (19, False)]
+
+
+def test_boundary_walk_passes_its_readings_to_the_prediction():
+    seen = []
+
+    def predict(readings):
+        seen.append(dict(readings))
+        return 30.0 if not readings else 10.0
+
+    measure.boundary_walk(threshold_decision(12), predict, 63)
+    assert seen[0] == {} and seen[1] == {30: 30.0}
+
+
+@pytest.mark.parametrize("guess", [math.nan, math.inf])
+def test_boundary_walk_fails_without_a_prediction(guess):
+    with pytest.raises(MeasureError):
+        measure.boundary_walk(threshold_decision(19), lambda _: guess, 63)
+
+
+def test_boundary_walk_fails_on_an_empty_range():
+    with pytest.raises(MeasureError):
+        measure.boundary_walk(threshold_decision(0), lambda _: 0.0, -1)
+
+
+def conductance_curve(root_x, slope, curvature=0.0):
+    # y is a tail current that rises with x; g falls through zero at root_x
+    def evaluate(x):
+        y = 1.3 * x - 0.01 * x * x
+        return y, slope * (x - root_x) + curvature * (x - root_x) ** 2
+    return evaluate
+
+
+GRID = (0.5, 1.5, 3.0, 4.5, 6.0, 7.5)
+
+
+@pytest.mark.parametrize("root_x", [0.9, 2.03, 3.68, 7.0])
+@pytest.mark.parametrize("slope", [-1.3, 1.3])
+def test_bracketed_root_known_answer_falling_and_rising(root_x, slope):
+    evaluate = conductance_curve(root_x, slope)
+    found, points = measure.bracketed_root(evaluate, GRID, (1.5, 3.0), 0.25)
+    assert found == pytest.approx(evaluate(root_x)[0], abs=1e-6)
+    assert len(points) <= 6
+    assert [x for x, _, _ in points] == sorted(x for x, _, _ in points)
+
+
+def test_bracketed_root_closes_in_on_a_curved_function():
+    evaluate = conductance_curve(2.03, -1.4, 0.3)
+    found, points = measure.bracketed_root(evaluate, GRID, (1.5, 3.0), 0.25)
+    assert found == pytest.approx(evaluate(2.03)[0], abs=2e-3)
+    sides = sorted(points, key=lambda point: abs(point[0] - 2.03))[:2]
+    assert sides[0][2] * sides[1][2] < 0
+    assert abs(sides[0][1] - sides[1][1]) <= 0.25
+
+
+@pytest.mark.parametrize("first", [(1.5, 3.0), (3.0, 1.5)])
+def test_bracketed_root_in_either_order_of_the_first_points(first):
+    evaluate = conductance_curve(2.5, -1.0)
+    found, _ = measure.bracketed_root(evaluate, GRID, first, 0.25)
+    assert found == pytest.approx(evaluate(2.5)[0], abs=1e-6)
+
+
+def test_bracketed_root_fails_without_a_sign_change():
+    with pytest.raises(MeasureError):
+        measure.bracketed_root(conductance_curve(9.0, -1.0), GRID, (1.5, 3.0), 0.25)
+
+
+def test_bracketed_root_fails_on_a_garbled_value():
+    with pytest.raises(MeasureError):
+        measure.bracketed_root(lambda x: (x, math.nan), GRID, (1.5, 3.0), 0.25)
+    with pytest.raises(MeasureError):
+        measure.bracketed_root(conductance_curve(2.0, -1.0), GRID, (1.5, 2.0), 0.25)
+
+
+def test_bracketed_root_fails_when_the_output_falls():
+    falling = lambda x: (-x, 1.0 - x)
+    with pytest.raises(MeasureError):
+        measure.bracketed_root(falling, GRID, (1.5, 3.0), 0.25)

@@ -10,8 +10,10 @@ import numpy as np
 import pytest
 
 from rudquench import measure
-from rudquench.onset import (TANK_PROBE, WITNESS_NETS, SameChip, read_slope_ratio,
-                             successive_approximation, walk_search)
+from rudquench.measure import MeasureError
+from rudquench.onset import (FLAG_EXCESS, HELD_STEP, HELD_ZERO, TANK_PROBE, WITNESS_NETS,
+                             SameChip, flag_predictor, read_slope_ratio, search_result,
+                             successive_approximation)
 
 
 def values(*numbers):
@@ -98,19 +100,87 @@ def test_search_matches_the_logic_at_every_threshold(tmp_path):
         assert (code, bool(range_err)) == (expected_code, expected_err), row
 
 
+def held_line(zero, step):
+    return lambda code: zero + step * code
+
+
+def guided_search(threshold, held):
+    """The bench's search on a flag set above threshold, with held breakpoints from held."""
+    decide = lambda code: (code > threshold, held(code))
+    onset = held(threshold + 0.5) - FLAG_EXCESS
+    highest, trials = measure.boundary_walk(decide, flag_predictor(onset), 63)
+    return search_result(highest), trials
+
+
 @pytest.mark.parametrize("threshold", [0, 6, 7, 8, 20, 40, 62, 63])
-@pytest.mark.parametrize("start", [0, 10, 33, 63, 70, -4])
-def test_walk_reaches_the_code_of_the_successive_approximation(threshold, start):
-    flagged = lambda code: code > threshold
-    code, range_err, _ = walk_search(flagged, start)
-    assert (code, range_err) == successive_approximation(flagged)[:2]
+@pytest.mark.parametrize("zero, step", [(1.1e-3, 0.105e-3), (0.4e-3, 0.2e-3), (2.0e-3, 0.05e-3)])
+def test_guided_search_reaches_the_code_of_the_successive_approximation(threshold, zero, step):
+    result, _ = guided_search(threshold, held_line(zero, step))
+    assert result == successive_approximation(lambda code: code > threshold)[:2]
 
 
-def test_walk_checks_both_sides_of_the_boundary():
-    _, _, trials = walk_search(lambda code: code > 40, 39)
-    assert trials == [(39, False), (40, False), (41, True)]
-    _, _, trials = walk_search(lambda code: code > 40, 43)
-    assert trials == [(43, True), (42, True), (41, True), (40, False)]
+@pytest.mark.parametrize("threshold", [-1, 5, 33, 64])
+@pytest.mark.parametrize("start", [0, 17, 63])
+def test_guided_search_ignores_a_held_breakpoint_that_does_not_rise(threshold, start):
+    # falling held readings only steer the walk wrongly
+    falling = lambda code: 2e-3 - 1e-6 * (code - start)
+    result, trials = guided_search(threshold, falling)
+    assert result == successive_approximation(lambda code: code > threshold)[:2]
+    assert len(trials) <= 64
+
+
+def test_guided_search_takes_two_trials_on_the_nominal_line():
+    held = held_line(HELD_ZERO, HELD_STEP)
+    _, trials = guided_search(19, held)
+    assert trials == [(19, False), (20, True)]
+
+
+def test_guided_search_on_the_held_line_of_tt():
+    # held 2.836 mA at code 16 and 6.291 mA at 48, onset 2.8841 mA, code 12
+    held = lambda code: 2.836e-3 + (6.291e-3 - 2.836e-3) * (code - 16) / 32
+    decide = lambda code: (code > 19, held(code))
+    highest, trials = measure.boundary_walk(decide, flag_predictor(2.8841e-3), 63)
+    assert search_result(highest) == (12, False)
+    assert trials == [(20, True), (19, False)]
+
+
+@pytest.mark.parametrize("held, first_flagged", [(held_line(2.0e-3, 0.05e-3), False),
+                                                  (held_line(0.5e-3, 0.15e-3), True)])
+def test_guided_search_checks_both_sides_from_either_direction(held, first_flagged):
+    # held lines off the nominal one, so the first trial misses on either side
+    _, trials = guided_search(19, held)
+    assert trials[0][1] == first_flagged
+    assert (19, False) in trials and (20, True) in trials
+    assert len(trials) <= 4
+
+
+def test_flag_predictor_known_answer():
+    predict = flag_predictor(2.884e-3)
+    assert predict({}) == pytest.approx((2.884e-3 + FLAG_EXCESS - HELD_ZERO) / HELD_STEP)
+    # two readings on a 0.108 mA line through 1.108 mA at code 0
+    readings = {16: 1.108e-3 + 16 * 0.108e-3, 20: 1.108e-3 + 20 * 0.108e-3}
+    assert predict(readings) == pytest.approx((2.884e-3 + FLAG_EXCESS - 1.108e-3) / 0.108e-3)
+    assert predict({20: readings[20], 16: readings[16]}) == pytest.approx(predict(readings))
+
+
+def test_flag_predictor_fails_on_a_garbled_reading():
+    with pytest.raises(MeasureError):
+        measure.boundary_walk(lambda code: (code > 20, math.nan), flag_predictor(2.9e-3), 63)
+
+
+@pytest.mark.parametrize("highest, expected", [(-1, (0, True)), (6, (0, True)), (7, (0, False)),
+                                               (19, (12, False)), (62, (55, False)),
+                                               (63, (56, True))])
+def test_search_result_follows_the_logic(highest, expected):
+    assert search_result(highest) == expected
+    flagged = lambda code: code > highest
+    assert successive_approximation(flagged)[:2] == expected
+
+
+@pytest.mark.parametrize("highest", [-2, 64])
+def test_search_result_refuses_a_code_outside_the_range(highest):
+    with pytest.raises(MeasureError):
+        search_result(highest)
 
 
 def two_slope_tail(fast, slow, start=0.0, t_break=10e-9, t_end=100e-9, stop=150e-9):

@@ -361,3 +361,109 @@ def onset_margins(i_break, i_end, i_onset):
     if not all(math.isfinite(v) for v in (i_break, i_end, i_onset)) or i_onset <= 0:
         raise MeasureError("onset margins need finite currents and a positive onset")
     return 100.0 * (i_onset - i_break) / i_onset, 100.0 * (i_end - i_onset) / i_onset
+
+
+# ----------------------------------------------------------------------------
+# Searches
+# ----------------------------------------------------------------------------
+
+def boundary_walk(decide, predict, top):
+    """Highest code in 0 to top whose flag is clear, for a flag that rises with the code.
+
+    decide(code) returns (flag, reading), and predict(readings) the code, as
+    a real number, at which the flag is expected to set, from the readings so
+    far by code. Each trial is the predicted highest clear code, moved inside
+    the codes still open, so a poor prediction costs trials but never changes
+    the result. Returns (highest, trials), with highest -1 where every code is
+    flagged and trials the (code, flag) pairs in order.
+    """
+    if top < 0:
+        raise MeasureError(f"no codes to search below {top}")
+    clear, flagged = -1, top + 1
+    readings = {}
+    trials = []
+    while flagged - clear > 1:
+        guess = float(predict(dict(readings)))
+        if not math.isfinite(guess):
+            raise MeasureError(f"no prediction from the readings {readings}")
+        code = min(max(math.floor(guess), clear + 1), flagged - 1)
+        flag, reading = decide(code)
+        flag = bool(flag)
+        trials.append((code, flag))
+        readings[code] = reading
+        if flag:
+            flagged = code
+        else:
+            clear = code
+    return clear, trials
+
+
+def bracketed_root(evaluate, grid, first, close, overshoot=1.3, limit=10):
+    """Output at which a smooth function changes sign, from few evaluations.
+
+    evaluate(x) returns (y, g), y rising with x. The two first points of grid
+    are evaluated, then further grid points outward until g changes sign.
+    Secant steps then narrow that bracket, each after the first pushed past
+    the secant root by overshoot so that the new point lands on the far side,
+    until the bracket spans at most close in y. Returns (root in y, points),
+    points being the (x, y, g) evaluated, sorted by x.
+    """
+    grid = sorted(float(x) for x in grid)
+    if len(first) != 2 or any(x not in grid for x in first):
+        raise MeasureError(f"the first points {first} must be two of the grid {grid}")
+    points = {}
+
+    def at(x):
+        y, g = (float(v) for v in evaluate(x))
+        if not (math.isfinite(y) and math.isfinite(g)):
+            raise MeasureError(f"no finite value at {x:g}: {y}, {g}")
+        points[x] = (y, g)
+        if len(points) > limit:
+            raise MeasureError(f"no root within {limit} evaluations")
+        return g
+
+    def bracket():
+        xs = sorted(points)
+        for low, high in zip(xs[:-1], xs[1:]):
+            if points[low][1] * points[high][1] <= 0:
+                return low, high
+        return None
+
+    for x in first:
+        at(float(x))
+
+    # widen along the grid
+    while bracket() is None:
+        xs = sorted(points)
+        rising = points[xs[-1]][1] > points[xs[0]][1]
+        below = [x for x in grid if x < xs[0]]
+        above = [x for x in grid if x > xs[-1]]
+        if (points[xs[0]][1] > 0) != rising:
+            candidates = above[:1]
+        else:
+            candidates = below[-1:]
+        if not candidates:
+            raise MeasureError(f"no sign change across the grid {grid}")
+        at(candidates[0])
+
+    # narrow by secant steps
+    newest, factor = None, 1.0
+    while True:
+        low, high = bracket()
+        (y_low, g_low), (y_high, g_high) = points[low], points[high]
+        if y_high - y_low <= close or g_low == 0 or g_high == 0:
+            break
+        secant = low - g_low * (high - low) / (g_high - g_low)
+        if newest in (low, high):
+            secant = newest + factor * (secant - newest)
+        edge = 0.05 * (high - low)
+        newest = min(max(secant, low + edge), high - edge)
+        at(newest)
+        factor = overshoot
+
+    xs = sorted(points)
+    if np.any(np.diff([points[x][0] for x in xs]) <= 0):
+        raise MeasureError("the output does not rise with the input")
+    (y_low, g_low), (y_high, g_high) = points[low], points[high]
+    found = y_low if g_low == g_high else y_low - g_low * (y_high - y_low) / (g_high - g_low)
+    return found, [(x, points[x][0], points[x][1]) for x in xs]

@@ -22,6 +22,7 @@ COARSE_STEP   = 500e-12
 STEP_LEAD_NS  = 5
 DECISION_NS   = 40
 KNEE_SHARE    = 0.65
+HELD_WINDOW   = (40e-9, 60e-9)
 
 # Bias nets of the top level whose DC value carries the sample's mismatch.
 # They are the same in every analysis at 10 uA of reference current.
@@ -77,9 +78,9 @@ def witness_op(session):
 #
 # While the flag rises with the code, the successive approximation of
 # rtl/rudq_ctrl.sv ends on the highest unflagged code less the margin. The
-# bench finds that code by walking from a prediction, which takes two or
-# three on-times in place of six, and checks the flag on both sides of it.
-# The burst bench runs the logic itself in co-simulation.
+# bench finds that code by walking from a prediction, which takes two to
+# four on-times in place of six, and checks the flag on both sides of it.
+# The burst bench runs the logic itself beside its transient.
 
 CODE_BITS     = 6
 MARGIN_CODES  = 7
@@ -102,31 +103,13 @@ def successive_approximation(flagged, bits=CODE_BITS, margin=MARGIN_CODES):
         mask >>= 1
 
 
-def walk_search(flagged, start, bits=CODE_BITS, margin=MARGIN_CODES):
-    """The search's result from the highest unflagged code, walking from start.
-
-    Returns (code, range_err, trials) as successive_approximation does for a
-    flag that rises with the code.
-    """
+def search_result(highest, bits=CODE_BITS, margin=MARGIN_CODES):
+    """(code, range_err) of the search logic from the highest unflagged code, -1 for none."""
     top = (1 << bits) - 1
-    code = min(max(int(start), 0), top)
-    trials = []
-
-    def decide(trial):
-        flag = bool(flagged(trial))
-        trials.append((trial, flag))
-        return flag
-
-    if decide(code):
-        while code > 0 and decide(code - 1):
-            code -= 1
-        highest = code - 1
-    else:
-        while code < top and not decide(code + 1):
-            code += 1
-        highest = code
+    if not -1 <= highest <= top:
+        raise measure.MeasureError(f"highest unflagged code {highest} is outside 0 to {top}")
     out_of_range = highest < margin or highest == top
-    return (0 if highest < margin else highest - margin), out_of_range, trials
+    return (0 if highest < margin else highest - margin), out_of_range
 
 
 def trial_body(bank, code, hold, frequency):
@@ -156,47 +139,79 @@ class Trials:
         self.session.tran(plan, stop)
         return self.session.vector("time")
 
-    def held(self, code, window=(40e-9, 60e-9)):
+    def held(self, code, window=HELD_WINDOW):
         """Tail current with code held and hold high, where the ramp stops at the breakpoint."""
+        time = self.on_time(code, on_start(0) + window[1])
+        return self.held_tail(time, code, window)
+
+    def held_tail(self, time, code, window=HELD_WINDOW):
         start = on_start(0)
-        time = self.on_time(code, start + window[1])
-        tail = tail_current(self.session)
         keep = (time >= start + window[0]) & (time <= start + window[1])
         if np.count_nonzero(keep) < 4:
             raise measure.MeasureError(f"fewer than 4 points of held tail current at code {code}")
-        return float(np.median(tail[keep]))
+        return float(np.median(tail_current(self.session)[keep]))
 
     def flagged(self, code):
+        """Onset flag where clk_ctrl rises after the on-time, and the held tail current.
+
+        The trial runs with hold high, so its tail over HELD_WINDOW is the
+        code's held breakpoint, which steers the next trial.
+        """
         time = self.on_time(code, on_end(0) + DECISION_NS * 1e-9)
         clk = self.session.vector("v(clk_ctrl)")
         edge = measure.crossing(time, clk, 0.5 * self.corner.vdd, "rise", after=on_end(0))
         flag = float(np.interp(edge + 1e-9, time, self.session.vector("v(onset)")))
-        return flag > 0.5 * self.corner.vdd
+        return flag > 0.5 * self.corner.vdd, self.held_tail(time, code)
 
 
-PREDICT_CODES = (16, 48)
+# Held breakpoint against code, and the excess over the onset current at
+# which the flag sets within one on-time. Both were read from the held
+# trials at codes 16 and 48 of the last whole sign-off run, drawn core
+# extracted. The excess was 0.32 to 0.40 mA at the four corners and 0.0 to
+# 0.47 mA over the 20 samples. They only order the trials and never decide
+# one.
+HELD_ZERO     = 1.10e-3
+HELD_STEP     = 0.105e-3
+FLAG_EXCESS   = 0.35e-3
+
+
+def flag_predictor(i_onset):
+    """Code at which the flag is expected to set, from held breakpoints read so far."""
+    target = i_onset + FLAG_EXCESS
+
+    def predict(readings):
+        codes = sorted(readings)
+        held = [readings[code] for code in codes]
+        if not codes:
+            return (target - HELD_ZERO) / HELD_STEP
+        step = HELD_STEP
+        if len(codes) > 1:
+            fitted = np.polyfit(codes, held, 1)[0]
+            if fitted > 0:
+                step = fitted
+        nearest = min(codes, key=lambda code: abs(readings[code] - target))
+        return nearest + (target - readings[nearest]) / step
+
+    return predict
 
 
 def search_code(session, corner, bank, frequency, i_onset):
-    """Searched code at the corner; fails on range_err.
-
-    The walk starts at the code whose held breakpoint, interpolated between
-    two short trials, meets the onset current.
-    """
+    """Searched code at the corner; fails on range_err."""
     testbench.load(session, "trial", trial_body(bank, 0, 1, frequency))
     session.checked(f"alterparam vdd={corner.vdd}")
     trials = Trials(session, corner)
-    low, high = PREDICT_CODES
-    i_low, i_high = trials.held(low), trials.held(high)
-    if i_high <= i_low:
-        raise measure.MeasureError(f"held breakpoint does not rise with the code: "
-                                   f"{i_low * 1e3:.3f} mA at {low}, {i_high * 1e3:.3f} mA at {high}")
-    start = round(low + (i_onset - i_low) * (high - low) / (i_high - i_low))
-    print(f"held breakpoint {i_low * 1e3:.3f} mA at code {low}, {i_high * 1e3:.3f} mA at code "
-          f"{high}; walk from code {start}")
-    code, range_err, decisions = walk_search(trials.flagged, start)
-    print("search trials: " + ", ".join(f"{t}{'*' if f else ''}" for t, f in decisions)
-          + f" (* flagged), code {code}, range_err {range_err}")
+    held = {}
+
+    def decide(code):
+        flag, held[code] = trials.flagged(code)
+        return flag, held[code]
+
+    highest, decisions = measure.boundary_walk(decide, flag_predictor(i_onset),
+                                               (1 << CODE_BITS) - 1)
+    code, range_err = search_result(highest)
+    print("search trials: " + ", ".join(f"{t}{'*' if f else ''} ({held[t] * 1e3:.3f} mA)"
+                                        for t, f in decisions)
+          + f" (* flagged, held breakpoint), code {code}, range_err {range_err}")
     if range_err:
         raise measure.MeasureError("the search ended with range_err set")
     return code
@@ -252,7 +267,14 @@ def read_slope_ratio(time, tail, t_break, i_break, t_end):
 # multiple of the reference current. Sweeping iref then sets the tail at DC
 # with every device of the macro in its operating state.
 
-IREF_SWEEP_UA = (0.5, 1.5, 3.0, 4.5, 6.0, 7.5)
+IREF_GRID_UA  = (0.5, 1.5, 3.0, 4.5, 6.0, 7.5)
+IREF_FIRST_UA = (1.5, 3.0)
+ONSET_CLOSE   = 0.25e-3
+
+# The resonance sits within 0.5% of the trimmed frequency at every corner,
+# a tenth of the span swept.
+AC_SPAN       = 0.05
+AC_POINTS     = 21
 
 
 def conductance_body(code):
@@ -273,12 +295,16 @@ iprobe   xdut.tank_n xdut.tank_p dc 0 ac 1
 
 
 def conductance_at(session, corner, iref_ua, frequency):
-    session.checked(f"alterparam iref_ua={iref_ua}")
-    session.checked("reset")
+    # The source is altered in place of alterparam, because the reset that a
+    # parameter needs reloads the whole deck with its models (about 16 s).
+    # The operating point comes out the same to the last digit. Transients
+    # keep their resets, since they come out slightly different without.
+    session.checked(f"alter iiref dc = {iref_ua * 1e-6:.9g}")
     session.checked(f"option temp={corner.temp}")
     session.checked("op")
     tail = float(tail_current(session)[0])
-    session.checked(f"ac lin 401 {0.8 * frequency} {1.2 * frequency}")
+    session.checked(f"ac lin {AC_POINTS} {(1 - AC_SPAN) * frequency} "
+                    f"{(1 + AC_SPAN) * frequency}")
     freq = np.real(session.vector_complex("frequency"))
     volts = session.vector_complex("v(xdut.tank_p)") - session.vector_complex("v(xdut.tank_n)")
     tank = 1.0 / volts
@@ -287,23 +313,24 @@ def conductance_at(session, corner, iref_ua, frequency):
     return tail, conductance, resonance
 
 
-def onset_current(session, corner, frequency):
-    points = []
+def onset_current(session, corner, frequency, chip=None):
+    """Tail current at zero net tank conductance, and the (iref, tail, conductance) points.
 
-    def sweep(currents):
-        for iref_ua in currents:
-            tail, conductance, resonance = conductance_at(session, corner, iref_ua, frequency)
-            print(f"iref {iref_ua:6.3f} uA: tail {tail * 1e3:.3f} mA, net tank conductance "
-                  f"{conductance * 1e3:+.4f} mS at {resonance / 1e9:.4f} GHz")
-            points.append((iref_ua, tail, conductance))
-        points.sort()
-        irefs, tails, conductances = (np.array(column) for column in zip(*points))
-        return measure.root(irefs, conductances), tails, conductances
+    One reset takes up any parameter altered since the deck was loaded, and
+    the witness nets are checked at the deck's 10 uA where chip is given.
+    """
+    session.checked("reset")
+    session.checked(f"option temp={corner.temp}")
+    if chip is not None:
+        chip.check(witness_op(session), "conductance")
 
-    # coarse sweep, then points about the first estimate
-    estimate, _, _ = sweep(IREF_SWEEP_UA)
-    _, tails, conductances = sweep((estimate - 0.1, estimate, estimate + 0.1))
-    return measure.root(tails, conductances), points
+    def evaluate(iref_ua):
+        tail, conductance, resonance = conductance_at(session, corner, iref_ua, frequency)
+        print(f"iref {iref_ua:6.3f} uA: tail {tail * 1e3:.3f} mA, net tank conductance "
+              f"{conductance * 1e3:+.4f} mS at {resonance / 1e9:.4f} GHz")
+        return tail, conductance
+
+    return measure.bracketed_root(evaluate, IREF_GRID_UA, IREF_FIRST_UA, ONSET_CLOSE)
 
 
 def run(corner):
@@ -317,11 +344,7 @@ def run(corner):
           f"{frequency / 1e9:.4f} GHz (the tank's frequency at a {SEARCH_STEP * 1e12:.0f} ps step)")
 
     testbench.load(session, "conductance", conductance_body(bank))
-    session.checked("alterparam iref_ua=10")
-    session.checked("reset")
-    session.checked(f"option temp={corner.temp}")
-    chip.check(witness_op(session), "conductance")
-    i_onset, sweep = onset_current(session, corner, trimmed["freq_ghz"] * 1e9)
+    i_onset, sweep = onset_current(session, corner, trimmed["freq_ghz"] * 1e9, chip)
 
     code = search_code(session, corner, bank, frequency, i_onset)
     i_break, i_end, ratio = run_knees(session, corner, bank, code, frequency, chip)
