@@ -14,7 +14,7 @@ CROSS_DECKS := core_tank quench_ramp dac_transfer det_threshold bias_settle ctrl
 RUN         := build/signoff/rudquench/spec
 
 .PHONY: all setup rtl layout layout-png unit sim trim onset blocks crossings plots freq-step \
-        held-drift mismatch-hot test signoff pending clean
+        held-drift mismatch-hot crossings-macro test signoff pending clean
 
 all: rtl
 
@@ -99,7 +99,9 @@ plots:
 # Recorded studies, outside CI
 # ----------------------------------------------------------------------------
 
-STUDIES := studies/rudquench_studies.toml
+STUDIES       := studies/rudquench_studies.toml
+CROSS_STUDIES := studies/rudquench_crossings.toml
+CROSS_MACRO   := ff_hot_low ss_hot_low ff_hot fs_hot
 
 # corrected 20 ps reads against a 2.5 ps reference, codes 0, 15 and 31 at tt
 freq-step: rtl layout
@@ -112,6 +114,13 @@ held-drift: rtl layout
 # 20 fixed seeds at ss_hot: I_max, clamp power, DAC ends against onset
 mismatch-hot: rtl layout
 	$(SIGNOFF) sim $(STUDIES) mismatch_hot --corner ss_hot -j $(JOBS) --out build/studies/mismatch_hot
+
+# onset bench of the whole macro where the slow window misses, two at a time
+crossings-macro: rtl layout
+	$(MAKE) -j2 -O $(addprefix crossings-macro-,$(CROSS_MACRO))
+
+crossings-macro-%:
+	$(SIGNOFF) sim $(CROSS_STUDIES) onset --corner $* --samples 0 --out build/studies/crossings/$*
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

@@ -12,9 +12,11 @@ at 1.89 V and -40 C with res/cap low). The specification allows any supply
 from 1.71 V to 1.89 V, any temperature from -40 C to 85 C, any of the five
 process corners and either res/cap corner. The blocks are therefore also run
 at crossings of these ranges and judged against what each must do in the
-macro. Every figure in this document comes from a schematic simulation of a
-block deck in ``bench/``, with estimated wire loads and no extracted layout.
-None of these runs is part of the sign-off or of CI.
+macro. Every figure in sections 3 and 4 comes from a schematic simulation
+of a block deck in ``bench/``, with estimated wire loads and no extracted
+layout. Section 5 gives the onset bench of the whole macro, with the
+extracted core, at the crossings where the slow window misses. None of these
+runs is part of the sign-off or of CI.
 
 1. Corners
 ==========
@@ -671,9 +673,10 @@ to an inverter threshold, so it shortens with the MIM's low corner and with
 the supply. Every crossing that misses combines 85 C with 1.71 V, and the
 two worst add the low MIM corner, which no sign-off corner combines with the
 lowest supply. At 70 ns the window falls 10 ns short of the 80 ns that
-onset plus 3σ needs. The whole macro was not run at these crossings, so
-whether onset still falls inside the slow segment there is not known. The
-case is listed in ``signoff/pending``.
+onset plus 3σ needs. The whole macro was then run at these four crossings
+(section 5). Onset lies inside the slow segment at each of them in runs
+without mismatch, whereas the mismatch rows were not run there. The case is
+listed in ``signoff/pending``.
 
 Two figures pass with little margin. At ss_cold_low, onset sits 8.8
 codes above the DAC's code 0, against the search's margin of 7, so a part
@@ -682,7 +685,125 @@ against the 20 ns that the output window needs. Note that the core deck's
 onset is read on the core alone with a 20 fF detector load per side, so its
 code position is an estimate.
 
-5. Run time
+5. Onset of the whole macro
+===========================
+
+The 80 ns budget of the slow window stands for what the specification asks
+of the macro: at the searched DAC code, onset must lie between the
+breakpoint and the end of the slow segment. The sign-off's onset bench
+(``bench/onset.py``) judges this on the whole macro through the locked rows
+onset_above_break and onset_below_end, both at least 0%. It trims the bank
+at 27 C and 1.8 V and holds the code at the corner, finds onset from the
+tank's net conductance against tail current, finds the code on which the
+search of ``rtl/rudq_ctrl.sv`` ends with the macro's own onset flag, and
+reads the knees of the tail current in one on-time at that code.
+
+The configuration ``studies/rudquench_crossings.toml`` includes the locked
+limits and adds the four crossings as corners, defined as in
+``bench/corners.txt``, so the locked rows are judged there unchanged. The
+core is the drawn one, extracted with capacitance only, and the other blocks
+are simulated from their schematics, as in sign-off. Every run is the nominal
+draw without mismatch. The table was made by the command below, which runs
+``signoff sim studies/rudquench_crossings.toml onset --corner CORNER
+--samples 0`` at each crossing, two at a time, with its logs under
+``build/studies/crossings/CORNER/``.
+
+.. code-block:: sh
+
+   make crossings-macro
+
+The table gives the figures printed by the bench at each crossing, from the
+extracted core. The margins are (onset - breakpoint) / onset and (end of the
+slow segment - onset) / onset. The slow segment is the time between the two
+knees of the tail current. The one-shot's slow window of section 3.2, from
+the schematic quench deck, stands beside it.
+
+.. list-table:: Onset of the whole macro (extracted core)
+   :header-rows: 1
+
+   * - Corner
+     - Bank code
+     - Searched code
+     - break_ma (mA)
+     - onset_ma (mA)
+     - end_ma (mA)
+     - below_onset_pct (%)
+     - above_onset_pct (%)
+     - slope_ratio
+     - Slow segment (ns)
+     - slow_ns of 3.2 (ns)
+   * - required
+     -
+     -
+     -
+     -
+     -
+     - at least 0
+     - at least 0
+     - 20 to 30
+     -
+     -
+   * - ff_hot
+     - 15
+     - 17
+     - 2.853
+     - 3.409
+     - 4.017
+     - 16.31
+     - 17.83
+     - 23.82
+     - 76.8
+     - 79.68
+   * - fs_hot
+     - 15
+     - 19
+     - 3.222
+     - 3.772
+     - 4.326
+     - 14.59
+     - 14.68
+     - 24.86
+     - 73.0
+     - 75.73
+   * - ss_hot_low
+     - 23
+     - 16
+     - 2.831
+     - 3.461
+     - 4.175
+     - 18.19
+     - 20.63
+     - 22.50
+     - 70.6
+     - 73.51
+   * - ff_hot_low
+     - 23
+     - 13
+     - 2.342
+     - 2.928
+     - 3.659
+     - 20.03
+     - 24.95
+     - 20.81
+     - 67.2
+     - 70.18
+
+Onset lies inside the slow segment at all four crossings, with at least
+14.6% of onset current on either side (fs_hot). Both onset rows are met
+there. The slope ratio also lies within the project's 20 to 30, with
+ff_hot_low at 20.8. The slow segment is shorter than 80 ns at
+every crossing, yet it still spans 1.10 mA to 1.34 mA of tail current. At
+the two low-MIM crossings the slow slope is steeper (0.0173 mA/ns against
+0.0135 mA/ns and 0.0138 mA/ns at fs_hot and ff_hot), so the two shortest
+segments cover the two widest spans.
+
+These are runs without mismatch. The mismatch rows
+onset_above_break_mismatch and onset_below_end_mismatch (20 samples) were
+not run at the crossings, so it is not shown that every sample holds there.
+For comparison, the least of the 20 samples at tt lay 5.3 and 12.3 points
+below the nominal margins of 21.4% and 25.8% (datasheet section 5).
+
+6. Run time
 ===========
 
 The tables were made by the same runner on the circuits of the present
@@ -691,3 +812,9 @@ cores, then the quench deck again at every crossing in 223 s, four at a
 time, after its measure of the last milliampere at code 0 had been kept
 inside the ramp. The longest single runs were det_threshold, dac_transfer
 and core_tank, each two to four minutes under that load.
+
+The onset runs of section 5 took 20 to 23 minutes each under
+``make crossings-macro`` (2,675 s for all four), on 8 cores shared with
+other simulations. The same four commands had been run before with other
+output folders and printed the same figures and logs, in 18 to 28 minutes
+each at a load average near 7.5.
