@@ -179,9 +179,11 @@ the application.
 
 1. The tester holds quench high, so the tail stays at its clamp, and reads
    the free-running frequency at 27 C and 1.8 V. ``python/rudquench/trim.py``
-   does a binary search of the bank code for the frequency nearest
-   2.440 GHz, compares the result with both neighbours and sets the code on
-   the bank pins. Frequency falls as the code rises. In simulation a read
+   finds the last code whose frequency lies above 2.440 GHz, walking from
+   code 15 with 1/f² taken as linear in the code, keeps whichever of that
+   code and the next lies nearer 2.440 GHz and sets it on the bank pins.
+   Frequency falls as the code rises, so the result is the code nearest
+   2.440 GHz, as a binary search would find it, in four to seven reads. In simulation a read
    runs 11 ns from a kicked start at a fixed 20 ps step and counts the
    periods of its last 6 ns. The trapezoidal rule runs the tank slow at that
    step, so the read f_n is corrected to f = tan(π f_n h)/(π h), which agrees

@@ -598,6 +598,49 @@ of points. The targets of 2.12 remain out of reach with the present device
 count.
 
 
+2.18 Onset bench and trim reads
+-------------------------------
+
+An onset run at tt made 28,411 transient points, 23 resets of the deck and
+3,609 AC points, about 20 CPU-minutes under load, and the bench runs 24
+times in a sign-off. Three changes cut that work without changing the
+decision or the deck:
+
+* Every search trial runs with hold high, so its tail current from 40 to
+  60 ns into the on-time is its code's held breakpoint. The two separate
+  held trials at codes 16 and 48 are dropped, and each trial's own reading
+  steers the next one toward the code whose breakpoint lies 0.35 mA above
+  onset, the excess at which the flag was seen to set in the trials of the
+  last whole run (0.32 to 0.40 mA at the corners). A prediction only
+  chooses the next trial among the codes still open, so it can cost trials
+  but cannot change the result, which is that of the successive
+  approximation of ``rtl/rudq_ctrl.sv`` for a flag that rises with the
+  code (a unit test checks every threshold).
+* The tank conductance is bracketed from two points of reference current
+  and narrowed by secant steps to 0.25 mA of tail (four or five points
+  against nine), with a 21-point AC sweep over ±5% of the frequency
+  against 401 points over ±20%, and the reference current is changed with
+  ``alter`` after a single reset.
+* Trim walks from code 15 with 1/f² taken as linear in the code, steered by
+  the reads at both ends of the bank where the trim bench makes them, and
+  compares the last code above 2.440 GHz with the next (four reads at tt
+  against seven).
+
+Runs of the onset bench on the extracted core, on this machine with other
+runs beside them: at tt 12,676 transient points and 6 resets, 502 to
+630 CPU-seconds against 1,203 before, with the same searched code (12) and
+knees, and onset and margins within 0.07 of a point (2.8826 mA, 21.33% and
+25.83% against 2.8841 mA, 21.37% and 25.77%); at ff_cold 18,290 points
+against 25,592, code 4 as before, margins 47.39% and 49.34% against 47.42%
+and 49.28%; the first two mismatch samples at tt give the codes, knees and
+ratios of the last whole run with margins within 0.07 of a point. The trim
+bench gives identical figures at tt and ff_cold in four and seven reads.
+
+A ``reset`` reloads the whole deck with its models, 16 to 18 s against 2 s
+for an operating point, but a transient run without one reads the
+frequency 18 kHz off, so the transients still reset.
+
+
 3. Layout
 =========
 
