@@ -95,8 +95,151 @@ bench searched code 4 at ff_cold, whose breakpoint of 0.95 mA lies less
 than a milliampere above the ramp's start, so the ratio is not read there
 (2.16); the other corners read as above, and the 20 samples at tt 20.5 to
 38.0, five of them outside 20 to 30. Two attempts are recorded (the single
-diode, 33 to 48; the two-unit mirror input, above); the four-unit input is
-the third, not yet made.
+diode, 33 to 48; the two-unit mirror input, above). The four-unit input is
+the third (1.3.1).
+
+1.3.1 Four-unit mirror input
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The third attempt made the mirror input four tail units (a 12:1 mirror),
+which halves the pole of vtg again, in a copy of ``spice/rudq_quench.sp``.
+The clamp source (112 units), the V-to-I (16 units) and the trickle (four
+units) were doubled with it, so the tail currents stay. Every unit kept its
+size and was a separate instance (1.11),
+because a pfet of twice the width falls in another model bin and gives 1.6
+to 1.9 times the current over the corners, and the V-to-I unit must stay
+the DAC's replica. The switches on vtg, vi_d and max_d were made twice as
+wide, the ramp MIM went from 21 to 17.8 µm a side for the doubled V-to-I
+gates, and the macro had 785 MOSFETs instead of 713.
+
+The faster mirror showed a fault of the rising edge. Between quench_b and
+on the clamp source drives vtg alone and the V-to-I drain floats, which
+kicked the tail by more than 1 mA and took the ramp below the breakpoint
+at low codes. In the attempt the edge ran through four gates: on joins the
+V-to-I, on_b releases its dump and joins the source, on_d releases the
+source's dump. The kick in the quench deck at code 12 was then 0.38 mA at
+tt and 0.24 mA at ss_cold. The present two-unit circuit kicks the tail by
+0.50 and 0.82 mA there.
+
+A copy of the quench deck also read the ratio at code 12, near onset at
+tt. The following table gives the schematic, two-unit input first. The
+two readings of 8.5 are not the circuit's ratio. The kick crossed the
+level a milliampere below the switch, where the deck starts its fast
+slope.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code 12
+     - Code 32
+     - Code 63
+     - I_max (mA)
+     - Break, code 0 (mA)
+     - Break, code 63 (mA)
+   * - tt
+     - 29.6 / 25.8
+     - 26.8 / 25.8
+     - 25.7 / 26.2
+     - 12.50 / 12.50
+     - 1.00 / 1.02
+     - 7.59 / 7.60
+   * - ss_cold
+     - 8.5 / 28.5
+     - 24.8 / 25.6
+     - 24.6 / 26.1
+     - 11.90 / 11.90
+     - 0.93 / 0.97
+     - 7.29 / 7.30
+   * - ss_hot
+     - 24.6 / 22.1
+     - 25.5 / 25.2
+     - 25.6 / 26.2
+     - 12.30 / 12.30
+     - 1.41 / 1.40
+     - 7.57 / 7.59
+   * - ff_cold
+     - 8.5 / 27.1
+     - 29.3 / 26.9
+     - 27.2 / 27.0
+     - 12.58 / 12.58
+     - 0.72 / 0.80
+     - 7.43 / 7.43
+   * - ff_hot_low
+     - 24.3 / 23.6
+     - 27.4 / 25.4
+     - 26.5 / 26.4
+     - 12.52 / 12.52
+     - 0.95 / 0.96
+     - 7.52 / 7.52
+
+The slow window was unchanged (89.5 ns at tt, 70.2 ns at ff_hot_low). The
+quench and bias drew 3.91 mW at tt in the deck, against 2.25 mW.
+
+The onset bench on the extracted core gave the following figures, the
+clean-clone run above first. The runs took 16 to 30 minutes, two at a
+time on a loaded machine, against 16 to 19 minutes in that run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Break (mA)
+     - End (mA)
+     - Onset (mA)
+     - Below onset (%)
+     - Above onset (%)
+     - Ratio
+   * - tt
+     - 12 / 12
+     - 2.27 / 2.31
+     - 3.63 / 3.67
+     - 2.88 / 2.88
+     - 21.4 / 20.0
+     - 25.8 / 27.4
+     - 26.1 / 26.0
+   * - ss_cold
+     - 11 / 10
+     - 2.01 / 1.96
+     - 3.09 / 3.12
+     - 2.47 / 2.47
+     - 18.6 / 20.4
+     - 25.2 / 26.7
+     - 35.4 / 29.8
+   * - ss_hot
+     - 32 / 31
+     - 4.44 / 4.35
+     - 5.49 / 5.46
+     - 4.89 / 4.89
+     - 9.1 / 11.1
+     - 12.4 / 11.7
+     - 26.0 / 25.8
+   * - ff_cold
+     - 4 / 4
+     - 0.95 / 1.12
+     - 2.70 / 2.66
+     - 1.81 / 1.81
+     - 47.4 / 38.3
+     - 49.3 / 47.0
+     - not read / 9.6
+
+At tt, ss_cold and ss_hot the ratio came inside 20 to 30, at ss_cold near
+the top, because the tail still catches up with the ramp at the break. At
+ff_cold the searched breakpoint of 1.12 mA lies 1.06 mA above the tail's
+level before the edge, so the last milliampere is the whole fast segment of
+5 ns, with the kick and the soft start in it, and the ratio read 9.6. A
+faster mirror cannot mend that reading, which comes from the low onset at
+ff_cold. The burst bench (supply power, about 7.6 mW expected at tt against
+8 mW) and the 20 samples were not run on the attempt.
+
+The attempt was not taken into the macro. It still misses the row at
+ff_cold, and it costs 72 MOSFETs, about 10% more run time on run-time
+targets that are already missed, and about 1.7 mW of the 8 mW supply
+budget. The row stays listed in ``signoff/pending`` after three attempts,
+with the best figures of the present circuit (26.1, 35.4 and 26.0 at tt,
+ss_cold and ss_hot, not read at ff_cold) and of the attempt (26.0, 29.8,
+25.8 and 9.6).
 
 1.4 Clamp shorter than budget
 -----------------------------
