@@ -128,8 +128,8 @@ off. Every figure that is not met yet, and every part not built yet, stands in
 | Path | Content |
 |---|---|
 | `spice/` | one block a file, the coil model and the analog top `rudquench.sp` |
-| `rtl/` | the search logic `rudq_ctrl.sv`, its co-simulation wrapper and build script |
-| `bench/` | block testbenches (plain ngspice decks), their corner table and runner, and the drivers of the command benches |
+| `rtl/` | the search logic `rudq_ctrl.sv`, its d_cosim wrapper for the block deck and build script |
+| `bench/` | block testbenches (plain ngspice decks), their corner table and runner, the drivers of the command benches, and the C wrapper through which the burst bench runs the Verilated logic |
 | `layout/` | Magic script of the drawn core `rudq_core` and the script of its picture |
 | `python/rudquench/` | trim procedure, command benches, studies, measurements and the ngspice session |
 | `studies/` | configuration of the recorded studies outside CI |
