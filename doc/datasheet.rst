@@ -245,7 +245,7 @@ a burst after power-down needs no new search at unchanged conditions.
 ==================
 
 The table gives the figures of the benches of ``signoff/rudquench.toml`` in
-the run of ``.ci/run`` on a clean clone of commit f3dfbae, on the drawn
+the run of ``.ci/run`` on a clean clone of commit 5e83b5d, on the drawn
 core's capacitance-only extraction with the other blocks as schematic. The corners are tt (1.80 V, 27 C), ss_cold
 (1.71 V, -40 C), ss_hot (1.71 V, 85 C) and ff_cold (1.89 V, -40 C), with
 resistor and capacitor corners that follow the process. The frequency and
@@ -292,17 +292,17 @@ onset figures from the onset bench.
      - trim
    * - Least / largest phase step (deg)
      - 65 / 115
-     - 83.3 / 95.0
-     - 86.9 / 97.5
-     - 87.6 / 92.5
-     - 83.8 / 94.4
+     - 83.1 / 95.3
+     - 86.4 / 97.5
+     - 85.9 / 93.0
+     - 83.5 / 94.7
      - burst
    * - Peak output power, last 20 ns (dBm)
      - ≥ 0
-     - 3.18
-     - 2.87
-     - 2.05
-     - 3.66
+     - 3.26
+     - 3.05
+     - 2.20
+     - 3.79
      - burst
    * - First coherent burst after pd (µs)
      - ≤ 1.5
@@ -327,16 +327,16 @@ onset figures from the onset bench.
      - burst
    * - Control on-times, output off the input step (deg)
      - ≤ 25
-     - 6.3
-     - 5.7
-     - 2.1
-     - 6.1
+     - 6.4
+     - 5.4
+     - 1.9
+     - 6.2
      - burst
    * - Average power (mW)
      - ≤ 8 at tt
      - 5.92
      - 4.76
-     - 5.70
+     - 5.72
      - 6.38
      - burst
    * - Onset current (mA)
@@ -348,7 +348,7 @@ onset figures from the onset bench.
      - onset
    * - Breakpoint below onset (%)
      - ≥ 0
-     - 21.4
+     - 21.3
      - 18.6
      - 9.1
      - 47.4
@@ -356,7 +356,7 @@ onset figures from the onset bench.
    * - End of slow segment above onset (%)
      - ≥ 0
      - 25.8
-     - 25.2
+     - 25.1
      - 12.4
      - 49.3
      - onset
@@ -369,7 +369,7 @@ onset figures from the onset bench.
      - onset
    * - Breakpoint below / end above onset, least of 20 mismatch samples at tt (%)
      - ≥ 0
-     - 16.1 / 13.5
+     - 16.1 / 14.4
      - 
      - 
      - 

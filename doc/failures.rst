@@ -740,6 +740,24 @@ rejected against under 1%), so the coarser step saves less than its count
 of points. The targets of 2.12 remain out of reach with the present device
 count.
 
+With both changes and those of 2.18, the clean-clone run of ``.ci/run`` on
+commit 5e83b5d (8 cores, the run alone) took 3312 s of wall time and
+22,808 s of CPU time for ``signoff run signoff/rudquench.toml`` (5611 s and
+40,681 s in the run of record before), with burst runs of 41 to 43 minutes,
+onset runs of 5.9 to 12.7 minutes and trim runs of 2.5 to 4.2 minutes. The
+targets of 30 minutes, 180 CPU-minutes and 15 minutes a run are still
+missed.
+
+In that run the block fit read the
+clamp power of successive on-times within 0.06 dB of each other at tt and
+ss_hot and 0.02 dB at ss_cold, but alternating between 3.78 and 4.04 dBm at
+ff_cold, where the envelope of the earlier run read 3.66 dBm in every
+on-time. At about seven samples a period the harmonics of the clamped
+swing, strongest at ff_cold, leak into the fitted fundamental, and the
+largest of the blocks takes the leak. The judged figure, the least of the
+five bursts, moved from 3.66 to 3.79 dBm. Harmonics in the fitted basis or
+longer blocks would remove the scatter; that was not done.
+
 
 2.18 Onset bench and trim reads
 -------------------------------

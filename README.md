@@ -24,7 +24,7 @@ phase, without lowering the quench rate.
 ## Results
 
 The figures below come from the run of `.ci/run` on a clean clone of
-commit f3dfbae (`signoff run signoff/rudquench.toml`) at the four corners of
+commit 5e83b5d (`signoff run signoff/rudquench.toml`) at the four corners of
 the specification: tt (1.80 V, 27 C), ss_cold (ss, 1.71 V, -40 C), ss_hot
 (ss, 1.71 V, 85 C) and ff_cold (ff, 1.89 V, -40 C), with resistor and
 capacitor corners that follow the process, and 20 fixed-seed mismatch
@@ -32,11 +32,15 @@ samples at tt. Every bench simulates the drawn core's capacitance-only
 extraction with the other blocks as schematic. The bench that printed each
 figure is named in the last column.
 
-The searched codes of the onset bench (12, 11, 32, 4) match the co-simulated
-search of the burst bench (12, 11, 31, 5) within one code. At ff_cold the
-searched breakpoint lies 0.95 mA above the ramp's start, less than the
-milliampere over which the slope ratio fits the fast slope, so the ratio is
-not read there and its row reads not measured (`doc/failures.rst` 2.16).
+The searched codes of the onset bench (12, 11, 32, 4) match the search of
+the burst bench, which runs `rtl/rudq_ctrl.sv` itself (12, 11, 32, 5),
+within one code. At ff_cold the searched breakpoint lies 0.95 mA above the
+ramp's start, less than the milliampere over which the slope ratio fits the
+fast slope, so the ratio is not read there and its row reads not measured
+(`doc/failures.rst` 2.16). The burst bench reads the clamp power from sines
+fitted to two-period blocks, which reads 0.05 dB above the earlier envelope
+at tt and scatters by up to 0.26 dB between on-times at ff_cold
+(`doc/failures.rst` 2.17).
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|---|
@@ -44,18 +48,18 @@ not read there and its row reads not measured (`doc/failures.rst` 2.16).
 | Bank code found at 27 C, 1.8 V |  | 15 | 9 | 9 | 23 | trim |
 | Bank span about its centre (%) | ≥ 10 | 12.46 | 13.22 | 13.09 | 11.75 | trim |
 | Code 0 / code 31 frequency (GHz) | ≥ 2.684 / ≤ 2.196 at tt | 2.8071 / 2.1851 | 2.6944 / 2.0651 | 2.6813 / 2.0607 | 2.9421 / 2.3234 | trim |
-| Least / largest phase step (deg) | 65 / 115 | 83.3 / 95.0 | 86.9 / 97.5 | 87.6 / 92.5 | 83.8 / 94.4 | burst |
-| Peak output power, last 20 ns (dBm) | ≥ 0 | 3.18 | 2.87 | 2.05 | 3.66 | burst |
+| Least / largest phase step (deg) | 65 / 115 | 83.1 / 95.3 | 86.4 / 97.5 | 85.9 / 93.0 | 83.5 / 94.7 | burst |
+| Peak output power, last 20 ns (dBm) | ≥ 0 | 3.26 | 3.05 | 2.20 | 3.79 | burst |
 | First coherent burst after pd (µs) | ≤ 1.5 | 0.71 | 0.73 | 0.28 | 0.70 | burst |
 | Search cycles | ≤ 8 | 7 | 7 | 7 | 7 | burst |
 | Coherent bursts of 4 | 4 | 4 | 4 | 4 | 4 | burst |
-| Control on-times, output off the input step (deg) | ≤ 25 | 6.3 | 5.7 | 2.1 | 6.1 | burst |
-| Average power (mW) | ≤ 8 at tt | 5.92 | 4.76 | 5.70 | 6.38 | burst |
+| Control on-times, output off the input step (deg) | ≤ 25 | 6.4 | 5.4 | 1.9 | 6.2 | burst |
+| Average power (mW) | ≤ 8 at tt | 5.92 | 4.76 | 5.72 | 6.38 | burst |
 | Onset current (mA) |  | 2.88 | 2.47 | 4.89 | 1.81 | onset |
-| Breakpoint below onset (%) | ≥ 0 | 21.4 | 18.6 | 9.1 | 47.4 | onset |
-| End of slow segment above onset (%) | ≥ 0 | 25.8 | 25.2 | 12.4 | 49.3 | onset |
+| Breakpoint below onset (%) | ≥ 0 | 21.3 | 18.6 | 9.1 | 47.4 | onset |
+| End of slow segment above onset (%) | ≥ 0 | 25.8 | 25.1 | 12.4 | 49.3 | onset |
 | Tail slope ratio | 20 to 30 (own row) | 26.1 | 35.4 | 26.0 | not read (break 0.95 mA) | onset |
-| Breakpoint below / end above onset, least of 20 mismatch samples at tt (%) | ≥ 0 | 16.1 / 13.5 | | | | onset |
+| Breakpoint below / end above onset, least of 20 mismatch samples at tt (%) | ≥ 0 | 16.1 / 14.4 | | | | onset |
 | Tail slope ratio, range of the 20 samples | 20 to 30 (own row) | 20.5 to 38.0 (5 outside) | | | | onset |
 
 The onset rows run on the extracted core, whereas the specification takes
@@ -72,15 +76,18 @@ LVS in the core's sign-off run. The bank fault
 (`tests/faults/bank_msb_weight.patch`, bit 4 drawn and netlisted with the
 units of bit 3) is caught by the bank_bottom row on the extracted core: in signoff's
 fault run code 31 reads 2.3388 GHz at tt against at most 2.196 GHz, and the
-patched layout still matches LVS. In that run (8 cores, beside a few single-core probes) a trim run took 3 to 4 minutes, an
-onset run 11 to 19 minutes (the longest at ss_cold) and a burst run 55 to 61
-minutes (the longest at ff_cold); `signoff run signoff/rudquench.toml` took
-4685 s (78 minutes) of wall time and 33,489 s (558 CPU-minutes) of CPU time,
-and the whole of `.ci/run` 4759 s. The bench limits (trim 20, onset 90,
-burst 280 minutes) are at least three times the longest runs recorded, all
-in earlier, loaded runs (5, 28 and 92 minutes). The targets of 30 minutes and 180
-CPU-minutes for the whole of `make test` are not met (`doc/failures.rst`
-2.12 and 2.15). `make test` prints the wall and CPU time of each
+patched layout still matches LVS. In that run (8 cores, the run alone) a
+trim run took 2.5 to 4.2 minutes, an onset run 5.9 to 12.7 minutes (the
+longest at ss_cold) and a burst run 41 to 43 minutes (the longest at
+ss_cold); `signoff run signoff/rudquench.toml` took 3312 s (55 minutes) of
+wall time and 22,808 s (380 CPU-minutes) of CPU time, and the whole of
+`.ci/run` 3404 s. The previous run of record took 5611 s and 40,681 s
+(`doc/failures.rst` 2.17 and 2.18 give the changes). The bench limits
+(trim 20, onset 90, burst 280 minutes) are at least three times the
+longest runs recorded, all in earlier, loaded runs (5, 28 and 92 minutes).
+The targets of 30 minutes and 180 CPU-minutes for the whole of `make test`,
+and of 15 minutes for a single run, are not met (`doc/failures.rst` 2.12,
+2.15 and 2.17). `make test` prints the wall and CPU time of each
 `signoff run`. Rows that
 are not met or not built are listed in `signoff/pending`.
 
