@@ -672,18 +672,20 @@ The step plan then changed in two places:
 * The search on-times (0 to 7) run at a 60 ps clip with the input on the
   tank's frequency at 60 ps, as in the onset bench's trials, and the input
   is retuned to the 20 ps frequency 50 ns after on-time 7.
-* A burst on-time keeps 20 ps until 3 ns after the port first reaches
-  0 dBm, and never before the 10 ns phase fit after its first -20 dBm, and
-  runs at 60 ps at the clamp. The bench fails an on-time whose phase fit or
-  0 dBm time falls on a step longer than 20 ps. The power at the clamp is
-  now the largest amplitude of sines fitted to two-period blocks at the
-  window's own frequency, because a linear resampling of a 60 ps trace
-  loses about 0.6 dB. On the saved 20 ps waveforms of the earlier run at tt
-  this reads 3.23 dBm against 3.18 dBm from the envelope, the envelope's
-  own interpolation loss.
+* A burst on-time kept 20 ps until 3 ns after the port first reached
+  0 dBm, never before the 10 ns phase fit after its first -20 dBm, and
+  ran at 60 ps at the clamp. That was dropped again, see below.
+* The power at the clamp is the largest amplitude of sines fitted to
+  two-period blocks on the simulated points, at the window's own
+  frequency. On the saved 20 ps waveforms of the earlier run this reads
+  3.23, 2.93, 2.11 and 3.73 dBm at tt, ss_cold, ss_hot and ff_cold against
+  3.18, 2.87, 2.05 and 3.66 dBm from the envelope, whose linear resampling
+  of the trace loses about 0.05 dB. The bench fails an on-time whose phase
+  fit or 0 dBm time falls on a step longer than 20 ps.
 
-Runs of the burst bench at tt and ss_hot on this machine with six to eight
-other runs beside them, against the clean-clone run of commit 37ed093:
+Runs of the burst bench at tt and ss_hot with the 60 ps clamp step, on this
+machine with six to eight other runs beside them, against the clean-clone
+run of commit 37ed093:
 
 .. list-table::
    :header-rows: 1
@@ -748,15 +750,14 @@ onset runs of 5.9 to 12.7 minutes and trim runs of 2.5 to 4.2 minutes. The
 targets of 30 minutes, 180 CPU-minutes and 15 minutes a run are still
 missed.
 
-In that run the block fit read the
-clamp power of successive on-times within 0.06 dB of each other at tt and
-ss_hot and 0.02 dB at ss_cold, but alternating between 3.78 and 4.04 dBm at
-ff_cold, where the envelope of the earlier run read 3.66 dBm in every
-on-time. At about seven samples a period the harmonics of the clamped
-swing, strongest at ff_cold, leak into the fitted fundamental, and the
-largest of the blocks takes the leak. The judged figure, the least of the
-five bursts, moved from 3.66 to 3.79 dBm. Harmonics in the fitted basis or
-longer blocks would remove the scatter; that was not done.
+In that run the clamp power of successive on-times at the 60 ps clamp step
+came out 0.03 to 0.31 dB above the 20 ps block fit of the earlier run
+(3.78 to 4.04 dBm against 3.73 dBm at ff_cold, alternating between
+on-times; 3.05 against 2.93 dBm at ss_cold), and harmonics in the fitted
+basis or longer blocks did not change that, so the error lies in the
+coarse trapezoidal steps through the clamped swing. The burst on-times now
+stay at 20 ps to their end again, and the power figures of that run are
+not used. The search on-times stay at 60 ps.
 
 
 2.18 Onset bench and trim reads

@@ -121,38 +121,10 @@ def test_first_coherent_rejects_wrong_phase_and_weak_bursts():
         burst.first_coherent({8: None}, release, 10.0)
 
 
-# ----------------------------------------------------------------------------
-# 20 ps windows of the burst on-times
-# ----------------------------------------------------------------------------
 
-def fed_windows(levels_dbm, index=9, times_ns=(60, 70, 100)):
-    """Port levels at times into the on-time, fed to the windows with the logic idle."""
+def test_step_plan_holds_20ps_in_bursts_and_60ps_in_the_search():
     plan = burst.step_plan()
-    windows = burst.FineWindows(1.8, plan)
-    for at, dbm in zip(times_ns, levels_dbm):
-        peak = float(burst.measure.peak_from_dbm(dbm))
-        time = burst.on_start(index) + at * 1e-9
-        windows.on_point(time, [0.0, 0.0, 0.0, 0.0, 0.0, 0.5 * peak, -0.5 * peak])
-    return plan
-
-
-def test_fine_window_ends_after_0dbm():
-    plan = fed_windows([-30, -19, 1])
-    stop = burst.on_start(9) + (100 + burst.FINE_AFTER_NS) * 1e-9
-    assert plan.limit(stop - 1e-10) == burst.ON_STEP
-    assert plan.limit(stop + 1e-10) == burst.CLAMP_STEP
-    assert plan.limit(burst.on_start(10) + 100e-9) == burst.ON_STEP
-
-
-def test_fine_window_holds_the_phase_fit():
-    plan = fed_windows([-19, 1, 2], times_ns=(60, 62, 64))
-    stop = burst.on_start(9) + (60 + burst.FIT_NS + burst.FINE_AFTER_NS) * 1e-9
-    assert plan.limit(stop - 1e-10) == burst.ON_STEP
-    assert plan.limit(stop + 1e-10) == burst.CLAMP_STEP
-
-
-def test_fine_window_stays_below_0dbm_and_in_search_on_times():
-    plan = fed_windows([-30, -19, -1])
+    assert plan.limit(burst.on_start(3) + 100e-9) == burst.SEARCH_STEP
     assert plan.limit(burst.on_end(9) - 1e-9) == burst.ON_STEP
-    plan = fed_windows([-19, 1, 2], index=3)
-    assert plan.limit(burst.on_start(3) + 150e-9) == burst.SEARCH_STEP
+    assert plan.limit(burst.on_start(8) - 300e-9) == burst.COARSE_STEP
+    assert burst.retune_time() < burst.on_start(burst.PD1_ON_TIME) - burst.INPUT_LEAD_NS * 1e-9

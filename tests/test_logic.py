@@ -118,17 +118,6 @@ def test_event_window_is_landed_on_and_dropped_after():
     assert plan.events == []
 
 
-def test_end_window_shortens_only_its_own_window():
-    plan = StepPlan(500e-12, [(0.0, 10e-9, 20e-12), (0.0, 10e-9, 60e-12)])
-    plan.end_window(0.0, 20e-12, 4e-9)
-    assert plan.limit(3e-9) == 20e-12
-    assert plan.limit(5e-9) == 60e-12
-    plan.end_window(0.0, 20e-12, 8e-9)
-    assert plan.limit(5e-9) == 60e-12
-    with pytest.raises(SpiceError):
-        plan.end_window(1e-9, 20e-12, 4e-9)
-
-
 def test_bad_event_fails():
     plan = StepPlan(500e-12)
     with pytest.raises(SpiceError):

@@ -40,17 +40,14 @@ INPUT_LEAD_NS    = 30
 # the step of each on-time. The search on-times need only the sign of the
 # tank's growth, which a 60 ps step keeps, as in the onset bench; the input
 # is retuned to the 20 ps frequency in the off-time before the first burst.
-# A burst on-time holds 20 ps until FINE_AFTER_NS after the port first
-# reaches 0 dBm, past every phase and time that is read, and runs at
-# CLAMP_STEP at the clamp, where only the amplitude is read. The off-times
-# need only the bias and logic.
+# The burst on-times stay at 20 ps to their end, because at 60 ps the clamp's
+# amplitude came out up to 0.3 dB high. The off-times need only the bias
+# and logic.
 ON_STEP          = 20e-12
 SEARCH_STEP      = 60e-12
-CLAMP_STEP       = 60e-12
 COARSE_STEP      = 500e-12
 STEP_LEAD_NS     = 5
 RETUNE_NS        = 50
-FINE_AFTER_NS    = 3
 
 SAVED            = ("ant_p ant_n vsupply#branch clk_ctrl onset hold done range_err start pd rst_n "
                     "code0 code1 code2 code3 code4 code5 xdut.vtg xdut.tank_p xdut.tank_n "
@@ -123,53 +120,10 @@ def retune_time():
     return on_end(PD1_ON_TIME - 1) + RETUNE_NS * 1e-9
 
 
-def window_start(index):
-    return on_start(index) - STEP_LEAD_NS * 1e-9
-
-
 def step_plan():
-    windows = [(window_start(index), on_end(index) + 2e-9, on_step(index))
+    windows = [(on_start(index) - STEP_LEAD_NS * 1e-9, on_end(index) + 2e-9, on_step(index))
                for index in range(LAST_ON_TIME + 1)]
-    windows += [(window_start(index), on_end(index) + 2e-9, CLAMP_STEP)
-                for index in range(PD1_ON_TIME, LAST_ON_TIME + 1)]
     return StepPlan(COARSE_STEP, windows)
-
-
-class FineWindows:
-    """The logic, and the end of each burst on-time's 20 ps window.
-
-    The window ends FINE_AFTER_NS after the port first reaches 0 dBm, and
-    no earlier than the phase fit after its first -20 dBm. The port's
-    instantaneous magnitude never exceeds its envelope, so both come after
-    the envelope's own crossings.
-    """
-
-    nets = logic.INPUTS + ("ant_p", "ant_n")
-
-    def __init__(self, vdd, plan):
-        self.plan = plan
-        self.logic = logic.Logic(vdd, plan)
-        self.fit_level = float(measure.peak_from_dbm(-20.0))
-        self.end_level = float(measure.peak_from_dbm(0.0))
-        self.fit_seen = {}
-        self.ended = set()
-
-    def on_point(self, time, volts):
-        self.logic.on_point(time, volts[:len(logic.INPUTS)])
-        index = math.floor((time * 1e9 - FIRST_ON_NS) / QUENCH_PERIOD_NS)
-        if not (PD1_ON_TIME <= index <= LAST_ON_TIME and index not in self.ended
-                and on_start(index) <= time <= on_end(index)):
-            return
-        port = abs(volts[-2] - volts[-1])
-        if port >= self.fit_level:
-            self.fit_seen.setdefault(index, time)
-        if port >= self.end_level:
-            stop = max(time, self.fit_seen[index] + FIT_NS * 1e-9) + FINE_AFTER_NS * 1e-9
-            self.plan.end_window(window_start(index), ON_STEP, stop)
-            self.ended.add(index)
-
-    def source(self, name, time):
-        return self.logic.source(name, time)
 
 
 def input_windows():
@@ -208,10 +162,9 @@ def bench_body(code, true_frequency, temp_c, seed):
 def burst_figures(time, port, frequency, index, steps):
     """Phase, times and power of one on-time's burst.
 
-    The envelope is read at the 20 ps frequency only up to the end of the
-    20 ps window, which must hold the phase fit and the 0 dBm time. The
-    power at the clamp, read at CLAMP_STEP, comes from sines fitted to
-    blocks of two periods at the frequency of the window itself.
+    The phase fit and the 0 dBm time must lie on 20 ps steps. The power at
+    the clamp comes from sines fitted to blocks of two periods on the
+    simulated points, which a linear resampling would lower.
     """
     grid, env = measure.envelope(time, port, frequency)
     window = (grid >= on_start(index)) & (grid <= on_end(index) + 5e-9)
@@ -298,7 +251,7 @@ def run(corner):
     session.checked(f"option temp={corner.temp}")
     session.checked("save " + SAVED)
     plan = step_plan()
-    session.tran(plan, on_end(LAST_ON_TIME) + 20e-9, FineWindows(corner.vdd, plan))
+    session.tran(plan, on_end(LAST_ON_TIME) + 20e-9, logic.Logic(corner.vdd, plan))
 
     time = session.vector("time")
     port = session.vector("v(ant_p)") - session.vector("v(ant_n)")

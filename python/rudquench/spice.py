@@ -77,7 +77,7 @@ class StepPlan:
             if not (stop > start and 0 < step <= coarse):
                 raise SpiceError(f"bad step window {start:g} to {stop:g} at {step:g}")
         self.coarse = coarse
-        self.windows = sorted([list(window) for window in windows])
+        self.windows = sorted(windows)
         self.events = []
         self.stop = None
 
@@ -86,14 +86,6 @@ class StepPlan:
         if not (stop > start and 0 < step <= self.coarse):
             raise SpiceError(f"bad event window {start:g} to {stop:g} at {step:g}")
         self.events.append([start, stop, step])
-
-    def end_window(self, start, step, stop):
-        """Ends the window that starts at start with step at stop, if that is earlier."""
-        for window in self.windows:
-            if window[0] == start and window[2] == step:
-                window[1] = max(min(window[1], stop), start + step)
-                return
-        raise SpiceError(f"no window at {start:g} with step {step:g}")
 
     def _all(self, time):
         if self.events and self.events[0][1] < time:
