@@ -245,7 +245,7 @@ a burst after power-down needs no new search at unchanged conditions.
 ==================
 
 The table gives the figures of the benches of ``signoff/rudquench.toml`` in
-the run of ``.ci/run`` on a clean clone of commit 5e83b5d, on the drawn
+the run of ``.ci/run`` on a clean clone of commit ed622cd, on the drawn
 core's capacitance-only extraction with the other blocks as schematic. The corners are tt (1.80 V, 27 C), ss_cold
 (1.71 V, -40 C), ss_hot (1.71 V, 85 C) and ff_cold (1.89 V, -40 C), with
 resistor and capacitor corners that follow the process. The frequency and
@@ -299,10 +299,10 @@ onset figures from the onset bench.
      - burst
    * - Peak output power, last 20 ns (dBm)
      - ≥ 0
-     - 3.26
-     - 3.05
-     - 2.20
-     - 3.79
+     - 3.25
+     - 2.93
+     - 2.12
+     - 3.74
      - burst
    * - First coherent burst after pd (µs)
      - ≤ 1.5

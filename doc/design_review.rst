@@ -215,8 +215,8 @@ failing case, the fix taken and the run that covers it.
        runs reached their limit under load.
      - high
      - Transients run under a step plan set through the shared library's
-       step callback: 20 ps inside on-times where phase and times are read,
-       60 ps in the search on-times and at the clamp, up to 0.5 ns outside,
+       step callback: 20 ps inside the burst on-times, 60 ps in the search
+       on-times, up to 0.5 ns outside,
        where the carrier is switched off. The burst bench runs the search
        logic beside the transient in place of XSPICE. Trim reads last 11 ns
        and walk from code 15. The onset bench runs its search as single

@@ -759,6 +759,15 @@ coarse trapezoidal steps through the clamped swing. The burst on-times now
 stay at 20 ps to their end again, and the power figures of that run are
 not used. The search on-times stay at 60 ps.
 
+The clean-clone run of ``.ci/run`` on commit ed622cd, with the burst
+on-times at 20 ps to their end, read the clamp power within 0.02 dB in
+every on-time (3.25, 2.93, 2.12 and 3.74 dBm at tt, ss_cold, ss_hot and
+ff_cold), and every other figure as in the run of 5e83b5d. It took 3373 s
+of wall time and 24,484 s of CPU time for ``signoff run
+signoff/rudquench.toml``, with burst runs of 44 to 49 minutes, onset runs
+of 6.6 to 12.6 minutes and trim runs of 2.3 to 3.6 minutes, and 3471 s for
+the whole of ``.ci/run``.
+
 
 2.18 Onset bench and trim reads
 -------------------------------

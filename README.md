@@ -24,7 +24,7 @@ phase, without lowering the quench rate.
 ## Results
 
 The figures below come from the run of `.ci/run` on a clean clone of
-commit 5e83b5d (`signoff run signoff/rudquench.toml`) at the four corners of
+commit ed622cd (`signoff run signoff/rudquench.toml`) at the four corners of
 the specification: tt (1.80 V, 27 C), ss_cold (ss, 1.71 V, -40 C), ss_hot
 (ss, 1.71 V, 85 C) and ff_cold (ff, 1.89 V, -40 C), with resistor and
 capacitor corners that follow the process, and 20 fixed-seed mismatch
@@ -38,8 +38,8 @@ within one code. At ff_cold the searched breakpoint lies 0.95 mA above the
 ramp's start, less than the milliampere over which the slope ratio fits the
 fast slope, so the ratio is not read there and its row reads not measured
 (`doc/failures.rst` 2.16). The burst bench reads the clamp power from sines
-fitted to two-period blocks, which reads 0.05 dB above the earlier envelope
-at tt and scatters by up to 0.26 dB between on-times at ff_cold
+fitted to two-period blocks of the simulated points, which reads 0.05 to
+0.08 dB above the earlier envelope, whose resampling lost that much
 (`doc/failures.rst` 2.17).
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | Bench |
@@ -49,7 +49,7 @@ at tt and scatters by up to 0.26 dB between on-times at ff_cold
 | Bank span about its centre (%) | ≥ 10 | 12.46 | 13.22 | 13.09 | 11.75 | trim |
 | Code 0 / code 31 frequency (GHz) | ≥ 2.684 / ≤ 2.196 at tt | 2.8071 / 2.1851 | 2.6944 / 2.0651 | 2.6813 / 2.0607 | 2.9421 / 2.3234 | trim |
 | Least / largest phase step (deg) | 65 / 115 | 83.1 / 95.3 | 86.4 / 97.5 | 85.9 / 93.0 | 83.5 / 94.7 | burst |
-| Peak output power, last 20 ns (dBm) | ≥ 0 | 3.26 | 3.05 | 2.20 | 3.79 | burst |
+| Peak output power, last 20 ns (dBm) | ≥ 0 | 3.25 | 2.93 | 2.12 | 3.74 | burst |
 | First coherent burst after pd (µs) | ≤ 1.5 | 0.71 | 0.73 | 0.28 | 0.70 | burst |
 | Search cycles | ≤ 8 | 7 | 7 | 7 | 7 | burst |
 | Coherent bursts of 4 | 4 | 4 | 4 | 4 | 4 | burst |
@@ -77,11 +77,11 @@ LVS in the core's sign-off run. The bank fault
 units of bit 3) is caught by the bank_bottom row on the extracted core: in signoff's
 fault run code 31 reads 2.3388 GHz at tt against at most 2.196 GHz, and the
 patched layout still matches LVS. In that run (8 cores, the run alone) a
-trim run took 2.5 to 4.2 minutes, an onset run 5.9 to 12.7 minutes (the
-longest at ss_cold) and a burst run 41 to 43 minutes (the longest at
-ss_cold); `signoff run signoff/rudquench.toml` took 3312 s (55 minutes) of
-wall time and 22,808 s (380 CPU-minutes) of CPU time, and the whole of
-`.ci/run` 3404 s. The previous run of record took 5611 s and 40,681 s
+trim run took 2.3 to 3.6 minutes, an onset run 6.6 to 12.6 minutes (the
+longest at ss_cold) and a burst run 44 to 49 minutes (the longest at
+ff_cold); `signoff run signoff/rudquench.toml` took 3373 s (56 minutes) of
+wall time and 24,484 s (408 CPU-minutes) of CPU time, and the whole of
+`.ci/run` 3471 s. The previous run of record took 5611 s and 40,681 s
 (`doc/failures.rst` 2.17 and 2.18 give the changes). The bench limits
 (trim 20, onset 90, burst 280 minutes) are at least three times the
 longest runs recorded, all in earlier, loaded runs (5, 28 and 92 minutes).
