@@ -667,6 +667,15 @@ with a short step window there. A unit test checks the search against the
 successive approximation at several thresholds, range_err, the delay and
 the ramp.
 
+The first whole burst runs of this bench never started the search: ngspice
+sends no values per accepted point unless the caller also gives it the
+callback for the vectors' description at the start of a run, so the logic
+was never evaluated and its outputs stayed at reset. The bench would have
+failed on "the code never changed in the search"; the runs were stopped
+when a small deck showed no evaluations. The session now registers that
+callback too, and the small deck showed the search running before the
+whole runs were repeated.
+
 The step plan then changed in two places:
 
 * The search on-times (0 to 7) run at a 60 ps clip with the input on the
