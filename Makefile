@@ -14,7 +14,7 @@ CROSS_DECKS := core_tank quench_ramp dac_transfer det_threshold bias_settle ctrl
 RUN         := build/signoff/rudquench/spec
 
 .PHONY: all setup rtl layout layout-png unit sim trim onset blocks crossings plots freq-step \
-        held-drift mismatch-hot crossings-macro test signoff pending clean
+        held-drift mismatch-hot crossings-macro unit-mult test signoff pending clean
 
 all: rtl
 
@@ -114,6 +114,11 @@ held-drift: rtl layout
 # 20 fixed seeds at ss_hot: I_max, clamp power, DAC ends against onset
 mismatch-hot: rtl layout
 	$(SIGNOFF) sim $(STUDIES) mismatch_hot --corner ss_hot -j $(JOBS) --out build/studies/mismatch_hot
+
+# spread of m=N mult=N units against N separate units, 180 draws each
+unit-mult:
+	@mkdir -p build/studies/unit_mult
+	set -o pipefail; JOBS=3 $(PYTHON) studies/unit_mult.py | tee build/studies/unit_mult/table.txt
 
 # onset bench of the whole macro where the slow window misses, two at a time
 crossings-macro: rtl layout

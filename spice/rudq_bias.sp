@@ -30,10 +30,7 @@ xcpline      pline_d   vdd                      sky130_fd_pr__cap_mim_m3_1 w=10 
 * 10 uA to the detector and the DAC, 40 uA to the quench pfet line
 xmdet        det_d     iref      vss       vss  sky130_fd_pr__nfet_01v8  w=10 l=2 nf=1      ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmsdet       ib_det    pd_b      det_d     vss  sky130_fd_pr__nfet_01v8  w=4 l=0.15 nf=1    ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmqp1        qp_d      iref      vss       vss  sky130_fd_pr__nfet_01v8  w=10 l=2 nf=1      ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmqp2        qp_d      iref      vss       vss  sky130_fd_pr__nfet_01v8  w=10 l=2 nf=1      ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmqp3        qp_d      iref      vss       vss  sky130_fd_pr__nfet_01v8  w=10 l=2 nf=1      ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmqp4        qp_d      iref      vss       vss  sky130_fd_pr__nfet_01v8  w=10 l=2 nf=1      ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmqp         qp_d      iref      vss       vss  sky130_fd_pr__nfet_01v8  w=10 l=2 nf=1      ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4 mult=4
 xmsqp        ib_qp     pd_b      qp_d      vss  sky130_fd_pr__nfet_01v8  w=4 l=0.15 nf=1    ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmdac        dac_d     iref      vss       vss  sky130_fd_pr__nfet_01v8  w=10 l=2 nf=1      ad=2.9 as=2.9 pd=20.58 ps=20.58
 * The DAC branch stays on through pd. Its gate line carries 4.3 pF, and

@@ -37,23 +37,7 @@ xmcbf0p      code0_buf code0_b   vdd       vdd  sky130_fd_pr__pfet_01v8  w=2 l=0
 * ----------------------------------------------------------------------------
 * 10 uA over 17 units, about 0.59 uA a unit
 * w=1 l=6 unit, 0.27 V of vdsat and about 1.4% sigma of current
-xmref0       ib_dac    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmref1       ib_dac    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmref2       ib_dac    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmref3       ib_dac    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmref4       ib_dac    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmref5       ib_dac    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmref6       ib_dac    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmref7       ib_dac    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmref8       ib_dac    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmref9       ib_dac    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmref10      ib_dac    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmref11      ib_dac    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmref12      ib_dac    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmref13      ib_dac    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmref14      ib_dac    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmref15      ib_dac    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmref16      ib_dac    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmref        ib_dac    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58 m=17 mult=17
 
 * ----------------------------------------------------------------------------
 * Offset units
@@ -61,92 +45,34 @@ xmref16      ib_dac    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6
 * Three clamp source units of the quench's line set the breakpoint at code
 * 63. The clamp and the offset then take the same line's error, which
 * cancels in their difference, the breakpoint.
-xmoff0       vbrk      ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmoff1       vbrk      ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmoff2       vbrk      ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmoff        vbrk      ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3 mult=3
 
 * ----------------------------------------------------------------------------
 * Binary units
 * ----------------------------------------------------------------------------
-* Every weight is drawn as separate units so that each one takes its own
-* mismatch draw. Copies made with m share one draw.
+* Every weight is a count of units, given as m=N mult=N. The kit divides
+* the one mismatch draw of an instance by sqrt(l w mult), so a weight varies
+* as N separate units would. With m alone it would take a full unit's draw.
 * The 80 units on ib_dac and one dummy are meant for one 9 x 9 array, with
 * bit 0 at its centre and the other bits in point-symmetric pairs about it.
 
 * bit 0
-xmbit0u0     bit0_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbit0       bit0_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * bit 1
-xmbit1u0     bit1_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmbit1u1     bit1_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbit1       bit1_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2
 
 * bit 2
-xmbit2u0     bit2_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmbit2u1     bit2_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmbit2u2     bit2_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmbit2u3     bit2_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbit2       bit2_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4
 
 * bit 3
-xmbit3u0     bit3_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmbit3u1     bit3_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmbit3u2     bit3_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmbit3u3     bit3_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmbit3u4     bit3_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmbit3u5     bit3_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmbit3u6     bit3_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmbit3u7     bit3_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbit3       bit3_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8
 
 * bit 4
-xmbit4u0     bit4_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmbit4u1     bit4_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmbit4u2     bit4_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmbit4u3     bit4_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmbit4u4     bit4_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmbit4u5     bit4_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmbit4u6     bit4_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmbit4u7     bit4_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmbit4u8     bit4_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmbit4u9     bit4_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmbit4u10    bit4_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmbit4u11    bit4_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmbit4u12    bit4_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmbit4u13    bit4_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmbit4u14    bit4_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmbit4u15    bit4_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbit4       bit4_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 mult=16
 
 * bit 5
-xmbit5u0     bit5_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmbit5u1     bit5_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmbit5u2     bit5_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmbit5u3     bit5_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmbit5u4     bit5_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmbit5u5     bit5_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmbit5u6     bit5_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmbit5u7     bit5_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmbit5u8     bit5_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmbit5u9     bit5_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmbit5u10    bit5_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmbit5u11    bit5_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmbit5u12    bit5_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmbit5u13    bit5_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmbit5u14    bit5_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmbit5u15    bit5_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmbit5u16    bit5_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmbit5u17    bit5_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmbit5u18    bit5_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmbit5u19    bit5_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmbit5u20    bit5_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmbit5u21    bit5_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmbit5u22    bit5_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmbit5u23    bit5_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmbit5u24    bit5_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmbit5u25    bit5_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmbit5u26    bit5_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmbit5u27    bit5_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmbit5u28    bit5_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmbit5u29    bit5_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmbit5u30    bit5_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmbit5u31    bit5_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbit5       bit5_d    ib_dac    vdd       vdd  sky130_fd_pr__pfet_01v8  w=1 l=6 nf=1       ad=0.29 as=0.29 pd=2.58 ps=2.58 m=32 mult=32
 
 * ----------------------------------------------------------------------------
 * Steering switches

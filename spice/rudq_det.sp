@@ -12,10 +12,7 @@
 * ============================================================================
 
 * 10 uA diode, 2.5 uA a unit, about 0.7 V at ib_det
-xmp_bias0   ib_det  ib_det  vdd  vdd  sky130_fd_pr__pfet_01v8  w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmp_bias1   ib_det  ib_det  vdd  vdd  sky130_fd_pr__pfet_01v8  w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmp_bias2   ib_det  ib_det  vdd  vdd  sky130_fd_pr__pfet_01v8  w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmp_bias3   ib_det  ib_det  vdd  vdd  sky130_fd_pr__pfet_01v8  w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp_bias    ib_det  ib_det  vdd  vdd  sky130_fd_pr__pfet_01v8  w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
 
 * one unit, 2.5 uA into the nfet diode
 xmp_feed    nbias   ib_det  vdd  vdd  sky130_fd_pr__pfet_01v8  w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -33,9 +30,7 @@ xmn_follow_p  vdd  tank_p  peak  vss  sky130_fd_pr__nfet_01v8  w=2 l=0.2 nf=1 ad
 xmn_follow_n  vdd  tank_n  peak  vss  sky130_fd_pr__nfet_01v8  w=2 l=0.2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * 3 units, 1.25 uA
-xmn_sink_peak0  peak  nbias  vss  vss  sky130_fd_pr__nfet_01v8  w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmn_sink_peak1  peak  nbias  vss  vss  sky130_fd_pr__nfet_01v8  w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmn_sink_peak2  peak  nbias  vss  vss  sky130_fd_pr__nfet_01v8  w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn_sink_peak  peak  nbias  vss  vss  sky130_fd_pr__nfet_01v8  w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=3 mult=3
 
 * hold, 1.25 uA discharges a 0 dBm peak in about 100 ns
 xc_peak  peak  vss  sky130_fd_pr__cap_mim_m3_1  w=13 l=13

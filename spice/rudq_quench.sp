@@ -17,24 +17,15 @@ xmhinp       hold_b    hold      vdd       vdd  sky130_fd_pr__pfet_01v8  w=2 l=0
 * ----------------------------------------------------------------------------
 * Bias lines
 * ----------------------------------------------------------------------------
+* Parallel units are one instance with m=N mult=N. The kit divides its
+* mismatch draw by sqrt(l w mult), so the instance varies as the sum of N
+* separate units would. With m alone every copy takes a full unit's draw.
 * 40 uA into four diodes, 10 uA a unit. The clamp source, the pedestal and
 * the DAC's offset all mirror this one line, so its error moves the clamp
 * and the breakpoint offset together.
-xmpb1        ib_qp     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmpb2        ib_qp     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmpb3        ib_qp     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmpb4        ib_qp     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpb         ib_qp     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
 * 10 uA into ten diodes, 1 uA a unit
-xmnb1        ib_qn     ib_qn     vss       vss  sky130_fd_pr__nfet_01v8  w=0.5 l=1 nf=1     ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmnb2        ib_qn     ib_qn     vss       vss  sky130_fd_pr__nfet_01v8  w=0.5 l=1 nf=1     ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmnb3        ib_qn     ib_qn     vss       vss  sky130_fd_pr__nfet_01v8  w=0.5 l=1 nf=1     ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmnb4        ib_qn     ib_qn     vss       vss  sky130_fd_pr__nfet_01v8  w=0.5 l=1 nf=1     ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmnb5        ib_qn     ib_qn     vss       vss  sky130_fd_pr__nfet_01v8  w=0.5 l=1 nf=1     ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmnb6        ib_qn     ib_qn     vss       vss  sky130_fd_pr__nfet_01v8  w=0.5 l=1 nf=1     ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmnb7        ib_qn     ib_qn     vss       vss  sky130_fd_pr__nfet_01v8  w=0.5 l=1 nf=1     ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmnb8        ib_qn     ib_qn     vss       vss  sky130_fd_pr__nfet_01v8  w=0.5 l=1 nf=1     ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmnb9        ib_qn     ib_qn     vss       vss  sky130_fd_pr__nfet_01v8  w=0.5 l=1 nf=1     ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmnb10       ib_qn     ib_qn     vss       vss  sky130_fd_pr__nfet_01v8  w=0.5 l=1 nf=1     ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmnb         ib_qn     ib_qn     vss       vss  sky130_fd_pr__nfet_01v8  w=0.5 l=1 nf=1     ad=0.145 as=0.145 pd=1.58 ps=1.58 m=10 mult=10
 
 * ----------------------------------------------------------------------------
 * Clamp source and V-to-I
@@ -46,74 +37,17 @@ xmnb10       ib_qn     ib_qn     vss       vss  sky130_fd_pr__nfet_01v8  w=0.5 l
 * are doubled with it, so the tail currents stay those of a 48:1 mirror.
 
 * 56 units, 28 a mirror input unit, 12.5 mA of tail at the clamp
-xmmax1       max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmmax2       max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmmax3       max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmmax4       max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmmax5       max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmmax6       max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmmax7       max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmmax8       max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmmax9       max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmmax10      max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmmax11      max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmmax12      max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmmax13      max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmmax14      max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmmax15      max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmmax16      max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmmax17      max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmmax18      max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmmax19      max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmmax20      max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmmax21      max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmmax22      max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmmax23      max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmmax24      max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmmax25      max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmmax26      max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmmax27      max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmmax28      max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmmax29      max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmmax30      max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmmax31      max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmmax32      max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmmax33      max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmmax34      max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmmax35      max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmmax36      max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmmax37      max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmmax38      max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmmax39      max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmmax40      max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmmax41      max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmmax42      max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmmax43      max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmmax44      max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmmax45      max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmmax46      max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmmax47      max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmmax48      max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmmax49      max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmmax50      max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmmax51      max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmmax52      max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmmax53      max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmmax54      max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmmax55      max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmmax56      max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmmax        max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58 m=56 mult=56
 * 40 mV drop at 560 uA
 xmmaxon      vtg       quench_b  max_d     vdd  sky130_fd_pr__pfet_01v8  w=80 l=0.15 nf=1   ad=23.2 as=23.2 pd=160.58 ps=160.58
 xmmaxoff     vss       on        max_d     vdd  sky130_fd_pr__pfet_01v8  w=20 l=0.15 nf=1   ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * tail mirror input, two units of the core's 48
-xmvtg1       vtg       vtg       vss       vss  sky130_fd_pr__nfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmvtg2       vtg       vtg       vss       vss  sky130_fd_pr__nfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmvtg        vtg       vtg       vss       vss  sky130_fd_pr__nfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2
 * A 1 uA trickle a unit keeps the mirror input near threshold between
 * bursts, so the first nanoseconds of the ramp are not spent charging the
 * core's tail gates.
-xmtrk1       vtg       ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=1 nf=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmtrk2       vtg       ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=1 nf=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmtrk        vtg       ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=1 nf=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 mult=2
 
 * Between bursts the V-to-I current is dumped to vdd, which holds its drain
 * near the level it meets on reconnection and avoids a kick into the ramp.
@@ -121,14 +55,7 @@ xmvion       vtg       on        vi_d      vss  sky130_fd_pr__nfet_01v8  w=40 l=
 xmvioff      vdd       quench_b  vi_d      vss  sky130_fd_pr__nfet_01v8  w=40 l=0.15 nf=1   ad=11.6 as=11.6 pd=80.58 ps=80.58
 * V-to-I of eight units, 1 kohm against about 0.2 kohm of 1/gm, 16.5 mA/V
 * of tail through the 24:1 mirror
-xmvi1        vi_d      ramp      vi_s      vss  sky130_fd_pr__nfet_01v8  w=25 l=0.5 nf=1    ad=7.25 as=7.25 pd=50.58 ps=50.58
-xmvi2        vi_d      ramp      vi_s      vss  sky130_fd_pr__nfet_01v8  w=25 l=0.5 nf=1    ad=7.25 as=7.25 pd=50.58 ps=50.58
-xmvi3        vi_d      ramp      vi_s      vss  sky130_fd_pr__nfet_01v8  w=25 l=0.5 nf=1    ad=7.25 as=7.25 pd=50.58 ps=50.58
-xmvi4        vi_d      ramp      vi_s      vss  sky130_fd_pr__nfet_01v8  w=25 l=0.5 nf=1    ad=7.25 as=7.25 pd=50.58 ps=50.58
-xmvi5        vi_d      ramp      vi_s      vss  sky130_fd_pr__nfet_01v8  w=25 l=0.5 nf=1    ad=7.25 as=7.25 pd=50.58 ps=50.58
-xmvi6        vi_d      ramp      vi_s      vss  sky130_fd_pr__nfet_01v8  w=25 l=0.5 nf=1    ad=7.25 as=7.25 pd=50.58 ps=50.58
-xmvi7        vi_d      ramp      vi_s      vss  sky130_fd_pr__nfet_01v8  w=25 l=0.5 nf=1    ad=7.25 as=7.25 pd=50.58 ps=50.58
-xmvi8        vi_d      ramp      vi_s      vss  sky130_fd_pr__nfet_01v8  w=25 l=0.5 nf=1    ad=7.25 as=7.25 pd=50.58 ps=50.58
+xmvi         vi_d      ramp      vi_s      vss  sky130_fd_pr__nfet_01v8  w=25 l=0.5 nf=1    ad=7.25 as=7.25 pd=50.58 ps=50.58 m=8 mult=8
 xrvi1        vi_s      vss       vss            sky130_fd_pr__res_high_po w=1.41 l=34
 xrvi2        vi_s      vss       vss            sky130_fd_pr__res_high_po w=1.41 l=34
 xrvi3        vi_s      vss       vss            sky130_fd_pr__res_high_po w=1.41 l=34
@@ -144,14 +71,7 @@ xrvi8        vi_s      vss       vss            sky130_fd_pr__res_high_po w=1.41
 * One V-to-I unit at 80 uA, an eighth of the main one. The ramp then starts
 * 14% above the clamp source current and the tail rises within 3 ns of the
 * edge.
-xmped1       ped       ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmped2       ped       ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmped3       ped       ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmped4       ped       ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmped5       ped       ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmped6       ped       ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmped7       ped       ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmped8       ped       ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmped        ped       ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 mult=8
 xmpedr       ped       ped       ped_s     vss  sky130_fd_pr__nfet_01v8  w=25 l=0.5 nf=1    ad=7.25 as=7.25 pd=50.58 ps=50.58
 xrped        ped_s     vss       vss            sky130_fd_pr__res_high_po w=1.41 l=34
 
@@ -167,34 +87,10 @@ xmrstp       ramp      on        ped       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0
 * ----------------------------------------------------------------------------
 * Ramp current sinks
 * ----------------------------------------------------------------------------
-* I_fast is 25 and I_slow one of the same unit, drawn separately so that the
-* ratio keeps its device count over corners and mismatch.
+* I_fast is 25 and I_slow one of the same unit, so the ratio keeps its
+* device count over corners and mismatch.
 * 1 uA units
-xmfast1      fast_d    ib_qn     vss       vss  sky130_fd_pr__nfet_01v8  w=0.5 l=1 nf=1     ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmfast2      fast_d    ib_qn     vss       vss  sky130_fd_pr__nfet_01v8  w=0.5 l=1 nf=1     ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmfast3      fast_d    ib_qn     vss       vss  sky130_fd_pr__nfet_01v8  w=0.5 l=1 nf=1     ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmfast4      fast_d    ib_qn     vss       vss  sky130_fd_pr__nfet_01v8  w=0.5 l=1 nf=1     ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmfast5      fast_d    ib_qn     vss       vss  sky130_fd_pr__nfet_01v8  w=0.5 l=1 nf=1     ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmfast6      fast_d    ib_qn     vss       vss  sky130_fd_pr__nfet_01v8  w=0.5 l=1 nf=1     ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmfast7      fast_d    ib_qn     vss       vss  sky130_fd_pr__nfet_01v8  w=0.5 l=1 nf=1     ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmfast8      fast_d    ib_qn     vss       vss  sky130_fd_pr__nfet_01v8  w=0.5 l=1 nf=1     ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmfast9      fast_d    ib_qn     vss       vss  sky130_fd_pr__nfet_01v8  w=0.5 l=1 nf=1     ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmfast10     fast_d    ib_qn     vss       vss  sky130_fd_pr__nfet_01v8  w=0.5 l=1 nf=1     ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmfast11     fast_d    ib_qn     vss       vss  sky130_fd_pr__nfet_01v8  w=0.5 l=1 nf=1     ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmfast12     fast_d    ib_qn     vss       vss  sky130_fd_pr__nfet_01v8  w=0.5 l=1 nf=1     ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmfast13     fast_d    ib_qn     vss       vss  sky130_fd_pr__nfet_01v8  w=0.5 l=1 nf=1     ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmfast14     fast_d    ib_qn     vss       vss  sky130_fd_pr__nfet_01v8  w=0.5 l=1 nf=1     ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmfast15     fast_d    ib_qn     vss       vss  sky130_fd_pr__nfet_01v8  w=0.5 l=1 nf=1     ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmfast16     fast_d    ib_qn     vss       vss  sky130_fd_pr__nfet_01v8  w=0.5 l=1 nf=1     ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmfast17     fast_d    ib_qn     vss       vss  sky130_fd_pr__nfet_01v8  w=0.5 l=1 nf=1     ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmfast18     fast_d    ib_qn     vss       vss  sky130_fd_pr__nfet_01v8  w=0.5 l=1 nf=1     ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmfast19     fast_d    ib_qn     vss       vss  sky130_fd_pr__nfet_01v8  w=0.5 l=1 nf=1     ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmfast20     fast_d    ib_qn     vss       vss  sky130_fd_pr__nfet_01v8  w=0.5 l=1 nf=1     ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmfast21     fast_d    ib_qn     vss       vss  sky130_fd_pr__nfet_01v8  w=0.5 l=1 nf=1     ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmfast22     fast_d    ib_qn     vss       vss  sky130_fd_pr__nfet_01v8  w=0.5 l=1 nf=1     ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmfast23     fast_d    ib_qn     vss       vss  sky130_fd_pr__nfet_01v8  w=0.5 l=1 nf=1     ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmfast24     fast_d    ib_qn     vss       vss  sky130_fd_pr__nfet_01v8  w=0.5 l=1 nf=1     ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmfast25     fast_d    ib_qn     vss       vss  sky130_fd_pr__nfet_01v8  w=0.5 l=1 nf=1     ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmfast       fast_d    ib_qn     vss       vss  sky130_fd_pr__nfet_01v8  w=0.5 l=1 nf=1     ad=0.145 as=0.145 pd=1.58 ps=1.58 m=25 mult=25
 xmslow       slow_d    ib_qn     vss       vss  sky130_fd_pr__nfet_01v8  w=0.5 l=1 nf=1     ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * ----------------------------------------------------------------------------
@@ -254,11 +150,7 @@ xmosrp       os_run    os_run_b  vdd       vdd  sky130_fd_pr__pfet_01v8  w=2 l=0
 xmospre      os_c      os_run    vdd       vdd  sky130_fd_pr__pfet_01v8  w=2 l=0.15 nf=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmossw       os_c      os_run    os_m      vss  sky130_fd_pr__nfet_01v8  w=1 l=0.15 nf=1    ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 5 uA, five ramp units
-xmossrc1     os_m      ib_qn     vss       vss  sky130_fd_pr__nfet_01v8  w=0.5 l=1 nf=1     ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmossrc2     os_m      ib_qn     vss       vss  sky130_fd_pr__nfet_01v8  w=0.5 l=1 nf=1     ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmossrc3     os_m      ib_qn     vss       vss  sky130_fd_pr__nfet_01v8  w=0.5 l=1 nf=1     ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmossrc4     os_m      ib_qn     vss       vss  sky130_fd_pr__nfet_01v8  w=0.5 l=1 nf=1     ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmossrc5     os_m      ib_qn     vss       vss  sky130_fd_pr__nfet_01v8  w=0.5 l=1 nf=1     ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmossrc      os_m      ib_qn     vss       vss  sky130_fd_pr__nfet_01v8  w=0.5 l=1 nf=1     ad=0.145 as=0.145 pd=1.58 ps=1.58 m=5 mult=5
 * 90 ns to the inverter threshold
 xcos         os_c      vss                      sky130_fd_pr__cap_mim_m3_1 w=15.3 l=15.3
 xmosdn       os_done   os_c      vss       vss  sky130_fd_pr__nfet_01v8  w=1 l=0.15 nf=1    ad=0.29 as=0.29 pd=2.58 ps=2.58
