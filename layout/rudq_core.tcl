@@ -55,6 +55,13 @@ proc vstrip {x y} {
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
+# via1 on a 0.23 um strip of a turned device, narrow across the strip
+proc hstrip {x y} {
+    rect metal1 [expr {$x - 0.22}] [expr {$y - 0.16}] [expr {$x + 0.22}] [expr {$y + 0.16}]
+    rect metal2 [expr {$x - 0.22}] [expr {$y - 0.16}] [expr {$x + 0.22}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
 # stack from metal2 to metal5 over a point
 proc stack25 {x y} {
     vpt via2 $x $y
@@ -62,19 +69,22 @@ proc stack25 {x y} {
     vpt via4 $x $y
 }
 
-# place a kit device, centre at (x, y); returns its guard ring half sizes
-proc device {name type x y mirror args} {
+# place a kit device, centre at (x, y), turned a quarter clockwise if turn is
+# set; returns its guard ring half sizes as placed
+proc device {name type x y turn args} {
     box values 0 0 0 0
     eval magic::gencell sky130::$type $name $args
     set bbox [cellname property [instance list celldef $name] FIXED_BBOX]
     select cell $name
-    if {$mirror} {sideways}
+    if {$turn} {clockwise 90}
     set now [box values]
     set cx [expr {([lindex $now 0] + [lindex $now 2]) / 2}]
     set cy [expr {([lindex $now 1] + [lindex $now 3]) / 2}]
     shift_selection [expr {[i $x] - $cx}] [expr {[i $y] - $cy}]
     select clear
-    return [list [expr {[lindex $bbox 2] / 200.0}] [expr {[lindex $bbox 3] / 200.0}]]
+    set half [list [expr {[lindex $bbox 2] / 200.0}] [expr {[lindex $bbox 3] / 200.0}]]
+    if {$turn} {return [lreverse $half]}
+    return $half
 }
 
 # place a MIM, metal3 plate with its outer edge at x and centre height y;
@@ -111,17 +121,18 @@ proc port {text layer x y} {
 # ----------------------------------------------------------------------------
 # The tank axis is x = 0, tank_p to the left and tank_n to the right. From the
 # bottom: tail row, pair row, 31 bank rows (bit 0 lowest), fixed and coupling
-# capacitors. Each bank row holds one unit of one bit: MIM, clamp, switch,
-# clamp, MIM, mirrored about the axis.
+# capacitors. Each bank row holds one unit of one bit: MIM, switch, MIM,
+# mirrored about the axis. The first row of a bit also holds its two clamps.
 set row_pitch [expr {$unit_mim + 1.6}]
 set tail_y    0.0
 set pair_y    17.0
 set bank_y    33.0
-set rail_vss  -46.0
-set rail_vdd  -33.0
+set rail_vss  -51.5
+set rail_vdd  -38.5
 set bits {0 1 1 2 2 2 2 3 3 3 3 3 3 3 3 4 4 4 4 4 4 4 4 4 4 4 4 4 4 4 4}
 set rows [llength $bits]
 set bit_gap  {0 1 1 3 2 5 3 11 4 19}
+set first_row {0 1 3 7 15}
 
 proc row_y {row} {
     global bank_y row_pitch
@@ -253,57 +264,73 @@ foreach x {-3.2 -1.6 0.0 1.6 3.2} {
 # ----------------------------------------------------------------------------
 # Bank rows
 # ----------------------------------------------------------------------------
-# switch: w=16 per unit as 5 fingers of 3.2 um, sw_p strips on the left end
-# and sw_n strips on the right end, so the row is point-symmetric about the
-# axis. Fingers of l=0.15 sit at 0.48 um, the kit's minimum effective length
-# plus the contact pitch.
-set pitch 0.48
+# switch: one w=16 finger a unit, turned to lie along the row on the axis, sw_p
+# strip above the gate and sw_n strip below, so the row is point-symmetric
+# about its centre. Both finger ends are contacted and tied to the on_b lines,
+# one on metal3 over each end.
+# clamps: one finger a bit and side, as wide as the bit has units, clamp_p
+# above and clamp_n below the switch of the bit's first row, all three
+# sharing their ring sides.
+set switch_w 16
+set on_x     [expr {$switch_w / 2.0 + 0.275}]
 for {set row 0} {$row < $rows} {incr row} {
     set y [row_y $row]
     set bit [lindex $bits $row]
-    set ring [device xswitch_r$row sky130_fd_pr__nfet_01v8 0 $y 0 w 3.2 l 0.15 nf 5]
+    set first [expr {$row == [lindex $first_row $bit]}]
+    set ring [device xswitch_r$row sky130_fd_pr__nfet_01v8 0 $y 1 w $switch_w l 0.15 nf 1]
     set switch_hw [lindex $ring 0]
     set switch_hh [lindex $ring 1]
-    set clamp [device xclamp_p_r$row sky130_fd_pr__nfet_01v8 -100 $y 0 w 1 l 0.15 nf 1]
-    set clamp_hw [lindex $clamp 0]
-    set clamp_x [expr {$switch_hw + $clamp_hw}]
-    select cell xclamp_p_r$row
-    shift_selection [i [expr {100 - $clamp_x}]] 0
-    select clear
-    device xclamp_n_r$row sky130_fd_pr__nfet_01v8 $clamp_x $y 1 w 1 l 0.15 nf 1
 
-    # switch gate bars, both ends
-    foreach sign {1 -1} {
-        rect metal1 [expr {-2.5 * $pitch + 0.1}] [expr {$y + $sign * 1.76}] \
-            [expr {2.5 * $pitch - 0.1}] [expr {$y + $sign * 2.2}]
-        vpt via1 0 [expr {$y + $sign * 1.98}]
-        vpt via2 0 [expr {$y + $sign * 1.98}]
-    }
-    # on_b line along the axis
-    rect metal3 -0.2 [expr {$y - 2.2}] 0.2 [expr {$y + 2.2}]
-
-    # clamps: gate to both switch bars, drain to the switch end strip,
-    # source to the clamp ring
+    # gate ends to the on_b lines, each via set off the finger line to clear
+    # the strip ends, on the side away from the bus that passes it
     foreach sign {-1 1} {
-        set cx [expr {$sign * $clamp_x}]
-        foreach end {1 -1} {
-            rect metal1 [expr {$cx - 0.145}] [expr {$y + $end * 0.66}] [expr {$cx + 0.145}] [expr {$y + $end * 2.2}]
-            rect metal1 $cx [expr {$y + $end * 1.76}] [expr {$sign * (2.5 * $pitch - 0.3)}] [expr {$y + $end * 2.2}]
-        }
-        rect metal1 [expr {$cx - $sign * 0.24}] [expr {$y - 0.15}] [expr {$sign * 2.5 * $pitch}] [expr {$y + 0.15}]
-        rect locali [expr {$cx + $sign * 0.24}] [expr {$y - 0.1}] [expr {$cx + $sign * ($clamp_hw + 0.08)}] [expr {$y + 0.1}]
+        set x [expr {$sign * $on_x}]
+        set via_y [expr {$y + $sign * 0.7}]
+        rect metal1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] $via_y
+        vpt via1 $x $via_y
+        vpt via2 $x $via_y
+    }
+    foreach x [list -$on_x $on_x] {
+        rect metal3 [expr {$x - 0.2}] [expr {$y - 2.5}] [expr {$x + 0.2}] [expr {$y + 2.5}]
     }
 
-    # sw_p strips up, sw_n strips down, buses out to the MIM plates
-    for {set k 0} {$k <= 5} {incr k} {
-        set x [expr {($k - 2.5) * $pitch}]
-        if {$k % 2} {vstrip $x [expr {$y - 0.9}]} else {vstrip $x [expr {$y + 0.9}]}
+    # sw_p strip up, sw_n strip down, a via every 2 um; buses held 0.7 um off
+    # the finger line to cut the sw_p to sw_n coupling, out to the MIM plates
+    for {set k 0} {$k < 8} {incr k} {
+        foreach sign {1 -1} {
+            set x [expr {$sign * (-7.5 + 2 * $k)}]
+            hstrip $x [expr {$y + $sign * 0.22}]
+            rect metal2 [expr {$x - 0.22}] [expr {$y + $sign * 0.22}] [expr {$x + 0.22}] [expr {$y + $sign * 0.8}]
+        }
     }
-    set plate_in [expr {$clamp_x + $clamp_hw + 0.6}]
-    rect metal2 [expr {-$plate_in - 1.6}] [expr {$y + 0.6}] [expr {2.5 * $pitch + 0.16}] [expr {$y + 1.2}]
-    rect metal2 [expr {-2.5 * $pitch - 0.16}] [expr {$y - 1.2}] [expr {$plate_in + 1.6}] [expr {$y - 0.6}]
-    vbox via2 [expr {-$plate_in - 1.5}] [expr {$y + 0.6}] [expr {-$plate_in - 0.9}] [expr {$y + 1.2}]
-    vbox via2 [expr {$plate_in + 0.9}] [expr {$y - 1.2}] [expr {$plate_in + 1.5}] [expr {$y - 0.6}]
+    set plate_in [expr {$switch_hw + 0.6}]
+    rect metal2 [expr {-$plate_in - 1.6}] [expr {$y + 0.7}] 6.8 [expr {$y + 1.3}]
+    rect metal2 -6.8 [expr {$y - 1.3}] [expr {$plate_in + 1.6}] [expr {$y - 0.7}]
+    vbox via2 [expr {-$plate_in - 1.5}] [expr {$y + 0.7}] [expr {-$plate_in - 0.9}] [expr {$y + 1.3}]
+    vbox via2 [expr {$plate_in + 0.9}] [expr {$y - 1.3}] [expr {$plate_in + 1.5}] [expr {$y - 0.7}]
+
+    # clamps: near strip to the switch bus, far strip to the ring, gate ends
+    # out to the on_b lines
+    if {$first} {
+        set clamp_w [llength [lsearch -all $bits $bit]]
+        foreach side {p n} sign {1 -1} {
+            set cy [expr {$y + $sign * 2 * $switch_hh}]
+            device xclamp${bit}_$side sky130_fd_pr__nfet_01v8 0 $cy 1 w $clamp_w l 0.15 nf 1
+            set drain_y [expr {$cy - $sign * 0.22}]
+            hstrip 0 $drain_y
+            rect metal2 -0.22 [expr {$y + $sign * 1.0}] 0.22 $drain_y
+            rect locali -0.1 [expr {$cy + $sign * 0.24}] 0.1 [expr {$cy + $sign * ($switch_hh + 0.08)}]
+            set via_y [expr {$cy + $sign * 0.7}]
+            foreach end {-1 1} {
+                set x [expr {$end * $on_x}]
+                rect metal1 [expr {$end * ($clamp_w / 2.0 + 0.16)}] [expr {$cy - 0.115}] \
+                    [expr {$x + $end * 0.115}] [expr {$cy + 0.115}]
+                rect metal1 [expr {$x - 0.115}] $cy [expr {$x + 0.115}] $via_y
+                vpt via1 $x $via_y
+                vpt via2 $x $via_y
+            }
+        }
+    }
 
     # unit MIMs, p half and its mirror image
     set plate_hw [mim xbank_p_r$row $unit_mim -$plate_in $y p]
@@ -315,22 +342,26 @@ for {set row 0} {$row < $rows} {incr row} {
         vbox via4 [expr {$sign * $cap_x - 1.6}] [expr {$y - 1.6}] [expr {$sign * $cap_x + 1.6}] [expr {$y + 1.6}]
     }
 
-    # plates of one bit joined row to row, switch rings joined by local interconnect
+    # plates of one bit joined row to row, rings joined by local interconnect
     if {$row > 0 && [lindex $bits [expr {$row - 1}]] == $bit} {
         foreach sign {-1 1} {
             rect metal3 [expr {$sign * ($plate_in + 0.5)}] [expr {$y - $row_pitch + 3.0}] \
                 [expr {$sign * ($plate_in + 2 * $plate_hw - 0.5)}] [expr {$y - 3.0}]
         }
     }
-    set below [expr {$row ? $y - $row_pitch + $switch_hh : $pair_y + $pair_hh}]
-    rect locali -0.7 [expr {$below - 0.08}] -0.45 [expr {$y - $switch_hh + 0.08}]
+    set reach [expr {$first ? 3 * $switch_hh : $switch_hh}]
+    set below [expr {$row ? $ring_top : $pair_y + $pair_hh}]
+    rect locali -0.7 [expr {$below - 0.08}] -0.45 [expr {$y - $reach + 0.08}]
+    set ring_top [expr {$y + $reach}]
 }
 set plate_out [expr {$plate_in + 2 * $plate_hw}]
 
 # on_b lines joined within a bit, carried into its control gap
 for {set row 1} {$row < $rows} {incr row} {
     if {[lindex $bits $row] == [lindex $bits [expr {$row - 1}]]} {
-        rect metal3 -0.2 [expr {[row_y $row] - $row_pitch}] 0.2 [row_y $row]
+        foreach x [list -$on_x $on_x] {
+            rect metal3 [expr {$x - 0.2}] [expr {[row_y $row] - $row_pitch}] [expr {$x + 0.2}] [row_y $row]
+        }
     }
 }
 
@@ -339,7 +370,6 @@ for {set row 1} {$row < $rows} {incr row} {
 # ----------------------------------------------------------------------------
 # Each bit has one gap between rows for its lines, on_b below off_b. Resistor
 # b stands in its own column, sw_b end level with the bit's first row.
-set first_row {0 1 3 7 15}
 foreach {bit gap} $bit_gap {
     set gap_y [expr {[row_y $gap] - $row_pitch / 2.0}]
     set on_y  [expr {$gap_y - 0.6}]
@@ -364,12 +394,14 @@ foreach {bit gap} $bit_gap {
         vpt via1 $side_x $off_y
     }
     rect metal2 [expr {$rail_vdd + 4.6}] [expr {$off_y - 0.25}] [expr {$res_x + 1.0}] [expr {$off_y + 0.25}]
-    rect metal2 [expr {$rail_vdd + 8.0}] [expr {$on_y - 0.25}] 0.3 [expr {$on_y + 0.25}]
-    vpt via2 0 $on_y
-    rect metal3 -0.2 $on_y 0.2 [row_y [lindex $first_row $bit]]
-    if {$bit < 4} {
-        set last [expr {[lindex $first_row [expr {$bit + 1}]] - 1}]
-        rect metal3 -0.2 $on_y 0.2 [row_y $last]
+    rect metal2 [expr {$rail_vdd + 8.0}] [expr {$on_y - 0.25}] [expr {$on_x + 0.3}] [expr {$on_y + 0.25}]
+    foreach x [list -$on_x $on_x] {
+        vpt via2 $x $on_y
+        rect metal3 [expr {$x - 0.2}] $on_y [expr {$x + 0.2}] [row_y [lindex $first_row $bit]]
+        if {$bit < 4} {
+            set last [expr {[lindex $first_row [expr {$bit + 1}]] - 1}]
+            rect metal3 [expr {$x - 0.2}] $on_y [expr {$x + 0.2}] [row_y $last]
+        }
     }
 
     # inverters: input pair in column A, output pair in column B
@@ -465,11 +497,16 @@ foreach sign {-1 1} net {ant_p ant_n} {
 # ----------------------------------------------------------------------------
 # Tank sheets on metal5
 # ----------------------------------------------------------------------------
+# Along the bank the sheets keep clear of the switches and on_b lines, which
+# would otherwise load the tank.
 set sheet_top [expr {$couple_y + $couple_mim / 2.0}]
+set bank_lo   [expr {$bank_y - 3.0}]
+set bank_hi   [expr {$top_row_y + 3.0}]
 foreach sign {-1 1} net {tank_p tank_n} {
-    rect metal5 [expr {$sign * 4.4}] [expr {$pair_y + 7.2}] [expr {$sign * ($plate_out - 0.2)}] $top_row_y
+    rect metal5 [expr {$sign * 4.4}] [expr {$pair_y + 7.2}] [expr {$sign * ($plate_out - 0.2)}] $bank_lo
+    rect metal5 [expr {$sign * ($plate_in + 0.5)}] $bank_lo [expr {$sign * ($plate_out - 0.2)}] $bank_hi
     rect metal5 [expr {$sign * 4.4}] [expr {$fixed_bot + 0.4}] [expr {$sign * ($gap + 2 * $couple_hw)}] $sheet_top
-    rect metal5 [expr {$sign * 4.4}] $top_row_y [expr {$sign * ($plate_out - 0.2)}] [expr {$fixed_bot + 0.4}]
+    rect metal5 [expr {$sign * 4.4}] $bank_hi [expr {$sign * ($plate_out - 0.2)}] [expr {$fixed_bot + 0.4}]
     port $net metal5 [expr {$sign * 6.0}] [expr {$pair_y + 8.5}]
 }
 

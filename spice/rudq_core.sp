@@ -112,7 +112,11 @@ xfixed_b    tank_n  tank_p                  sky130_fd_pr__cap_mim_m3_1  w=14.70 
 * unit MIM 74 fF a side, LSB about 19 MHz at 2.44 GHz
 * 5.9 um units put code 31 at 2.169 GHz at tt (true frequency), 27 MHz below
 * the bank_bottom limit, with room for extracted wiring to lower the top end
-* unit switch 16 um, on-state Q of a unit near 35
+* unit switch one 16 um finger, on-state Q of a unit near 35
+* The finger's gate is contacted at both ends. 16 um of 0.15 um poly is
+* 107 sq, about 5.1 kohm end to end and 0.43 kohm seen from both ends. The
+* gate is a static control and the two channel ends swing in antiphase, so
+* no RF current flows in it and R_g adds no loss.
 * clamps 1 um a unit, only needed to discharge the switch nodes
 * bias resistors about 41 kohm, far above the 1 kohm of a unit MIM
 * input inverters at minimum size, the bits are static
@@ -125,8 +129,9 @@ xinv4_out_p on4     off4    vdd     vdd     sky130_fd_pr__pfet_01v8     w=2 l=0.
 xbank4_p    tank_p  sw4_p                   sky130_fd_pr__cap_mim_m3_1  w=5.9 l=5.9 m=16
 xbank4_n    tank_n  sw4_n                   sky130_fd_pr__cap_mim_m3_1  w=5.9 l=5.9 m=16
 xswitch4    sw4_p   on4     sw4_n   vss     sky130_fd_pr__nfet_01v8     w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=16
-xclamp4_p   sw4_p   on4     vss     vss     sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16
-xclamp4_n   sw4_n   on4     vss     vss     sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16
+* one clamp finger of 16 um a side, as drawn, so ngspice loads fewer instances
+xclamp4_p   sw4_p   on4     vss     vss     sky130_fd_pr__nfet_01v8     w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=1
+xclamp4_n   sw4_n   on4     vss     vss     sky130_fd_pr__nfet_01v8     w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=1
 xbias4_p    sw4_p   off4    vss             sky130_fd_pr__res_high_po_0p35 l=40
 xbias4_n    sw4_n   off4    vss             sky130_fd_pr__res_high_po_0p35 l=40
 
@@ -138,8 +143,9 @@ xinv3_out_p on3     off3    vdd     vdd     sky130_fd_pr__pfet_01v8     w=2 l=0.
 xbank3_p    tank_p  sw3_p                   sky130_fd_pr__cap_mim_m3_1  w=5.9 l=5.9 m=8
 xbank3_n    tank_n  sw3_n                   sky130_fd_pr__cap_mim_m3_1  w=5.9 l=5.9 m=8
 xswitch3    sw3_p   on3     sw3_n   vss     sky130_fd_pr__nfet_01v8     w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=8
-xclamp3_p   sw3_p   on3     vss     vss     sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
-xclamp3_n   sw3_n   on3     vss     vss     sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
+* one clamp finger of 8 um a side, as drawn, so ngspice loads fewer instances
+xclamp3_p   sw3_p   on3     vss     vss     sky130_fd_pr__nfet_01v8     w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1
+xclamp3_n   sw3_n   on3     vss     vss     sky130_fd_pr__nfet_01v8     w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1
 xbias3_p    sw3_p   off3    vss             sky130_fd_pr__res_high_po_0p35 l=40
 xbias3_n    sw3_n   off3    vss             sky130_fd_pr__res_high_po_0p35 l=40
 
@@ -151,8 +157,9 @@ xinv2_out_p on2     off2    vdd     vdd     sky130_fd_pr__pfet_01v8     w=2 l=0.
 xbank2_p    tank_p  sw2_p                   sky130_fd_pr__cap_mim_m3_1  w=5.9 l=5.9 m=4
 xbank2_n    tank_n  sw2_n                   sky130_fd_pr__cap_mim_m3_1  w=5.9 l=5.9 m=4
 xswitch2    sw2_p   on2     sw2_n   vss     sky130_fd_pr__nfet_01v8     w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=4
-xclamp2_p   sw2_p   on2     vss     vss     sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
-xclamp2_n   sw2_n   on2     vss     vss     sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
+* one clamp finger of 4 um a side, as drawn, so ngspice loads fewer instances
+xclamp2_p   sw2_p   on2     vss     vss     sky130_fd_pr__nfet_01v8     w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
+xclamp2_n   sw2_n   on2     vss     vss     sky130_fd_pr__nfet_01v8     w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
 xbias2_p    sw2_p   off2    vss             sky130_fd_pr__res_high_po_0p35 l=40
 xbias2_n    sw2_n   off2    vss             sky130_fd_pr__res_high_po_0p35 l=40
 
@@ -164,8 +171,9 @@ xinv1_out_p on1     off1    vdd     vdd     sky130_fd_pr__pfet_01v8     w=2 l=0.
 xbank1_p    tank_p  sw1_p                   sky130_fd_pr__cap_mim_m3_1  w=5.9 l=5.9 m=2
 xbank1_n    tank_n  sw1_n                   sky130_fd_pr__cap_mim_m3_1  w=5.9 l=5.9 m=2
 xswitch1    sw1_p   on1     sw1_n   vss     sky130_fd_pr__nfet_01v8     w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=2
-xclamp1_p   sw1_p   on1     vss     vss     sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
-xclamp1_n   sw1_n   on1     vss     vss     sky130_fd_pr__nfet_01v8     w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+* one clamp finger of 2 um a side, as drawn, so ngspice loads fewer instances
+xclamp1_p   sw1_p   on1     vss     vss     sky130_fd_pr__nfet_01v8     w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
+xclamp1_n   sw1_n   on1     vss     vss     sky130_fd_pr__nfet_01v8     w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
 xbias1_p    sw1_p   off1    vss             sky130_fd_pr__res_high_po_0p35 l=40
 xbias1_n    sw1_n   off1    vss             sky130_fd_pr__res_high_po_0p35 l=40
 
