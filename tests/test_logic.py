@@ -105,6 +105,14 @@ def test_deck_declares_every_output_external():
     assert text.count("external") == len(logic.OUTPUTS)
 
 
+def test_macro_inputs_are_driven_through_100_ohm():
+    lines = [line.split() for line in logic.deck(50).splitlines()]
+    resistors = {fields[2]: fields for fields in lines if fields and fields[0].startswith("r")}
+    for name in ("code0", "code5", "hold"):
+        assert resistors[name][1] == f"{name}_pin" and float(resistors[name][3]) == 100
+    assert "done" not in resistors and "range_err" not in resistors
+
+
 # ----------------------------------------------------------------------------
 # Step plan events
 # ----------------------------------------------------------------------------

@@ -11,6 +11,7 @@ from rudquench.testbench import ROOT
 LIBRARY   = ROOT / "build" / "rtl" / "rudq_ctrl_step.so"
 INPUTS    = ("clk_ctrl", "rst_n", "start", "pd", "onset")
 OUTPUTS   = ("code0", "code1", "code2", "code3", "code4", "code5", "hold", "done", "range_err")
+DRIVEN    = ("code0", "code1", "code2", "code3", "code4", "code5", "hold")
 
 # Input thresholds, delay and output edge as the XSPICE bridges had them
 LOW_SHARE  = 0.4
@@ -32,8 +33,14 @@ def deck(reset_ns, start_ns=1e6):
              f"vrst     rst_n    0        pwl(0 0 {reset_ns}n 0 {reset_ns + 0.1}n {{vdd}})",
              "vstart   start    0        pwl(0 0 {start_ns*1e-9} 0 {(start_ns+0.1)*1e-9} {vdd})",
              "",
-             "* search logic outputs, from rudq_ctrl run beside the transient"]
-    lines += [f"v{name:<8} {name:<9} 0        dc 0 external" for name in OUTPUTS]
+             "* search logic outputs, from rudq_ctrl run beside the transient",
+             "* code and hold reach the macro through 100 ohm, as in the static benches"]
+    for name in OUTPUTS:
+        if name in DRIVEN:
+            lines += [f"v{name:<8} {name + '_pin':<10} 0         dc 0 external",
+                      f"r{name:<8} {name + '_pin':<10} {name:<9} 100"]
+        else:
+            lines.append(f"v{name:<8} {name:<10} 0         dc 0 external")
     return "\n" + "\n".join(lines) + "\n"
 
 
