@@ -821,6 +821,63 @@ for an operating point, but a transient run without one reads the
 frequency 18 kHz off, so the transients still reset.
 
 
+2.19 Run time set by the count of model instances
+--------------------------------------------------
+
+Every sky130 MOSFET instance expands the kit's subcircuit with its own copy
+of the binned models, so each instance costs parse time at every load or
+reset and memory and load time at every point. A 24 ns free-running
+transient of the trim deck at a 20 ps step (1,210 points, about 4,400
+Newton iterations, netlist of the last whole run) took 17.7 to 19.8 s with
+a 17 s subcircuit expansion and 1.1 GB of memory. Copies of that netlist
+edited only for the probe gave:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 15 15
+
+   * - Netlist of the probe
+     - Instances
+     - Transient, s
+   * - as drawn and written
+     - 812
+     - 17.7 to 19.4
+   * - parallel units of the schematic blocks as one instance each
+     - 618
+     - 11.6 to 14.5
+   * - that, with one device a bank switch and one clamp a bit and side
+     - 421
+     - 6.9 to 7.8
+   * - that, with the tail units also merged in pairs
+     - 395
+     - 7.4 to 7.5
+
+The tail, pair and MIM units made no difference, and the bank's switch
+fingers and clamps, which carry the tank's swing, made most of it. ngspice's
+HSPICE mode (``ngbehavior=hsa``, the kit's own init file) cut the expansion
+to 3 s but made the points slower, so it is not used.
+
+Two changes were made:
+
+* In the schematic blocks, parallel units with the same nodes are one
+  instance with ``m=N mult=N``. ``m`` multiplies the instance, and the
+  kit's mismatch term divides its one draw by sqrt(l·w·mult), so the
+  instance varies as the sum of N units does. ``m`` alone, as in the first
+  circuit, gives every copy a full unit's draw (design review C1).
+  ``make unit-mult`` checks it with 180 draws of each mirror at tt: the
+  clamp source (4:56 pfet units) has a spread of 1.97% as separate units
+  and 2.06% as m and mult, and the ramp sinks (10:25 nfet units) 3.74% and
+  3.90%, equal within the sampling error of about 5% of the spread.
+* The bank's unit switch is one finger of 16 µm across its row in place of
+  five of 3.2 µm, and the clamps are one device a bit and side (1 to 16
+  µm) in place of one a row (layout section 3.5). The extracted core falls
+  from 317 to 141 MOSFETs.
+
+With the schematic change alone the burst bench at tt gave exactly the
+figures of the last whole run in 25.3 minutes, and the onset bench the same
+code, knees and onset, with above_onset_pct 26.75% against 25.83% (the
+end of the slow segment read 0.026 mA later) in 4.3 minutes against 7.8.
+
 3. Layout
 =========
 
@@ -858,3 +915,21 @@ The first DRC run reported 82 metal1 areas under 0.083 um² at the single
 gate pads that were left unconnected on the clamps and inverters. The clamp
 gates are now strapped to the switch gate bars at both ends, and the
 inverter pads that carry no strap are extended.
+
+3.5 Bank switch as one finger
+-----------------------------
+
+The unit switch was five 3.2 µm fingers across the row, and every row had
+its own two 1 µm clamps, 217 of the core's 317 devices and most of a
+transient's time (2.19). It is now one 16 µm finger along the row with gate
+contacts at both ends, and each bit has one clamp a side of its unit count
+in µm in its first row. The finger does not fit between the unit MIMs, so
+they moved out 5.4 µm a side and the core grew to 81.5 × 306.7 µm.
+
+Each switch node now carries 4.64 µm² and 32.6 µm of junction against 3.10
+µm² and 21.1 µm, and the longer strips add about 1.4 fF to vss a unit and
+side. Code 0 fell from 2.807 to 2.767 GHz at tt and the tank bench's least
+span from 11.74% to 11.05% at ff_cold, against 10%. Holding the metal2
+buses 0.7 µm off the finger and the metal5 tank sheets off the switches won
+back about 20 MHz of it. Code 31 stayed at 2.185 GHz, and 2.44 GHz still
+falls between codes 14 and 15 at tt, so the fixed MIM was not retuned.
