@@ -152,7 +152,6 @@ class Session:
         self._ident = ctypes.c_int(0)
         self._lib.ngSpice_Init_Sync(self._source, None, self._sync, ctypes.byref(self._ident), None)
         self.command("set num_threads=1")
-        self.options = ("bypass=1", "reltol=2e-3")
 
     def _on_print(self, text, _ident, _user):
         line = text.decode(errors="replace")
@@ -278,16 +277,13 @@ class Session:
         return printed
 
     def load(self, deck_path):
-        """Load a deck and set the session's options on its circuit.
+        """Load a deck with ngspice's default tolerances.
 
-        Device bypass skips the evaluation of devices whose terminal voltages
-        did not move, most of the DAC and the bias in every step. A relative
-        tolerance of 2e-3 saves Newton iterations; the frequencies and phases
-        that the benches read are set by the time step, not by it.
+        The deck's own options are the only ones kept, because a reset drops
+        every option set by command. A relative tolerance of 2e-3 moved the
+        burst's onset by up to 20 ns and its phase steps by 12 deg.
         """
         self.checked(f"source {deck_path}")
-        for option in self.options:
-            self.checked(f"option {option}")
 
     def vector(self, name):
         info = self._lib.ngGet_Vec_Info(name.encode())
