@@ -102,7 +102,8 @@ def test_deck_declares_every_output_external():
     text = logic.deck(50)
     for name in logic.OUTPUTS:
         assert f"v{name}" in text
-    assert text.count("external") == len(logic.OUTPUTS)
+    assert text.count("external") == len(logic.OUTPUTS) + 1
+    assert "vstart   start    0        dc 0 external" in text
 
 
 def test_macro_inputs_are_driven_through_100_ohm():
@@ -130,3 +131,40 @@ def test_bad_event_fails():
     plan = StepPlan(500e-12)
     with pytest.raises(SpiceError):
         plan.add_event(2e-9, 1e-9, 25e-12)
+
+
+# ----------------------------------------------------------------------------
+# Tester start on the first clk_ctrl edge
+# ----------------------------------------------------------------------------
+
+def clock_points(tester, times_and_clk):
+    for time, clk in times_and_clk:
+        tester.on_point(time, [clk * VDD, VDD, 0.0, 0.0, 0.0])
+
+
+def test_start_rises_one_ns_after_the_interpolated_edge():
+    plan = StepPlan(500e-12)
+    tester = logic.StartOnEdge(logic.Logic(VDD, plan), after=100e-9)
+    clock_points(tester, [(0.0, 0), (200e-9, 0), (201e-9, 1)])
+    assert tester.edge == pytest.approx(200.5e-9)
+    assert tester.source("vstart", 201.4e-9) == 0.0
+    assert tester.source("vstart", 201.5e-9 + logic.EDGE) == pytest.approx(VDD)
+    assert tester.source("vstart", 201.5e-9 + 0.5 * logic.EDGE) == pytest.approx(0.5 * VDD)
+    assert plan.clip(201.4e-9, 500e-12) <= 0.1e-9 + 1e-15
+
+
+def test_start_ignores_edges_before_the_time_and_later_edges():
+    tester = logic.StartOnEdge(logic.Logic(VDD, StepPlan(500e-12)), after=100e-9)
+    clock_points(tester, [(0.0, 0), (50e-9, 1), (60e-9, 0), (300e-9, 0), (302e-9, 1),
+                          (310e-9, 0), (400e-9, 0), (401e-9, 1)])
+    assert tester.edge == pytest.approx(301e-9)
+
+
+def test_start_stays_low_without_an_edge_and_other_sources_reach_the_logic():
+    tester = logic.StartOnEdge(logic.Logic(VDD, StepPlan(500e-12)), after=100e-9)
+    clock_points(tester, [(0.0, 0), (200e-9, 0.3), (300e-9, 0.2)])
+    assert tester.edge is None
+    assert tester.source("vstart", 1e-6) == 0.0
+    assert tester.source("vcode0", 1e-6) == tester.logic.source("vcode0", 1e-6)
+    with pytest.raises(SpiceError):
+        tester.source("vnothing", 1e-6)

@@ -198,10 +198,6 @@ def tail_current(session):
             - session.vector("l.xdut.xcoil.l_half_p#branch"))
 
 
-def clk_edge(time, clk, after):
-    return measure.crossing(time, clk, 0.5 * clk.max(), "rise", after=after)
-
-
 def first_coherent(bursts, release, settled):
     for index in sorted(bursts):
         figures = bursts[index]
@@ -239,19 +235,15 @@ def run(corner):
     testbench.load(session, "burst", body)
     plan = step_plan()
 
-    # clk_ctrl edge of this corner, for the start edge
-    session.checked("save " + SAVED)
-    session.tran(plan, (FIRST_ON_NS + QUENCH_PERIOD_NS - 150) * 1e-9, logic.Logic(corner.vdd, plan))
-    first_edge = clk_edge(session.vector("time"), session.vector("v(clk_ctrl)"), on_end(0))
-    start_ns = first_edge * 1e9 + 1.0
-    print(f"clk_ctrl edge {first_edge * 1e9:.2f} ns, start at {start_ns:.2f} ns")
-
-    session.checked(f"alterparam start_ns={start_ns}")
-    session.checked("reset")
+    # the tester raises start just after the first clk_ctrl edge that follows on-time 0
     session.checked(f"option temp={corner.temp}")
     session.checked("save " + SAVED)
-    plan = step_plan()
-    session.tran(plan, on_end(LAST_ON_TIME) + 20e-9, logic.Logic(corner.vdd, plan))
+    tester = logic.StartOnEdge(logic.Logic(corner.vdd, plan), on_end(SEARCH_EDGE))
+    session.tran(plan, on_end(LAST_ON_TIME) + 20e-9, tester)
+    if tester.edge is None:
+        raise measure.MeasureError("no clk_ctrl edge after the first on-time, so no start")
+    start_ns = tester.edge * 1e9 + logic.START_DELAY * 1e9
+    print(f"clk_ctrl edge {tester.edge * 1e9:.2f} ns, start at {start_ns:.2f} ns")
 
     time = session.vector("time")
     port = session.vector("v(ant_p)") - session.vector("v(ant_n)")

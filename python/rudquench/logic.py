@@ -14,11 +14,14 @@ OUTPUTS   = ("code0", "code1", "code2", "code3", "code4", "code5", "hold", "done
 DRIVEN    = ("code0", "code1", "code2", "code3", "code4", "code5", "hold")
 
 # Input thresholds, delay and output edge as the XSPICE bridges had them
-LOW_SHARE  = 0.4
-HIGH_SHARE = 0.6
-DELAY      = 110e-12
-EDGE       = 100e-12
-EDGE_STEP  = 25e-12
+LOW_SHARE   = 0.4
+HIGH_SHARE  = 0.6
+DELAY       = 110e-12
+EDGE        = 100e-12
+EDGE_STEP   = 25e-12
+
+# tester's start, after the first clk_ctrl edge of the run
+START_DELAY = 1e-9
 
 
 def require():
@@ -26,12 +29,11 @@ def require():
         raise SpiceError(f"{LIBRARY} is not built (make rtl)")
 
 
-def deck(reset_ns, start_ns=1e6):
+def deck(reset_ns):
     """Tester levels for the logic and one external source for each of its outputs."""
-    lines = ["* tester levels for the logic",
-             f".param start_ns={start_ns}",
+    lines = ["* tester levels for the logic, start raised by the tester at a clk_ctrl edge",
              f"vrst     rst_n    0        pwl(0 0 {reset_ns}n 0 {reset_ns + 0.1}n {{vdd}})",
-             "vstart   start    0        pwl(0 0 {start_ns*1e-9} 0 {(start_ns+0.1)*1e-9} {vdd})",
+             "vstart   start    0        dc 0 external",
              "",
              "* search logic outputs, from rudq_ctrl run beside the transient",
              "* code and hold reach the macro through 100 ohm, as in the static benches"]
@@ -136,3 +138,40 @@ class Logic:
         if output is None:
             raise SpiceError(f"no logic output for the external source {name}")
         return output.at(time)
+
+
+class StartOnEdge:
+    """Tester beside the logic: start rises START_DELAY after the first clk_ctrl edge after a time.
+
+    The edge is where clk_ctrl crosses half of vdd, interpolated between the
+    accepted points on either side.
+    """
+
+    def __init__(self, logic, after):
+        self.logic = logic
+        self.after = after
+        self.nets = logic.nets
+        self.clock = logic.nets.index("clk_ctrl")
+        self.edge = None
+        self.start = Output(0.0)
+        self._last = None
+
+    def on_point(self, time, volts):
+        if self.edge is None:
+            level = volts[self.clock]
+            half = 0.5 * self.logic.vdd
+            if self._last is not None and time > self.after:
+                before_time, before = self._last
+                if before < half <= level:
+                    self.edge = before_time + (half - before) / (level - before) * (time - before_time)
+                    when = self.edge + START_DELAY
+                    self.start.change(when, self.logic.vdd)
+                    if self.logic.plan is not None:
+                        self.logic.plan.add_event(when, when + EDGE + EDGE_STEP, EDGE_STEP)
+            self._last = (time, level)
+        self.logic.on_point(time, volts)
+
+    def source(self, name, time):
+        if name == "vstart":
+            return self.start.at(time)
+        return self.logic.source(name, time)
