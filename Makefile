@@ -120,12 +120,13 @@ unit-mult:
 	@mkdir -p build/studies/unit_mult
 	set -o pipefail; JOBS=3 $(PYTHON) studies/unit_mult.py | tee build/studies/unit_mult/table.txt
 
-# onset bench of the whole macro where the slow window misses, two at a time
+# onset bench of the whole macro and its 20 mismatch samples where the slow
+# window misses, one crossing at a time
 crossings-macro: rtl layout
-	$(MAKE) -j2 -O $(addprefix crossings-macro-,$(CROSS_MACRO))
+	$(MAKE) -O $(addprefix crossings-macro-,$(CROSS_MACRO))
 
 crossings-macro-%:
-	$(SIGNOFF) sim $(CROSS_STUDIES) onset --corner $* --samples 0 --out build/studies/crossings/$*
+	$(SIGNOFF) sim $(CROSS_STUDIES) onset --corner $* --samples 20 -j $(JOBS) --out build/studies/crossings/$*
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

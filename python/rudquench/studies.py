@@ -101,7 +101,7 @@ HOLD_WINDOW    = (40e-9, 80e-9)
 # The samples run at the bank code that the trim finds at ss_hot without
 # mismatch, which saves a trim in each sample; the bank moves the clamp
 # power and onset little.
-HOT_BANK_CODE  = 9
+HOT_BANK_CODE  = 8
 
 
 def clamp_figures(session, bank):
