@@ -98,8 +98,9 @@ hand-written subcircuit in ``spice/``.
      - V-to-I 16.5 mA/V of tail, slow window about 90 ns, I_max about
        12.5 mA
    * - rudq_dac
-     - 6-bit binary current DAC of 80 singly drawn units into a replica of
-       the V-to-I, giving vbrk, with an offset of three I_max source units
+     - 6-bit binary current DAC of 80 units (one instance a bit, m and
+       mult) into a replica of the V-to-I, giving vbrk, with an offset of
+       three I_max source units
      - about 105 µA of breakpoint a code, 1.00 mA to 7.59 mA at tt
    * - rudq_det
      - NMOS peak followers on the tank against their own idle level,
@@ -122,8 +123,10 @@ explicit paint. The pair is one row of 2-finger units of the two sides in
 turn, with dummies at both ends and a gate contact at both ends of every
 finger. The 48 tail units form one device row with a dummy at each end. The
 31 bank rows are mirrored about the tank's axis, the tank_n half a copy of
-the tank_p half. The tank nodes run on metal 5. The core measures about
-72 × 308 µm (22,189 µm²) and passes Magic's and KLayout's DRC and an LVS
+the tank_p half. Each row holds one unit: its switch is a single 16 µm
+finger along the row, and the first row of a bit also holds that bit's two
+clamps. The tank nodes run on metal 5. The core measures about
+81.5 × 306.7 µm (24,975 µm²) and passes Magic's and KLayout's DRC and an LVS
 match in ``signoff run signoff/rudquench_core.toml``. Its capacitance-only
 extraction adds about 0.2 pF across the tank, which the fixed capacitor
 already leaves out.
@@ -131,8 +134,8 @@ already leaves out.
 .. figure:: rudq_core_layout.png
 
    The drawn core: coupling and fixed capacitors at the top, the mirrored
-   bank rows with their switches on the axis, the pair and the tail array
-   at the bottom.
+   bank rows with their switches across the axis, the pair and the tail
+   array at the bottom.
 
 4. Operation
 ============
@@ -442,7 +445,11 @@ and the onset current. The table gives the spread over the samples
 I_max spreads by 2.0% (σ), against about 5% when the source's units were
 copies made with ``m``, and the clamp keeps at least 1.84 dBm at the port in
 every sample, 1.8 dB above the pout limit. Code 63 stays at least 44.5%
-above onset, so the search does not run out of range at ss_hot.
+above onset, so the search does not run out of range at ss_hot. The table
+was run with every unit a separate instance. The units are now written as
+one instance a group with ``m=N mult=N``, whose spread matches that of N
+separate units (``make unit-mult``: 2.06% against 1.97% for the clamp
+source in 180 draws each).
 
 5.2 Curves
 ----------

@@ -178,11 +178,15 @@ failing case, the fix taken and the run that covers it.
        0.70 mA between seeds. The 0.66 dBm pout margin at ss_hot went
        negative for one seed and the search could end in range_err.
      - high
-     - Every ratio-setting current-source and mirror unit is its own
-       instance, and I_max and the DAC's offset hang on one reference line
-       so that their errors cancel in the breakpoint.
+     - Every ratio-setting group of current-source and mirror units varies
+       as that many separate units: at first each unit was its own
+       instance, now each group is one instance with ``m=N mult=N``, whose
+       one draw the kit divides by sqrt(mult) (``make unit-mult``). I_max
+       and the DAC's offset hang on one reference line so that their errors
+       cancel in the breakpoint.
      - ``make mismatch-hot`` (20 seeds at ss_hot, recorded in the
-       datasheet); ``burst`` pout_dbm at every corner on the extracted core
+       datasheet); ``make unit-mult``; ``burst`` pout_dbm at every corner on
+       the extracted core
    * - C2
      - A burst that locks to the quench edge in place of the input steps by
        -360°·frac(f·600 ns) a period, 93.6° at ss_cold, which passes the

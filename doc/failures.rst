@@ -878,6 +878,33 @@ figures of the last whole run in 25.3 minutes, and the onset bench the same
 code, knees and onset, with above_onset_pct 26.75% against 25.83% (the
 end of the slow segment read 0.026 mA later) in 4.3 minutes against 7.8.
 
+With both, one on-time of the burst deck (300 ns, search step) took 24 s
+against 42 s with the schematic change alone, at 7.4 Newton iterations a
+point. A burst run took 17 minutes at tt and at ff_cold with six other runs
+beside it, an onset run 2.4 minutes at tt and 2.4 to 3.6 minutes at ff_hot
+under the same load, and a trim run 49 s.
+
+The burst bench also ran a short transient to find the first clk_ctrl
+edge, then reset the deck and ran again with start placed 1 ns after that
+edge. The tester now raises start itself beside the transient, from the
+accepted points of clk_ctrl, so the first transient and its reset are
+gone.
+
+2.20 Session options dropped by every reset
+-------------------------------------------
+
+The session set ``bypass=1`` and ``reltol=2e-3`` by command after loading a
+deck (2.12). A ``reset`` drops every option set by command, and every trim
+read, search trial, run on-time and conductance sweep resets its deck, as
+did the burst bench before its main transient. So the judged analyses ran
+at ngspice's defaults (reltol 1e-3), and the options held only in the first
+analysis after a load, which no bench judged. It came out when the burst
+bench lost its reset (2.19): at tt the -20 dBm times of the bursts moved by
+up to 24 ns, the least phase step fell from 87.1° to 75.6° and the average
+power from 5.92 to 5.78 mW, and at ss_hot the least phase step was 66.8°.
+The options are gone, so every analysis runs at the defaults, as the judged
+ones always did.
+
 3. Layout
 =========
 

@@ -66,8 +66,8 @@ The onset rows run on the extracted core, whereas the specification takes
 onset from the schematic; no separate schematic onset run was made for this
 table. The drawn core alone (`signoff run signoff/rudquench_core.toml`)
 passes DRC (Magic and KLayout), LVS and the core_span row at every corner,
-with 12.43% at tt on its own tank bench. The core measures 72 × 308 µm
-(22,189 µm²).
+with 12.43% at tt on its own tank bench. The core measures 81.5 × 306.7 µm
+(24,975 µm²).
 
 ![Drawn core](doc/rudq_core_layout.png)
 
