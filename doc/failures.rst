@@ -905,6 +905,15 @@ power from 5.92 to 5.78 mW, and at ss_hot the least phase step was 66.8°.
 The options are gone, so every analysis runs at the defaults, as the judged
 ones always did.
 
+The same burst run at tt with ``.options reltol=5e-4`` in the deck gave
+phase steps of 84.7° to 98.6° against 87.1° to 91.5° at the default,
+control error 3.4° against 7.6°, and the same pout (3.21 dBm) and power
+(5.92 mW), in 19.1 minutes against 17.3. The phase steps are therefore
+known to about 7° from the tolerance alone, on top of the time step
+(2.15). At tt the least phase step keeps 22.1° from its 65° limit at the
+default, 19.7° at 5e-4 and 10.6° at 2e-3. No tolerance below 5e-4 was
+run, so the figures are not shown to be converged.
+
 3. Layout
 =========
 
