@@ -109,7 +109,11 @@ results are recorded in the datasheet: `make freq-step` (corrected 20 ps
 frequency reads against a 2.5 ps reference), `make held-drift` (a code
 searched at one end of the allowed supply and temperature drift and run at
 the other) and `make mismatch-hot` (20 fixed seeds at ss_hot: clamp current
-and power, DAC ends against onset).
+and power, DAC ends against onset). `make crossings-macro` runs the onset
+bench and its 20 mismatch samples at the four hot 1.71 V crossings
+(`doc/crossings.rst` 5), and `make unit-mult` compares the spread of units
+written as one instance with `m=N mult=N` against N separate units
+(`doc/failures.rst` 2.19).
 
 `make blocks` runs every block deck in `bench/` at the typical corner and
 fails when a deck fails or prints a failure. `make crossings` runs each
