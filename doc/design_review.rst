@@ -258,5 +258,9 @@ failing case, the fix taken and the run that covers it.
      - Crossed corners (ff at 1.71 V and 85 C, ss at 85 C with res and cap
        low, sf and fs at both supply and temperature ends) were never run.
      - medium
-     - ``make crossings`` runs each block's deck there.
-     - ``make crossings``, table in ``doc/crossings.rst``
+     - ``make crossings`` runs each block's deck there. Where the
+       one-shot's slow window misses its 80 ns budget (the four hot 1.71 V
+       crossings), ``make crossings-macro`` runs the whole macro's onset
+       bench with 20 mismatch samples, and every onset row holds.
+     - ``make crossings``, ``make crossings-macro``, tables in
+       ``doc/crossings.rst``
