@@ -248,7 +248,7 @@ a burst after power-down needs no new search at unchanged conditions.
 ==================
 
 The table gives the figures of the benches of ``signoff/rudquench.toml`` in
-the run of ``.ci/run`` on a clean clone of commit ed622cd, on the drawn
+the run of ``.ci/run`` on a clean clone of commit e230a67, on the drawn
 core's capacitance-only extraction with the other blocks as schematic. The corners are tt (1.80 V, 27 C), ss_cold
 (1.71 V, -40 C), ss_hot (1.71 V, 85 C) and ff_cold (1.89 V, -40 C), with
 resistor and capacitor corners that follow the process. The frequency and
@@ -267,49 +267,49 @@ onset figures from the onset bench.
      - Bench
    * - Free-running frequency, trimmed code held (GHz)
      - 2.415 to 2.465
-     - 2.4478
-     - 2.4538
-     - 2.4446
-     - 2.4444
+     - 2.4339
+     - 2.4542
+     - 2.4447
+     - 2.4379
      - trim
    * - Bank code found at 27 C, 1.8 V
      - 
      - 15
-     - 9
-     - 9
+     - 8
+     - 8
      - 23
      - trim
    * - Bank span about its centre (%)
      - ≥ 10
-     - 12.46
-     - 13.22
-     - 13.09
      - 11.75
+     - 12.51
+     - 12.37
+     - 11.06
      - trim
    * - Code 0 / code 31 frequency (GHz)
      - ≥ 2.684 / ≤ 2.196 at tt
-     - 2.8071 / 2.1851
-     - 2.6944 / 2.0651
-     - 2.6813 / 2.0607
-     - 2.9421 / 2.3234
+     - 2.7667 / 2.1848
+     - 2.6552 / 2.0649
+     - 2.6424 / 2.0604
+     - 2.9008 / 2.3228
      - trim
    * - Least / largest phase step (deg)
      - 65 / 115
-     - 83.1 / 95.3
-     - 86.4 / 97.5
-     - 85.9 / 93.0
-     - 83.5 / 94.7
+     - 87.1 / 91.5
+     - 83.9 / 90.2
+     - 86.8 / 95.6
+     - 87.3 / 96.3
      - burst
    * - Peak output power, last 20 ns (dBm)
      - ≥ 0
-     - 3.25
-     - 2.93
-     - 2.12
-     - 3.74
+     - 3.21
+     - 2.96
+     - 2.18
+     - 3.78
      - burst
    * - First coherent burst after pd (µs)
      - ≤ 1.5
-     - 0.71
+     - 0.26
      - 0.73
      - 0.28
      - 0.70
@@ -330,56 +330,56 @@ onset figures from the onset bench.
      - burst
    * - Control on-times, output off the input step (deg)
      - ≤ 25
-     - 6.4
-     - 5.4
-     - 1.9
-     - 6.2
+     - 7.6
+     - 4.3
+     - 4.3
+     - 7.8
      - burst
    * - Average power (mW)
      - ≤ 8 at tt
      - 5.92
      - 4.76
-     - 5.72
-     - 6.38
+     - 5.70
+     - 6.36
      - burst
    * - Onset current (mA)
      - 
-     - 2.88
-     - 2.47
-     - 4.89
-     - 1.81
+     - 2.89
+     - 2.45
+     - 4.82
+     - 1.79
      - onset
    * - Breakpoint below onset (%)
      - ≥ 0
-     - 21.3
-     - 18.6
-     - 9.1
-     - 47.4
+     - 21.5
+     - 19.0
+     - 9.9
+     - 46.4
      - onset
    * - End of slow segment above onset (%)
      - ≥ 0
-     - 25.8
-     - 25.1
-     - 12.4
-     - 49.3
+     - 26.5
+     - 26.4
+     - 11.9
+     - 41.1
      - onset
    * - Tail slope ratio
      - 20 to 30 (own row)
-     - 26.1
-     - 35.4
-     - 26.0
-     - not read (break 0.95 mA)
+     - 25.7
+     - 35.6
+     - 25.8
+     - not read (break 0.96 mA)
      - onset
    * - Breakpoint below / end above onset, least of 20 mismatch samples at tt (%)
      - ≥ 0
-     - 16.1 / 14.4
+     - 19.0 / 15.6
      - 
      - 
      - 
      - onset
    * - Tail slope ratio, range of the 20 samples
      - 20 to 30 (own row)
-     - 20.5 to 38.0 (5 outside)
+     - 19.8 to 32.9 (3 outside)
      - 
      - 
      - 
@@ -392,7 +392,7 @@ sensitivity) and the logic rows are not built yet.
 ----------------------
 
 ``make mismatch-hot`` runs 20 fixed-seed mismatch samples at ss_hot, where
-the tail current and gm are least and onset is highest, at bank code 9 (the
+the tail current and gm are least and onset is highest, at bank code 8 (the
 code the trim finds there). Each sample reads the clamp current and the port
 power with the quench held high, the held breakpoint at DAC codes 0 and 63,
 and the onset current. The table gives the spread over the samples
@@ -407,49 +407,49 @@ and the onset current. The table gives the spread over the samples
      - Greatest
      - σ
    * - I_max (mA)
-     - 11.30
-     - 11.67
-     - 12.11
-     - 0.23
+     - 11.27
+     - 11.73
+     - 12.03
+     - 0.21
    * - Port power at the clamp (dBm)
-     - 1.84
-     - 2.16
+     - 1.88
+     - 2.28
      - 2.54
-     - 0.20
+     - 0.18
    * - Held breakpoint at code 0 (mA)
-     - 1.02
-     - 1.51
-     - 2.01
-     - 0.24
+     - 1.20
+     - 1.55
+     - 1.90
+     - 0.22
    * - Held breakpoint at code 63 (mA)
-     - 7.06
-     - 7.42
+     - 7.22
+     - 7.50
      - 7.80
-     - 0.19
+     - 0.16
    * - Onset current (mA)
-     - 4.885
-     - 4.889
-     - 4.893
+     - 4.819
+     - 4.823
+     - 4.827
      - 0.002
    * - Code 63 above onset (%)
-     - 44.5
-     - 51.8
-     - 59.6
-     - 4.0
+     - 49.8
+     - 55.6
+     - 61.8
+     - 3.3
    * - Code 0 below onset (%)
-     - 59.0
-     - 69.1
-     - 79.1
-     - 4.9
+     - 60.6
+     - 67.9
+     - 75.1
+     - 4.5
 
-I_max spreads by 2.0% (σ), against about 5% when the source's units were
-copies made with ``m``, and the clamp keeps at least 1.84 dBm at the port in
-every sample, 1.8 dB above the pout limit. Code 63 stays at least 44.5%
-above onset, so the search does not run out of range at ss_hot. The table
-was run with every unit a separate instance. The units are now written as
-one instance a group with ``m=N mult=N``, whose spread matches that of N
-separate units (``make unit-mult``: 2.06% against 1.97% for the clamp
-source in 180 draws each).
+I_max spreads by 1.8% (σ), against about 5% when the source's units were
+copies made with ``m`` alone, and the clamp keeps at least 1.88 dBm at the
+port in every sample, 1.9 dB above the pout limit. Code 63 stays at least
+49.8% above onset, so the search does not run out of range at ss_hot. The
+units are written as one instance a group with ``m=N mult=N``, whose spread
+matches that of N separate units (``make unit-mult``: 2.06% against 1.97%
+for the clamp source in 180 draws each). The table comes from ``make
+mismatch-hot`` on the netlists and layout of commit e230a67.
 
 5.2 Curves
 ----------

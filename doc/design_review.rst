@@ -220,14 +220,16 @@ failing case, the fix taken and the run that covers it.
      - high
      - Transients run under a step plan set through the shared library's
        step callback: 20 ps inside the burst on-times, 60 ps in the search
-       on-times, up to 0.5 ns outside,
-       where the carrier is switched off. The burst bench runs the search
-       logic beside the transient in place of XSPICE. Trim reads last 11 ns
-       and walk from code 15. The onset bench runs its search as single
-       on-times steered by their own held breakpoints, with a short
-       conductance sweep. Devices whose voltages did not move are bypassed.
-       The targets of 30 minutes and 180 CPU-minutes are not met; the
-       figures are in the README and ``doc/failures.rst`` 2.17 and 2.18.
+       on-times, up to 0.5 ns outside, where the carrier is switched off.
+       The burst bench runs the search logic beside the transient in place
+       of XSPICE. Trim reads last 11 ns and walk from code 15. The onset
+       bench runs its search as single on-times steered by their own held
+       breakpoints, with a short conductance sweep. Parallel units of the
+       schematic blocks are one instance each, and the bank switch is one
+       finger, which took the extracted core from 317 to 141 devices. The
+       sign-off now takes 24 minutes and 166 CPU-minutes, within the
+       targets, but a burst run takes 20 minutes against 15 (README,
+       ``doc/failures.rst`` 2.19 and 2.21).
      - CI prints the sign-off runs' wall and CPU time; README records them
    * - C6
      - The tail's slope ratio read 33 to 48 against the ramp's 25, because

@@ -914,6 +914,25 @@ known to about 7° from the tolerance alone, on top of the time step
 default, 19.7° at 5e-4 and 10.6° at 2e-3. No tolerance below 5e-4 was
 run, so the figures are not shown to be converged.
 
+2.21 Burst run over the 15 minute target
+----------------------------------------
+
+In the clean-clone run of commit e230a67 a burst run took 18.7 to 20.2
+minutes with eight runs at a time, against a target of 15 minutes for any
+single run, while the whole sign-off took 24 minutes and 166 CPU-minutes
+and so met its own targets. The burst limit had been set to 60 minutes
+from a 17 minute run with six runs beside it, less than three times the
+20.2 minutes of that run, and is now 70.
+
+Three attempts are recorded: step plans with a coarse step outside the
+on-times and 60 ps in the search (2.12, 2.15), the logic beside the
+transient in place of XSPICE (2.17), and the count of model instances with
+the start tester (2.19). They took the burst run from 92 to 20 minutes.
+What is left is the 17 on-times themselves, nine of them at 20 ps. Runs
+of the 60 ps step in the clamp (2.17) and of the relative tolerance (2.20)
+moved the judged figures, so neither step nor tolerance was loosened
+further. The case stays in ``signoff/pending``.
+
 3. Layout
 =========
 

@@ -24,7 +24,7 @@ phase, without lowering the quench rate.
 ## Results
 
 The figures below come from the run of `.ci/run` on a clean clone of
-commit ed622cd (`signoff run signoff/rudquench.toml`) at the four corners of
+commit e230a67 (`signoff run signoff/rudquench.toml`) at the four corners of
 the specification: tt (1.80 V, 27 C), ss_cold (ss, 1.71 V, -40 C), ss_hot
 (ss, 1.71 V, 85 C) and ff_cold (ff, 1.89 V, -40 C), with resistor and
 capacitor corners that follow the process, and 20 fixed-seed mismatch
@@ -32,41 +32,43 @@ samples at tt. Every bench simulates the drawn core's capacitance-only
 extraction with the other blocks as schematic. The bench that printed each
 figure is named in the last column.
 
-The searched codes of the onset bench (12, 11, 32, 4) match the search of
-the burst bench, which runs `rtl/rudq_ctrl.sv` itself (12, 11, 32, 5),
-within one code. At ff_cold the searched breakpoint lies 0.95 mA above the
-ramp's start, less than the milliampere over which the slope ratio fits the
-fast slope, so the ratio is not read there and its row reads not measured
-(`doc/failures.rst` 2.16). The burst bench reads the clamp power from sines
-fitted to two-period blocks of the simulated points, which reads 0.05 to
-0.08 dB above the earlier envelope, whose resampling lost that much
-(`doc/failures.rst` 2.17).
+The searched codes of the onset bench (12, 11, 31, 4) equal those of the
+search in the burst bench, which runs `rtl/rudq_ctrl.sv` itself. At ff_cold
+the searched breakpoint lies 0.96 mA above the ramp's start, less than the
+milliampere over which the slope ratio fits the fast slope, so the ratio is
+not read there and its row reads not measured (`doc/failures.rst` 2.16). The
+burst bench reads the clamp power from sines fitted to two-period blocks of
+the simulated points (`doc/failures.rst` 2.17). Its phase steps move by up
+to 7° between a relative tolerance of 1e-3 (the default, used here) and
+5e-4 (`doc/failures.rst` 2.20). The first coherent burst at tt comes in the
+on-time in which pd is released mid-way, whose phase lands 24.6° from the
+settled one, inside the 25° of a coherent burst.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|---|
-| Free-running frequency, trimmed code held (GHz) | 2.415 to 2.465 | 2.4478 | 2.4538 | 2.4446 | 2.4444 | trim |
-| Bank code found at 27 C, 1.8 V |  | 15 | 9 | 9 | 23 | trim |
-| Bank span about its centre (%) | ≥ 10 | 12.46 | 13.22 | 13.09 | 11.75 | trim |
-| Code 0 / code 31 frequency (GHz) | ≥ 2.684 / ≤ 2.196 at tt | 2.8071 / 2.1851 | 2.6944 / 2.0651 | 2.6813 / 2.0607 | 2.9421 / 2.3234 | trim |
-| Least / largest phase step (deg) | 65 / 115 | 83.1 / 95.3 | 86.4 / 97.5 | 85.9 / 93.0 | 83.5 / 94.7 | burst |
-| Peak output power, last 20 ns (dBm) | ≥ 0 | 3.25 | 2.93 | 2.12 | 3.74 | burst |
-| First coherent burst after pd (µs) | ≤ 1.5 | 0.71 | 0.73 | 0.28 | 0.70 | burst |
+| Free-running frequency, trimmed code held (GHz) | 2.415 to 2.465 | 2.4339 | 2.4542 | 2.4447 | 2.4379 | trim |
+| Bank code found at 27 C, 1.8 V | | 15 | 8 | 8 | 23 | trim |
+| Bank span about its centre (%) | ≥ 10 | 11.75 | 12.51 | 12.37 | 11.06 | trim |
+| Code 0 / code 31 frequency (GHz) | ≥ 2.684 / ≤ 2.196 at tt | 2.7667 / 2.1848 | 2.6552 / 2.0649 | 2.6424 / 2.0604 | 2.9008 / 2.3228 | trim |
+| Least / largest phase step (deg) | 65 / 115 | 87.1 / 91.5 | 83.9 / 90.2 | 86.8 / 95.6 | 87.3 / 96.3 | burst |
+| Peak output power, last 20 ns (dBm) | ≥ 0 | 3.21 | 2.96 | 2.18 | 3.78 | burst |
+| First coherent burst after pd (µs) | ≤ 1.5 | 0.26 | 0.73 | 0.28 | 0.70 | burst |
 | Search cycles | ≤ 8 | 7 | 7 | 7 | 7 | burst |
 | Coherent bursts of 4 | 4 | 4 | 4 | 4 | 4 | burst |
-| Control on-times, output off the input step (deg) | ≤ 25 | 6.4 | 5.4 | 1.9 | 6.2 | burst |
-| Average power (mW) | ≤ 8 at tt | 5.92 | 4.76 | 5.72 | 6.38 | burst |
-| Onset current (mA) |  | 2.88 | 2.47 | 4.89 | 1.81 | onset |
-| Breakpoint below onset (%) | ≥ 0 | 21.3 | 18.6 | 9.1 | 47.4 | onset |
-| End of slow segment above onset (%) | ≥ 0 | 25.8 | 25.1 | 12.4 | 49.3 | onset |
-| Tail slope ratio | 20 to 30 (own row) | 26.1 | 35.4 | 26.0 | not read (break 0.95 mA) | onset |
-| Breakpoint below / end above onset, least of 20 mismatch samples at tt (%) | ≥ 0 | 16.1 / 14.4 | | | | onset |
-| Tail slope ratio, range of the 20 samples | 20 to 30 (own row) | 20.5 to 38.0 (5 outside) | | | | onset |
+| Control on-times, output off the input step (deg) | ≤ 25 | 7.6 | 4.3 | 4.3 | 7.8 | burst |
+| Average power (mW) | ≤ 8 at tt | 5.92 | 4.76 | 5.70 | 6.36 | burst |
+| Onset current (mA) | | 2.89 | 2.45 | 4.82 | 1.79 | onset |
+| Breakpoint below onset (%) | ≥ 0 | 21.5 | 19.0 | 9.9 | 46.4 | onset |
+| End of slow segment above onset (%) | ≥ 0 | 26.5 | 26.4 | 11.9 | 41.1 | onset |
+| Tail slope ratio | 20 to 30 (own row) | 25.7 | 35.6 | 25.8 | not read (break 0.96 mA) | onset |
+| Breakpoint below / end above onset, least of 20 mismatch samples at tt (%) | ≥ 0 | 19.0 / 15.6 | | | | onset |
+| Tail slope ratio, range of the 20 samples | 20 to 30 (own row) | 19.8 to 32.9 (3 outside) | | | | onset |
 
 The onset rows run on the extracted core, whereas the specification takes
 onset from the schematic; no separate schematic onset run was made for this
 table. The drawn core alone (`signoff run signoff/rudquench_core.toml`)
 passes DRC (Magic and KLayout), LVS and the core_span row at every corner,
-with 12.43% at tt on its own tank bench. The core measures 81.5 × 306.7 µm
+with 11.73% at tt and 11.05% at ff_cold on its own tank bench. The core measures 81.5 × 306.7 µm
 (24,975 µm²).
 
 ![Drawn core](doc/rudq_core_layout.png)
@@ -75,19 +77,22 @@ The layout fault (`tests/faults/pair_straps_swapped.patch`) is caught by
 LVS in the core's sign-off run. The bank fault
 (`tests/faults/bank_msb_weight.patch`, bit 4 drawn and netlisted with the
 units of bit 3) is caught by the bank_bottom row on the extracted core: in signoff's
-fault run code 31 reads 2.3388 GHz at tt against at most 2.196 GHz, and the
-patched layout still matches LVS. In that run (8 cores, the run alone) a
-trim run took 2.3 to 3.6 minutes, an onset run 6.6 to 12.6 minutes (the
-longest at ss_cold) and a burst run 44 to 49 minutes (the longest at
-ff_cold); `signoff run signoff/rudquench.toml` took 3373 s (56 minutes) of
-wall time and 24,484 s (408 CPU-minutes) of CPU time, and the whole of
-`.ci/run` 3471 s. The previous run of record took 5611 s and 40,681 s
-(`doc/failures.rst` 2.17 and 2.18 give the changes). The bench limits
-(trim 20, onset 90, burst 280 minutes) are at least three times the
-longest runs recorded, all in earlier, loaded runs (5, 28 and 92 minutes).
-The targets of 30 minutes and 180 CPU-minutes for the whole of `make test`,
-and of 15 minutes for a single run, are not met (`doc/failures.rst` 2.12,
-2.15 and 2.17). `make test` prints the wall and CPU time of each
+fault run code 31 reads 2.3384 GHz at tt against at most 2.196 GHz, and the
+patched layout still matches LVS.
+
+In the run of record (8 cores, the run alone) a trim run took 51 to 62 s,
+an onset run 2.6 to 4.5 minutes (the longest at ss_cold) and a burst run
+18.7 to 20.2 minutes (the longest at ff_cold). `signoff run
+signoff/rudquench.toml` took 1,457 s (24 minutes) of wall time and 9,892 s
+(165 CPU-minutes) of CPU time, `signoff run signoff/rudquench_core.toml`
+35 s and 85 s, and the whole of `.ci/run` 1,533 s. The previous run of
+record took 3,373 s and 24,484 s for the macro; `doc/failures.rst` 2.19
+gives the changes. The targets of 30 minutes for the whole of `make test`
+and 180 CPU-minutes for all sign-off runs are met. The target of 15 minutes
+for a single run is not, because a burst run takes 19 to 20 minutes with
+eight runs at a time (`doc/failures.rst` 2.21). The bench limits (trim 10,
+onset 20, burst 70 minutes) are at least three times the longest runs of
+this run. `make test` prints the wall and CPU time of each
 `signoff run`. Rows that
 are not met or not built are listed in `signoff/pending`.
 
