@@ -190,8 +190,9 @@ the application.
    runs 11 ns from a kicked start at a fixed 20 ps step and counts the
    periods of its last 6 ns. The trapezoidal rule runs the tank slow at that
    step, so the read f_n is corrected to f = tan(π f_n h)/(π h), which agrees
-   with a 2.5 ps reference within 0.82 MHz at codes 0, 15 and 31
-   (``make freq-step``, extracted core, tt).
+   with a 2.5 ps reference within 0.62 MHz at codes 0, 15 and 31
+   (``make freq-step``, extracted core, tt, netlists and layout of commit
+   e230a67).
 2. The tester raises start. The search logic holds the tail at the trial
    breakpoint (hold high) and tries DAC bits from the MSB, one per quench
    period. A set onset flag clears the bit under test. The last decision
@@ -219,18 +220,17 @@ a larger change of temperature or supply the search must be repeated.
      - 1.85 V, 7 C
      - 1.75 V, 47 C
      - 10
-     - 39.5%
-     - 14.8%
+     - 31.6%
+     - 9.4%
    * - cooling
      - 1.75 V, 47 C
      - 1.85 V, 7 C
      - 14
-     - 7.4%
-     - 29.0%
+     - 7.9%
+     - 30.5%
 
-The warming row comes from a run of ``make held-drift`` that its time limit
-stopped in the second direction, and the cooling row from the same study run
-on its own.
+Both rows come from one run of ``make held-drift`` (5.6 minutes) on the
+netlists and layout of commit e230a67.
 
 4.3 Power-down
 --------------
