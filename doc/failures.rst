@@ -933,6 +933,18 @@ of the 60 ps step in the clamp (2.17) and of the relative tolerance (2.20)
 moved the judged figures, so neither step nor tolerance was loosened
 further. The case stays in ``signoff/pending``.
 
+A probe, not adopted, ran the burst on-times at 60 ps for their first 30 ns
+and from 135 to 155 ns, away from the phase fit, the 0 dBm time and the
+last 20 ns, with three runs on the machine. At tt it took 12.0 minutes
+against 13.4 for the bench as committed beside it, with phase steps of
+86.8° to 92.4° against 87.1° to 91.5°, control error 7.4° against 7.6°
+and pout 3.205 against 3.206 dBm; at ss_hot 85.5° to 95.6° against 86.8°
+to 95.6° and 2.18 dBm at both. The first coherent burst after the
+mid-on-time release moved from 0.26 to 0.71 µs at tt and from 0.28 to
+0.73 µs at ss_hot, because that burst's phase lies near the 25° edge of a
+coherent burst. An 11% saving does not bring a loaded burst run under 15
+minutes on its own.
+
 3. Layout
 =========
 
