@@ -50,7 +50,7 @@ STEP_LEAD_NS     = 5
 RETUNE_NS        = 50
 
 SAVED            = ("ant_p ant_n vsupply#branch clk_ctrl onset hold done range_err start pd rst_n "
-                    "code0 code1 code2 code3 code4 code5 xdut.vtg xdut.tank_p xdut.tank_n "
+                    "code0 code1 code2 code3 code4 code5 xdut.vtg xdut.vbrk xdut.tank_p xdut.tank_n "
                     "l.xdut.xcoil.l_half_p#branch l.xdut.xcoil.l_half_n#branch")
 
 
@@ -288,6 +288,11 @@ def run(corner):
                   f"-20 dBm at {figures['t20'] * 1e9:.2f} ns")
 
     keep = time >= on_start(PD1_ON_TIME) - 50e-9
+    # the whole run's control nets, for review of the search against the figures
+    np.savez_compressed(corner.folder / "burst_controls.npz", time=time, code=codes,
+                        onset=session.vector("v(onset)"), vbrk=session.vector("v(xdut.vbrk)"),
+                        vtg=session.vector("v(xdut.vtg)"), tail=tail_current(session),
+                        tank=session.vector("v(xdut.tank_p)") - session.vector("v(xdut.tank_n)"))
     np.savez_compressed(corner.folder / "burst_waveforms.npz", time=time[keep], port=port[keep],
                         tail=tail_current(session)[keep], start=on_start(PD1_ON_TIME))
 

@@ -80,7 +80,8 @@ units of bit 3) is caught by the bank_bottom row on the extracted core: in signo
 fault run code 31 reads 2.3384 GHz at tt against at most 2.196 GHz, and the
 patched layout still matches LVS.
 
-In the run of record (8 cores, the run alone) a trim run took 51 to 62 s,
+In the run of record (8 cores, beside one study run for its first 40 s) a
+trim run took 51 to 62 s,
 an onset run 2.6 to 4.5 minutes (the longest at ss_cold) and a burst run
 18.7 to 20.2 minutes (the longest at ff_cold). `signoff run
 signoff/rudquench.toml` took 1,457 s (24 minutes) of wall time and 9,892 s
