@@ -95,7 +95,8 @@ eight runs at a time (`doc/failures.rst` 2.21). The bench limits (trim 10,
 onset 20, burst 70 minutes) are at least three times the longest runs of
 this run. A second clean-clone run, of commit 64bbdf5, printed the same
 figures in 1,437 s, with 1,361 s of wall time and 9,388 s of CPU time for
-the macro and burst runs of 17.8 to 19.3 minutes. `make test` prints the wall and CPU time of each
+the macro and burst runs of 17.8 to 19.3 minutes, and a third, of 550cae7,
+the same figures with burst runs of 18.1 to 21.2 minutes. `make test` prints the wall and CPU time of each
 `signoff run`. Rows that
 are not met or not built are listed in `signoff/pending`.
 
