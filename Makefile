@@ -14,7 +14,8 @@ CROSS_DECKS := core_tank quench_ramp dac_transfer det_threshold bias_settle ctrl
 RUN         := build/signoff/rudquench/spec
 
 .PHONY: all setup rtl layout layout-png unit sim trim onset blocks crossings plots freq-step \
-        held-drift mismatch-hot crossings-macro unit-mult test signoff pending clean
+        held-drift mismatch-hot crossings-macro unit-mult onset-schematic search-input test \
+        signoff pending clean
 
 all: rtl
 
@@ -102,6 +103,8 @@ plots:
 STUDIES       := studies/rudquench_studies.toml
 CROSS_STUDIES := studies/rudquench_crossings.toml
 CROSS_MACRO   := ff_hot_low ss_hot_low ff_hot fs_hot
+SCHEMATIC     := studies/rudquench_schematic.toml
+SPEC_CORNERS  := tt,ss_cold,ss_hot,ff_cold
 
 # corrected 20 ps reads against a 2.5 ps reference, codes 0, 15 and 31 at tt
 freq-step: rtl layout
@@ -127,6 +130,16 @@ crossings-macro: rtl layout
 
 crossings-macro-%:
 	$(SIGNOFF) sim $(CROSS_STUDIES) onset --corner $* --samples 20 -j $(JOBS) --out build/studies/crossings/$*
+
+# onset bench on the schematic of every block, tank wire loads estimated
+onset-schematic:
+	TIMEFORMAT="onset-schematic: %R s wall"; time $(SIGNOFF) sim $(SCHEMATIC) onset \
+	  --corner $(SPEC_CORNERS) --samples 0 -j $(JOBS) --out build/studies/onset_schematic
+
+# search and onset margins at tt, antenna quiet, at -75 dBm and at -55 dBm
+search-input: rtl layout
+	TIMEFORMAT="search-input: %R s wall"; time $(SIGNOFF) sim $(STUDIES) search_input \
+	  --corner tt --samples 0 --out build/studies/search_input
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

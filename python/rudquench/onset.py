@@ -112,12 +112,15 @@ def search_result(highest, bits=CODE_BITS, margin=MARGIN_CODES):
     return (0 if highest < margin else highest - margin), out_of_range
 
 
-def trial_body(bank, code, hold, frequency):
+def trial_body(bank, code, hold, frequency, antenna=None):
+    """Deck of one on-time, with the -75 dBm input unless antenna is another source's text."""
+    if antenna is None:
+        antenna = testbench.antenna_source(testbench.EMF_75DBM, frequency)
     return (testbench.supplies()
             + testbench.bank_pins(bank)
             + testbench.quench_clock(FIRST_ON_NS)
             + testbench.static_logic(code, hold, parametric=True)
-            + testbench.antenna_source(testbench.EMF_75DBM, frequency)
+            + antenna
             + testbench.top())
 
 
@@ -195,9 +198,9 @@ def flag_predictor(i_onset):
     return predict
 
 
-def search_code(session, corner, bank, frequency, i_onset):
+def search_code(session, corner, bank, frequency, i_onset, antenna=None):
     """Searched code at the corner; fails on range_err."""
-    testbench.load(session, "trial", trial_body(bank, 0, 1, frequency))
+    testbench.load(session, "trial", trial_body(bank, 0, 1, frequency, antenna))
     session.checked(f"alterparam vdd={corner.vdd}")
     trials = Trials(session, corner)
     held = {}
@@ -217,9 +220,9 @@ def search_code(session, corner, bank, frequency, i_onset):
     return code
 
 
-def run_knees(session, corner, bank, code, frequency, chip=None):
+def run_knees(session, corner, bank, code, frequency, chip=None, antenna=None):
     """Breakpoint, end of the slow segment and slope ratio of one on-time at code."""
-    testbench.load(session, "run", trial_body(bank, code, 0, frequency))
+    testbench.load(session, "run", trial_body(bank, code, 0, frequency, antenna))
     session.checked(f"alterparam vdd={corner.vdd}")
     time = Trials(session, corner).on_time(code, on_end(0) + 10e-9)
     if chip is not None:

@@ -1,5 +1,5 @@
 # ============================================================================
-# studies.py   step convergence, held-code drift and ss_hot mismatch
+# studies.py   step, drift, mismatch and search input studies
 # ============================================================================
 
 import dataclasses
@@ -7,7 +7,8 @@ import sys
 
 import numpy as np
 
-from rudquench import measure, onset, testbench, trim
+from rudquench import burst, measure, onset, testbench, trim
+from rudquench.measure import MeasureError
 from rudquench.spice import StepPlan
 
 # ----------------------------------------------------------------------------
@@ -144,7 +145,63 @@ def mismatch_hot(corner):
     }
 
 
-STUDIES = {"freq_step": freq_step, "held_drift": held_drift, "mismatch_hot": mismatch_hot}
+# ----------------------------------------------------------------------------
+# Searched code against the antenna input
+# ----------------------------------------------------------------------------
+# Each trial's growth starts from what the antenna gives. The search and the
+# run on-time are repeated with the antenna quiet and with the input 20 dB
+# above the onset bench's -75 dBm, which is run beside them unchanged. The
+# quiet antenna has the seeded noise of its 100 ohm source alone, made as in
+# the burst bench. Every trial of a search sees the same noise draw, because
+# one deck serves all of them. Onset is read once, with the antenna a load.
+
+INPUT_EMF = {
+    "quiet":       0.0,
+    "input_75dbm": testbench.EMF_75DBM,
+    "input_55dbm": 10 * testbench.EMF_75DBM,
+}
+
+
+def search_antenna(case, frequency, true_frequency, temp_c, seed):
+    """Antenna source of one case, the input at frequency, the noise sized at true_frequency."""
+    if case not in INPUT_EMF:
+        raise MeasureError(f"no antenna case {case!r}")
+    if case != "quiet":
+        return testbench.antenna_source(INPUT_EMF[case], frequency)
+    window = (onset.on_start(0) - burst.NOISE_LEAD_NS * 1e-9, onset.on_end(0))
+    sigma = burst.source_noise_rms(temp_c, true_frequency)
+    noise = burst.noise_samples(sigma, seed, [window])
+    return testbench.antenna_source(0.0, frequency, noise=noise)
+
+
+def search_input(corner):
+    session = testbench.open_session("trim", testbench.free_running_bench())
+    trimmed = trim.run_in(session, corner, span=False)
+    bank = trimmed["bank_code"]
+    true_frequency = trimmed["freq_ghz"] * 1e9
+    frequency = measure.trapezoidal_simulated_frequency(true_frequency, onset.SEARCH_STEP)
+
+    testbench.load(session, "conductance", onset.conductance_body(bank))
+    i_onset, _ = onset.onset_current(session, corner, true_frequency)
+    seed = int(corner.seed or 1)
+    print(f"bank code {bank}, onset {i_onset * 1e3:.3f} mA, noise seed {seed}")
+
+    result = {"bank_code": bank, "onset_ma": i_onset * 1e3}
+    for case in INPUT_EMF:
+        print(f"antenna {case}")
+        antenna = search_antenna(case, frequency, true_frequency, corner.temp, seed)
+        code = onset.search_code(session, corner, bank, frequency, i_onset, antenna)
+        i_break, i_end, _ = onset.run_knees(session, corner, bank, code, frequency,
+                                            antenna=antenna)
+        below, above = measure.onset_margins(i_break, i_end, i_onset)
+        result[f"{case}_code"] = code
+        result[f"{case}_below_onset_pct"] = below
+        result[f"{case}_above_onset_pct"] = above
+    return result
+
+
+STUDIES = {"freq_step": freq_step, "held_drift": held_drift, "mismatch_hot": mismatch_hot,
+           "search_input": search_input}
 
 
 def main(arguments):
