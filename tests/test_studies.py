@@ -11,7 +11,8 @@ import pytest
 
 from rudquench import burst, measure, onset, testbench
 from rudquench.measure import MeasureError
-from rudquench.studies import INPUT_EMF, search_antenna
+from rudquench.studies import (END_WINDOW, INPUT_EMF, SETTLED_WINDOW, search_antenna,
+                               tank_amplitudes)
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 TRUE_HZ = 2.4339e9
@@ -68,7 +69,8 @@ def test_quiet_antenna_is_the_source_noise_alone():
 
 
 def test_quiet_noise_grows_with_temperature_and_keeps_its_seed():
-    cold, hot = noise_of(antenna("quiet", temp_c=-40.0))[1], noise_of(antenna("quiet", temp_c=85.0))[1]
+    cold = noise_of(antenna("quiet", temp_c=-40.0))[1]
+    hot = noise_of(antenna("quiet", temp_c=85.0))[1]
     assert np.sqrt(np.mean(hot ** 2) / np.mean(cold ** 2)) == pytest.approx(
         np.sqrt((85.0 + 273.15) / (-40.0 + 273.15)), rel=1e-3)
     assert antenna("quiet", seed=3) == antenna("quiet", seed=3)
@@ -89,6 +91,34 @@ def test_unknown_case_fails(case):
 def test_emf_reader_fails_without_a_source():
     with pytest.raises(MeasureError):
         emf_of(testbench.antenna_load())
+
+
+def trial_tank(settled, end, step=60e-12):
+    """Tank of one trial at the 60 ps step, settled at one amplitude and then stepped to another."""
+    time = np.arange(0, onset.on_end(0) + 40e-9, step)
+    change = onset.on_start(0) + 0.5 * (SETTLED_WINDOW[1] + END_WINDOW[0])
+    amplitude = np.where(time < change, settled, end)
+    return time, amplitude * np.sin(2 * np.pi * SIMULATED_HZ * time + 0.3)
+
+
+@pytest.mark.parametrize("settled, end", [(0.135, 0.135), (0.05, 0.1), (0.1, 0.05)])
+def test_tank_amplitudes_in_their_windows(settled, end):
+    time, tank = trial_tank(settled, end)
+    assert tank_amplitudes(time, tank) == pytest.approx([settled, end], rel=0.01)
+
+
+def test_tank_amplitudes_fail_on_a_short_trial():
+    time, tank = trial_tank(0.1, 0.1)
+    keep = time < onset.on_start(0) + END_WINDOW[0]
+    with pytest.raises(MeasureError):
+        tank_amplitudes(time[keep], tank[keep])
+
+
+def test_tank_amplitudes_fail_on_a_garbled_trace():
+    time, tank = trial_tank(0.1, 0.1)
+    tank[len(tank) // 2] = np.nan
+    with pytest.raises(MeasureError):
+        tank_amplitudes(time, tank)
 
 
 # ----------------------------------------------------------------------------

@@ -127,16 +127,17 @@ def trial_body(bank, code, hold, frequency, antenna=None):
 class Trials:
     """One on-time at a time on a loaded trial deck, with the code set by alterparam."""
 
-    def __init__(self, session, corner):
+    def __init__(self, session, corner, saved=SAVED):
         self.session = session
         self.corner = corner
+        self.saved = saved
 
     def on_time(self, code, stop):
         for bit in range(CODE_BITS):
             self.session.checked(f"alterparam code{bit}={(code >> bit) & 1}")
         self.session.checked("reset")
         self.session.checked(f"option temp={self.corner.temp}")
-        self.session.checked("save " + SAVED)
+        self.session.checked("save " + self.saved)
         plan = StepPlan(COARSE_STEP, [(on_start(0) - STEP_LEAD_NS * 1e-9, on_end(0) + 2e-9,
                                        SEARCH_STEP)])
         self.session.tran(plan, stop)

@@ -174,6 +174,37 @@ def search_antenna(case, frequency, true_frequency, temp_c, seed):
     return testbench.antenna_source(0.0, frequency, noise=noise)
 
 
+# The trials either side of the boundary are repeated with the tank saved.
+# Equal amplitudes in both windows mean the tank had settled at its limit
+# before the flag was sampled, so the input's level no longer counted. With
+# hold high the tail stays at the breakpoint from 40 ns into the trial.
+SETTLED_WINDOW = (100e-9, 110e-9)
+END_WINDOW     = (170e-9, 180e-9)
+
+
+def tank_amplitudes(time, tank):
+    """Tank amplitude in the settled and end windows of a trial."""
+    return [measure.block_amplitude(time, tank, onset.on_start(0) + start, onset.on_start(0) + stop)
+            for start, stop in (SETTLED_WINDOW, END_WINDOW)]
+
+
+def boundary_trials(session, corner, code):
+    """Tank amplitudes of the trials either side of the boundary found for the searched code."""
+    trials = onset.Trials(session, corner, onset.SAVED + " xdut.tank_p xdut.tank_n")
+    highest = code + onset.MARGIN_CODES
+    amplitudes = {}
+    for trial, expected in ((highest, False), (highest + 1, True)):
+        flag, _ = trials.flagged(trial)
+        if flag != expected:
+            raise MeasureError(f"trial at code {trial} flagged {flag} on its repeat")
+        tank = session.vector("v(xdut.tank_p)") - session.vector("v(xdut.tank_n)")
+        amplitudes[trial] = tank_amplitudes(session.vector("time"), tank)
+        print(f"code {trial}{'*' if flag else ''}: tank " + ", ".join(
+            f"{1e3 * value:.1f} mV at {1e9 * stop:.0f} ns" for value, (_, stop)
+            in zip(amplitudes[trial], (SETTLED_WINDOW, END_WINDOW))))
+    return amplitudes[highest][1], amplitudes[highest + 1][1]
+
+
 def search_input(corner):
     session = testbench.open_session("trim", testbench.free_running_bench())
     trimmed = trim.run_in(session, corner, span=False)
@@ -191,10 +222,13 @@ def search_input(corner):
         print(f"antenna {case}")
         antenna = search_antenna(case, frequency, true_frequency, corner.temp, seed)
         code = onset.search_code(session, corner, bank, frequency, i_onset, antenna)
+        unflagged, flagged = boundary_trials(session, corner, code)
         i_break, i_end, _ = onset.run_knees(session, corner, bank, code, frequency,
                                             antenna=antenna)
         below, above = measure.onset_margins(i_break, i_end, i_onset)
         result[f"{case}_code"] = code
+        result[f"{case}_unflagged_tank_mv"] = 1e3 * unflagged
+        result[f"{case}_flagged_tank_mv"] = 1e3 * flagged
         result[f"{case}_below_onset_pct"] = below
         result[f"{case}_above_onset_pct"] = above
     return result
