@@ -198,7 +198,9 @@ the application.
    period. A set onset flag clears the bit under test. The last decision
    subtracts a margin of 7 codes, drops hold and raises done, at most 7
    periods after the start edge. A result below 7 or at 63 sets range_err,
-   and the part must then be rejected.
+   and the part must then be rejected. During the search the antenna must
+   be quiet or carry an input of at most -55 dBm, the range over which the
+   search at tt finds the same code (section 5.4).
 
 The code found by the search is valid for the supply and temperature at
 which it was found. It holds through a change of up to ±20 C and ±50 mV
@@ -479,6 +481,124 @@ those of the committed knee search.
    phase steps 90 degrees each period, 0 and 180 degrees into the last two
    (control) on-times. The long burst near 3 µs belongs to the on-time in
    which pd is released 5 ns after its start.
+
+5.3 Onset on the schematic
+--------------------------
+
+The specification takes onset from the schematic, whereas the onset rows of
+section 5 are read on the extracted core. ``make onset-schematic`` runs the
+onset bench at the four corners from ``studies/rudquench_schematic.toml``,
+in which every block is simulated as schematic, the core included. The top
+has carried no wire load on the tank nodes since the core was drawn, because
+the extraction holds that wiring, so the configuration includes
+``studies/tank_wire.sp``, the earlier estimate of 15 fF from each tank node
+to vss. The schematic then lacks most of the 0.2 pF of drawn tank wiring,
+and the trim sets six more bank codes at every corner. The table gives each
+figure as schematic / extracted. The extracted figures are those of
+section 5.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - Bank code found at 27 C, 1.8 V
+     - 21 / 15
+     - 14 / 8
+     - 14 / 8
+     - 29 / 23
+   * - Onset current (mA)
+     - 2.756 / 2.89
+     - 2.369 / 2.45
+     - 4.670 / 4.82
+     - 1.689 / 1.79
+   * - Searched code
+     - 11 / 12
+     - 10 / 11
+     - 29 / 31
+     - 3 / 4
+   * - Breakpoint below onset (%)
+     - 21.6 / 21.5
+     - 20.5 / 19.0
+     - 11.1 / 9.9
+     - 52.5 / 46.4
+   * - End of slow segment above onset (%)
+     - 27.3 / 26.5
+     - 26.1 / 26.4
+     - 11.5 / 11.9
+     - 45.6 / 41.1
+   * - Tail slope ratio
+     - 26.5 / 25.7
+     - 35.7 / 35.6
+     - 26.0 / 25.8
+     - not read / not read
+
+Onset on the schematic lies 3% to 6% below onset on the extracted core,
+and the search follows it with one or two codes less. The lesser of the two
+margins is lower on the extracted core at every corner, by 0.1 to 4.5
+points, so the extracted rows are the stricter. The end of the slow segment
+alone sits 0.3 and 0.4 points closer to onset on the schematic at ss_cold
+and ss_hot. The schematic figures come from two runs of ``make
+onset-schematic``, which printed the same figures in 188 s and 222 s of wall
+time with two corners at a time, on the netlists of commit e230a67 and
+without mismatch samples.
+
+5.4 Searched code against the input level
+-----------------------------------------
+
+Each trial of the search starts its growth from what the antenna gives.
+``make search-input`` repeats the onset bench's search and its run on-time
+at tt on the extracted core, with the antenna quiet, at the bench's -75 dBm
+and at -55 dBm. The quiet antenna is the thermal noise of its 100 Ω
+source alone, drawn with seed 1 as in the burst bench, and each trial of a
+search sees the same draw. Onset (2.887 mA) and the bank code (15) are read
+once. The two trials either side of the search's boundary are then repeated
+with the tank saved, and the table gives the tank's differential amplitude
+in the last 10 ns of each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Quiet
+     - -75 dBm
+     - -55 dBm
+   * - Searched code
+     - 12
+     - 12
+     - 12
+   * - Tank at code 19, not flagged (mV)
+     - 134.8
+     - 135.9
+     - 145.2
+   * - Tank at code 20, flagged (mV)
+     - 155.8
+     - 159.4
+     - 167.8
+   * - Breakpoint below onset (%)
+     - 21.0
+     - 21.5
+     - 20.9
+   * - End of slow segment above onset (%)
+     - 28.6
+     - 26.5
+     - 29.7
+
+The code is the same over the 40 dB range. Near the boundary the held
+breakpoint lies above onset (3.17 mA at code 19), so by the end of the trial
+the tank has grown out of the input and approaches the amplitude that the
+held tail sustains. The input moves that end amplitude at code 19 by 10 mV
+over the range, against 21 to 24 mV from one code. Between 100 and 110 ns
+into the trial the quiet antenna had brought the tank at code 19 to 86 mV,
+against 133 mV at -75 dBm, so a shorter on-time would bring the input level
+back into the decision. The margins, read on a run on-time that carries the same input,
+move by up to 3.3 points and stay at least 20.9% at tt. Only tt and one
+noise draw were run. The figures come from one run of ``make search-input``
+(327 s) on the netlists and layout of commit e230a67, and its -75 dBm
+column equals the onset figures of section 5 at tt.
 
 
 6. Verification status

@@ -945,6 +945,16 @@ mid-on-time release moved from 0.26 to 0.71 µs at tt and from 0.28 to
 coherent burst. An 11% saving does not bring a loaded burst run under 15
 minutes on its own.
 
+2.30 Mismatch samples started by a study run
+--------------------------------------------
+
+The first schematic onset run at tt (``signoff sim`` with ``--corner tt``
+and no ``--samples``) also started the 20 mismatch samples that the locked
+onset rows ask for, three runs at a time, where the study had two cores.
+It was stopped after 34 s. ``make onset-schematic`` and ``make
+search-input`` now pass ``--samples 0``, and the four corners of the
+schematic study run two at a time with ``-j 2`` (``JOBS=2``).
+
 3. Layout
 =========
 

@@ -11,7 +11,7 @@ import pytest
 
 from rudquench import burst, measure, onset, testbench
 from rudquench.measure import MeasureError
-from rudquench.studies import (END_WINDOW, INPUT_EMF, SETTLED_WINDOW, search_antenna,
+from rudquench.studies import (END_WINDOW, INPUT_EMF, MIDDLE_WINDOW, search_antenna,
                                tank_amplitudes)
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -96,7 +96,7 @@ def test_emf_reader_fails_without_a_source():
 def trial_tank(settled, end, step=60e-12):
     """Tank of one trial at the 60 ps step, settled at one amplitude and then stepped to another."""
     time = np.arange(0, onset.on_end(0) + 40e-9, step)
-    change = onset.on_start(0) + 0.5 * (SETTLED_WINDOW[1] + END_WINDOW[0])
+    change = onset.on_start(0) + 0.5 * (MIDDLE_WINDOW[1] + END_WINDOW[0])
     amplitude = np.where(time < change, settled, end)
     return time, amplitude * np.sin(2 * np.pi * SIMULATED_HZ * time + 0.3)
 

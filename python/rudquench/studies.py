@@ -178,14 +178,14 @@ def search_antenna(case, frequency, true_frequency, temp_c, seed):
 # Equal amplitudes in both windows mean the tank had settled at its limit
 # before the flag was sampled, so the input's level no longer counted. With
 # hold high the tail stays at the breakpoint from 40 ns into the trial.
-SETTLED_WINDOW = (100e-9, 110e-9)
+MIDDLE_WINDOW  = (100e-9, 110e-9)
 END_WINDOW     = (170e-9, 180e-9)
 
 
 def tank_amplitudes(time, tank):
-    """Tank amplitude in the settled and end windows of a trial."""
+    """Tank amplitude in the middle and end windows of a trial."""
     return [measure.block_amplitude(time, tank, onset.on_start(0) + start, onset.on_start(0) + stop)
-            for start, stop in (SETTLED_WINDOW, END_WINDOW)]
+            for start, stop in (MIDDLE_WINDOW, END_WINDOW)]
 
 
 def boundary_trials(session, corner, code):
@@ -201,7 +201,7 @@ def boundary_trials(session, corner, code):
         amplitudes[trial] = tank_amplitudes(session.vector("time"), tank)
         print(f"code {trial}{'*' if flag else ''}: tank " + ", ".join(
             f"{1e3 * value:.1f} mV at {1e9 * stop:.0f} ns" for value, (_, stop)
-            in zip(amplitudes[trial], (SETTLED_WINDOW, END_WINDOW))))
+            in zip(amplitudes[trial], (MIDDLE_WINDOW, END_WINDOW))))
     return amplitudes[highest][1], amplitudes[highest + 1][1]
 
 

@@ -123,6 +123,8 @@ bench and its 20 mismatch samples at the four hot 1.71 V crossings
 (`doc/crossings.rst` 5), and `make unit-mult` compares the spread of units
 written as one instance with `m=N mult=N` against N separate units
 (`doc/failures.rst` 2.19).
+`make onset-schematic` runs the onset bench at the four corners on the schematic of every block, with estimated tank wire loads (`studies/rudquench_schematic.toml`, datasheet 5.3).
+`make search-input` repeats the onset bench's search and margins at tt with the antenna quiet, at -75 dBm and at -55 dBm (`studies/rudquench_studies.toml`, datasheet 5.4).
 
 `make blocks` runs every block deck in `bench/` at the typical corner and
 fails when a deck fails or prints a failure. `make crossings` runs each
