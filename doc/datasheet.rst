@@ -594,9 +594,9 @@ held tail sustains. The input moves that end amplitude at code 19 by 10 mV
 over the range, against 21 to 24 mV from one code. Between 100 and 110 ns
 into the trial the quiet antenna had brought the tank at code 19 to 86 mV,
 against 133 mV at -75 dBm, so a shorter on-time would bring the input level
-back into the decision. The margins, read on a run on-time that carries the same input,
-move by up to 3.3 points and stay at least 20.9% at tt. Only tt and one
-noise draw were run. The figures come from two runs of ``make
+back into the decision. The margins, read on a run on-time that carries
+the same input, move by up to 3.3 points and stay at least 20.9% at tt.
+Only tt and one noise draw were run. The figures come from two runs of ``make
 search-input``, which printed the same figures in 327 s and 292 s of wall
 time, on the netlists and layout of commit e230a67. The -75 dBm column
 equals the onset figures of section 5 at tt.
