@@ -32,21 +32,11 @@ build/.setup: requirements.txt
 # Logic
 # ----------------------------------------------------------------------------
 
-rtl: build/rtl/rudq_ctrl_cosim.so build/rtl/rudq_ctrl_step.so
+rtl: build/rtl/rudq_ctrl_cosim.so
 
-# for d_cosim in the block deck
+# for d_cosim in the block deck and the burst bench
 build/rtl/rudq_ctrl_cosim.so: rtl/rudq_ctrl.sv rtl/rudq_ctrl_cosim.sv rtl/build.sh
 	bash rtl/build.sh build/rtl
-
-# for the burst bench, which runs the logic beside the transient
-VERILATOR_INC = $(shell verilator --getenv VERILATOR_ROOT)/include
-
-build/rtl/rudq_ctrl_step.so: rtl/rudq_ctrl.sv bench/ctrl_step.cpp
-	rm -rf build/rtl/step && mkdir -p build/rtl/step
-	verilator --cc rtl/rudq_ctrl.sv --top-module rudq_ctrl -Mdir build/rtl/step \
-	  -CFLAGS -fPIC -CFLAGS -O2 --build -j 2 > build/rtl/step.log 2>&1 || { tail -20 build/rtl/step.log; exit 1; }
-	$(CXX) -shared -fPIC -O2 -Ibuild/rtl/step -I$(VERILATOR_INC) -I$(VERILATOR_INC)/vltstd \
-	  bench/ctrl_step.cpp build/rtl/step/libVrudq_ctrl.a build/rtl/step/libverilated.a -pthread -o $@
 
 # ----------------------------------------------------------------------------
 # Layout

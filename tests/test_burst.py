@@ -3,6 +3,7 @@
 # ============================================================================
 
 import math
+import re
 
 import numpy as np
 import pytest
@@ -128,3 +129,90 @@ def test_step_plan_holds_20ps_in_bursts_and_60ps_in_the_search():
     assert plan.limit(burst.on_end(9) - 1e-9) == burst.ON_STEP
     assert plan.limit(burst.on_start(8) - 300e-9) == burst.COARSE_STEP
     assert burst.retune_time() < burst.on_start(burst.PD1_ON_TIME) - burst.INPUT_LEAD_NS * 1e-9
+
+
+# ----------------------------------------------------------------------------
+# Long power-down
+# ----------------------------------------------------------------------------
+
+def pd_high_spans():
+    text, _, _ = burst.pd_source()
+    values = [float(v) for v in re.findall(r"([0-9.]+)n", text)]
+    levels = [int(v) for v in re.findall(r"\{(\d)\*vdd\}", text)]
+    spans, rise = [], None
+    for time, level in zip(values, levels):
+        if level and rise is None:
+            rise = time
+        elif not level and rise is not None:
+            spans.append((rise * 1e-9, time * 1e-9))
+            rise = None
+    return spans
+
+
+def test_second_power_down_lasts_three_quench_periods():
+    _, release1, release2 = burst.pd_source()
+    spans = pd_high_spans()
+    assert len(spans) == 2
+    assert spans[0][1] == pytest.approx(release1, abs=0.2e-9)
+    assert spans[1][1] == pytest.approx(release2, abs=0.2e-9)
+    assert spans[1][1] - spans[1][0] >= 3 * 600e-9
+    assert spans[1][0] > burst.on_end(max(burst.BURSTS))
+    assert spans[1][0] > burst.on_start(burst.POWER_PERIODS[1])
+
+
+def test_on_times_inside_the_long_power_down_read_nothing():
+    asleep = [index for index in range(burst.LAST_ON_TIME + 1) if burst.asleep(index)]
+    assert asleep == [13, 14, 15]
+    plan = burst.step_plan()
+    assert plan.limit(burst.on_start(14) + 50e-9) == burst.COARSE_STEP
+    assert plan.limit(burst.on_start(burst.PD2_ON_TIME) + 50e-9) == burst.ON_STEP
+    for start, stop in burst.input_windows():
+        assert not any(start < burst.on_end(index) and stop > burst.on_start(index)
+                       for index in asleep)
+    judged = set(burst.BURSTS) | set(burst.CONTROLS) | {index - 1 for index in burst.CONTROLS}
+    assert not judged & set(asleep)
+    _, _, release2 = burst.pd_source()
+    assert all(burst.on_start(index - 1) > release2 for index in burst.CONTROLS)
+
+
+# ----------------------------------------------------------------------------
+# Start edge and step control
+# ----------------------------------------------------------------------------
+
+def clock_and_start(edge, start_rise):
+    time = np.arange(0.0, 2e-6, 50e-12)
+    clk = np.where((time % 600e-9) > (edge % 600e-9), 1.8, 0.0)
+    clk[time < 200e-9] = 0.0
+    start = 1.8 * np.clip((time - start_rise) / 100e-12, 0.0, 1.0)
+    return time, clk, start
+
+
+def test_start_edge_reads_the_first_edge_after_on_time_0():
+    edge = burst.on_end(0) + 20e-9
+    time, clk, start = clock_and_start(edge, edge + 1e-9)
+    found_edge, found_start = burst.start_edge(time, clk, start, 1.8)
+    assert found_edge == pytest.approx(edge, abs=50e-12)
+    assert found_start == pytest.approx(edge + 1e-9, abs=30e-12)
+
+
+@pytest.mark.parametrize("lag", [-0.5e-9, 3e-9])
+def test_start_edge_fails_when_start_does_not_follow_the_edge(lag):
+    edge = burst.on_end(0) + 20e-9
+    time, clk, start = clock_and_start(edge, edge + lag)
+    with pytest.raises(Exception):
+        burst.start_edge(time, clk, start, 1.8)
+
+
+def test_start_edge_fails_without_start():
+    edge = burst.on_end(0) + 20e-9
+    time, clk, _ = clock_and_start(edge, edge + 1e-9)
+    with pytest.raises(Exception):
+        burst.start_edge(time, clk, np.zeros_like(time), 1.8)
+
+
+def test_trtol_check_needs_the_override():
+    burst.check_trtol(["Override trtol to 7 for xspice 'A' devices", "done"])
+    with pytest.raises(Exception):
+        burst.check_trtol(["Reducing trtol to 1 for xspice 'A' devices"])
+    with pytest.raises(Exception):
+        burst.check_trtol([])

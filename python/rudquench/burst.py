@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from rudquench import logic, measure, testbench, trim
+from rudquench import measure, testbench, trim
 from rudquench.spice import StepPlan
 from rudquench.testbench import QUENCH_HIGH_NS, QUENCH_PERIOD_NS
 
@@ -21,10 +21,11 @@ SEARCH_EDGE      = 0          # start rises 1 ns after this clk_ctrl edge
 PD1_ON_TIME      = 8          # release 150 ns before this on-time
 PD1_WIDTH_NS     = 240
 BURSTS           = (8, 9, 10, 11, 12)
-PD2_ON_TIME      = 13         # release 5 ns after this on-time starts
-PD2_WIDTH_NS     = 300
-CONTROLS         = {15: 0.0, 16: 180.0}   # input step into these on-times, deg
-LAST_ON_TIME     = 16
+PD2_ON_TIME      = 16         # release 5 ns after this on-time starts
+PD2_WIDTH_NS     = 2100       # 3.5 quench periods asleep, from 305 ns after on-time 12
+CONTROLS         = {18: 0.0, 19: 180.0}   # input step into these on-times, deg
+LAST_ON_TIME     = 19
+START_DELAY_NS   = testbench.START_DELAY_PS * 1e-3
 POWER_PERIODS    = (8, 12)
 INPUT_STEP_DEG   = 90.0
 FIT_NS           = 10
@@ -42,7 +43,8 @@ INPUT_LEAD_NS    = 30
 # is retuned to the 20 ps frequency in the off-time before the first burst.
 # The burst on-times stay at 20 ps to their end, because at 60 ps the clamp's
 # amplitude came out up to 0.3 dB high. The off-times need only the bias
-# and logic.
+# and logic, and the on-times inside the long pd read nothing, so both run
+# at the coarse step with the input off.
 ON_STEP          = 20e-12
 SEARCH_STEP      = 60e-12
 COARSE_STEP      = 500e-12
@@ -60,6 +62,16 @@ def on_start(index):
 
 def on_end(index):
     return on_start(index) + QUENCH_HIGH_NS * 1e-9
+
+
+def asleep(index):
+    """On-times that lie wholly inside the second power-down."""
+    release = on_start(PD2_ON_TIME) + 5e-9
+    return on_start(index) >= release - PD2_WIDTH_NS * 1e-9 and on_end(index) <= release
+
+
+def awake():
+    return [index for index in range(LAST_ON_TIME + 1) if not asleep(index)]
 
 
 def pd_source():
@@ -122,25 +134,22 @@ def retune_time():
 
 def step_plan():
     windows = [(on_start(index) - STEP_LEAD_NS * 1e-9, on_end(index) + 2e-9, on_step(index))
-               for index in range(LAST_ON_TIME + 1)]
+               for index in awake()]
     return StepPlan(COARSE_STEP, windows)
 
 
 def input_windows():
-    """The input is on from INPUT_LEAD_NS before each on-time to its end.
+    """The input is on from INPUT_LEAD_NS before each on-time to its end, outside the long pd.
 
     In the off-time the tank is passive and forgets its state within a few
-    nanoseconds, so the input there sets nothing; with the co-simulated
-    logic present, a carrier in the off-time holds ngspice to 36 ps steps.
+    nanoseconds, so the input there sets nothing.
     """
-    return [(on_start(index) - INPUT_LEAD_NS * 1e-9, on_end(index) + 2e-9)
-            for index in range(LAST_ON_TIME + 1)]
+    return [(on_start(index) - INPUT_LEAD_NS * 1e-9, on_end(index) + 2e-9) for index in awake()]
 
 
 def bench_body(code, true_frequency, temp_c, seed):
     pd_text, release1, release2 = pd_source()
-    windows = [(on_start(index) - NOISE_LEAD_NS * 1e-9, on_end(index))
-               for index in range(LAST_ON_TIME + 1)]
+    windows = [(on_start(index) - NOISE_LEAD_NS * 1e-9, on_end(index)) for index in awake()]
     noise = noise_samples(source_noise_rms(temp_c, true_frequency), seed, windows)
     search = measure.trapezoidal_simulated_frequency(true_frequency, SEARCH_STEP)
     frequency = measure.trapezoidal_simulated_frequency(true_frequency, ON_STEP)
@@ -150,7 +159,7 @@ def bench_body(code, true_frequency, temp_c, seed):
             + testbench.antenna_source(testbench.EMF_75DBM, search, input_steps(), noise,
                                        windows=input_windows(),
                                        retune=(retune_time(), frequency))
-            + logic.deck(RESET_NS)
+            + testbench.logic(RESET_NS, on_end(SEARCH_EDGE) * 1e9)
             + testbench.top())
     return body, release1, release2
 
@@ -184,6 +193,26 @@ def burst_figures(time, port, frequency, index, steps):
     power = float(measure.dbm_from_peak(amplitude))
     return {"t20": t20, "t0": t0, "phase": phase, "offset": measure.wrap_degrees(
         phase - input_phase(index, steps)), "power": power}
+
+
+def check_trtol(printed):
+    if not any("override trtol to 7" in line.lower() for line in printed):
+        raise measure.MeasureError("ngspice did not keep trtol at 7 beside the XSPICE instances")
+
+
+def start_edge(time, clk, start, vdd):
+    """First clk_ctrl edge after on-time 0 and the start of the tester's rise that follows it.
+
+    Edges are read at half of vdd, and the start of the rise lies half an
+    output edge before the crossing of start.
+    """
+    edge = measure.crossing(time, clk, 0.5 * vdd, "rise", after=on_end(SEARCH_EDGE))
+    rise = measure.crossing(time, start, 0.5 * vdd, "rise", after=on_end(SEARCH_EDGE))
+    rise -= 0.5 * testbench.LOGIC_EDGE_PS * 1e-12
+    if not 0 < rise - edge < 2 * START_DELAY_NS * 1e-9:
+        raise measure.MeasureError(f"start rose {(rise - edge) * 1e9:.2f} ns after the clk_ctrl "
+                                   f"edge at {edge * 1e9:.2f} ns")
+    return edge, rise
 
 
 def digital_code(session, time):
@@ -221,7 +250,7 @@ def control_errors(bursts, steps):
 
 
 def run(corner):
-    logic.require()
+    testbench.require_logic()
     session = testbench.open_session("trim", testbench.free_running_bench())
     trimmed = trim.run_in(session, corner, span=False)
     code, true_frequency = trimmed["bank_code"], trimmed["freq_ghz"] * 1e9
@@ -235,17 +264,22 @@ def run(corner):
     testbench.load(session, "burst", body)
     plan = step_plan()
 
-    # the tester raises start just after the first clk_ctrl edge that follows on-time 0
+    # ngspice cuts trtol from 7 to 1 when a deck holds XSPICE instances, which
+    # more than doubles the points of a moving signal. The burst figures were
+    # all read at 7, so the bench restores it and fails without the override.
+    session.checked("set xtrtol=7")
     session.checked(f"option temp={corner.temp}")
     session.checked("save " + SAVED)
-    tester = logic.StartOnEdge(logic.Logic(corner.vdd, plan), on_end(SEARCH_EDGE))
-    session.tran(plan, on_end(LAST_ON_TIME) + 20e-9, tester)
-    if tester.edge is None:
-        raise measure.MeasureError("no clk_ctrl edge after the first on-time, so no start")
-    start_ns = tester.edge * 1e9 + logic.START_DELAY * 1e9
-    print(f"clk_ctrl edge {tester.edge * 1e9:.2f} ns, start at {start_ns:.2f} ns")
+    printed = session.tran(plan, on_end(LAST_ON_TIME) + 20e-9)
+    check_trtol(printed)
 
     time = session.vector("time")
+    print(f"{time.size} accepted points")
+    edge, start = start_edge(time, session.vector("v(clk_ctrl)"), session.vector("v(start)"),
+                             corner.vdd)
+    start_ns = start * 1e9
+    print(f"clk_ctrl edge {edge * 1e9:.2f} ns, start at {start_ns:.2f} ns")
+
     port = session.vector("v(ant_p)") - session.vector("v(ant_n)")
     supply = -session.vector("vsupply#branch")
     codes, threshold = digital_code(session, time)
@@ -274,6 +308,9 @@ def run(corner):
     judged_on = set(BURSTS) | set(CONTROLS) | {index - 1 for index in CONTROLS}
     bursts = {}
     for index in range(PD1_ON_TIME, LAST_ON_TIME + 1):
+        if asleep(index):
+            bursts[index] = None
+            continue
         try:
             bursts[index] = burst_figures(time, port, frequency, index, steps)
         except measure.MeasureError as error:

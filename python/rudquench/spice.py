@@ -31,31 +31,6 @@ _EXIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_boo
                          ctypes.c_void_p)
 _SYNC = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_double, ctypes.POINTER(ctypes.c_double),
                          ctypes.c_double, ctypes.c_int, ctypes.c_int, ctypes.c_int, ctypes.c_void_p)
-_SOURCE = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.POINTER(ctypes.c_double), ctypes.c_double,
-                           ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
-
-
-class _VectorValue(ctypes.Structure):
-    _fields_ = [
-        ("name", ctypes.c_char_p),
-        ("real", ctypes.c_double),
-        ("imag", ctypes.c_double),
-        ("is_scale", ctypes.c_bool),
-        ("is_complex", ctypes.c_bool),
-    ]
-
-
-class _VectorValues(ctypes.Structure):
-    _fields_ = [
-        ("count", ctypes.c_int),
-        ("index", ctypes.c_int),
-        ("values", ctypes.POINTER(ctypes.POINTER(_VectorValue))),
-    ]
-
-
-_DATA = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.POINTER(_VectorValues), ctypes.c_int, ctypes.c_int,
-                         ctypes.c_void_p)
-_INIT_DATA = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_void_p, ctypes.c_int, ctypes.c_void_p)
 
 # Messages of ngspice that void a run although the command returns normally
 _FATAL = ("error", "fatal", "aborted", "timestep too small", "singular matrix", "no such vector",
@@ -78,22 +53,10 @@ class StepPlan:
                 raise SpiceError(f"bad step window {start:g} to {stop:g} at {step:g}")
         self.coarse = coarse
         self.windows = sorted(windows)
-        self.events = []
         self.stop = None
 
-    def add_event(self, start, stop, step):
-        """A short window added while the transient runs, such as a logic edge."""
-        if not (stop > start and 0 < step <= self.coarse):
-            raise SpiceError(f"bad event window {start:g} to {stop:g} at {step:g}")
-        self.events.append([start, stop, step])
-
-    def _all(self, time):
-        if self.events and self.events[0][1] < time:
-            self.events = [event for event in self.events if event[1] >= time]
-        return self.windows + self.events if self.events else self.windows
-
     def limit(self, time):
-        steps = [step for start, stop, step in self._all(time) if start <= time < stop]
+        steps = [step for start, stop, step in self.windows if start <= time < stop]
         return min(steps, default=self.coarse)
 
     def clip(self, time, delta):
@@ -103,7 +66,7 @@ class StepPlan:
         if self.stop is not None and self.stop - time < 2 * self.limit(time):
             return delta
         step = min(delta, self.limit(time))
-        for start, _, tight in self._all(time):
+        for start, _, tight in self.windows:
             if time < start < time + step and tight < step:
                 step = max(start - time, tight)
         return step
@@ -134,23 +97,15 @@ class Session:
         self._status = _STATUS(lambda *_: 0)
         self._exit = _EXIT(self._on_exit)
         self._sync = _SYNC(self._on_sync)
-        self._data = _DATA(self._on_data)
-        # ngspice sends no values per point unless it also has this callback
-        self._init_data = _INIT_DATA(lambda *_: 0)
-        self._source = _SOURCE(self._on_source)
         self.plan = None
-        self.listener = None
-        self._columns = None
-        self._fault = None
         self._lib.ngSpice_Init.restype = ctypes.c_int
         self._lib.ngSpice_Command.argtypes = [ctypes.c_char_p]
         self._lib.ngGet_Vec_Info.restype = ctypes.POINTER(_VectorInfo)
         self._lib.ngGet_Vec_Info.argtypes = [ctypes.c_char_p]
         self._lib.ngSpice_CurPlot.restype = ctypes.c_char_p
-        self._lib.ngSpice_Init(self._print, self._status, self._exit, self._data,
-                               self._init_data, None, None)
+        self._lib.ngSpice_Init(self._print, self._status, self._exit, None, None, None, None)
         self._ident = ctypes.c_int(0)
-        self._lib.ngSpice_Init_Sync(self._source, None, self._sync, ctypes.byref(self._ident), None)
+        self._lib.ngSpice_Init_Sync(None, None, self._sync, ctypes.byref(self._ident), None)
         self.command("set num_threads=1")
 
     def _on_print(self, text, _ident, _user):
@@ -171,54 +126,7 @@ class Session:
             delta[0] = self.plan.clip(time, delta[0])
         return 0
 
-    # ------------------------------------------------------------------------
-    # Listener of a transient
-    # ------------------------------------------------------------------------
-    # A listener sees the values of its nets at every accepted time point and
-    # gives the voltage of every source declared "external" in the deck. An
-    # error raised inside a callback can't cross ngspice, so it is kept and
-    # raised when the transient returns.
-
-    def _on_data(self, values, _count, _ident, _user):
-        if self.listener is None or self._fault is not None:
-            return 0
-        try:
-            table = values.contents
-            if self._columns is None:
-                self._columns = self._find_columns(table)
-            row = [table.values[column].contents.real for column in self._columns]
-            self.listener.on_point(row[0], row[1:])
-        except Exception as error:  # noqa: BLE001, kept and raised after the run
-            self._fault = error
-        return 0
-
-    def _find_columns(self, table):
-        names = {}
-        for column in range(table.count):
-            value = table.values[column].contents
-            name = value.name.decode().lower()
-            if value.is_scale:
-                names["time"] = column
-            names[name] = column
-            if name.startswith("v(") and name.endswith(")"):
-                names[name[2:-1]] = column
-        missing = [net for net in ("time",) + tuple(self.listener.nets) if net not in names]
-        if missing:
-            raise SpiceError("nets not saved for the listener: " + ", ".join(missing))
-        return [names["time"]] + [names[net] for net in self.listener.nets]
-
-    def _on_source(self, voltage, time, name, _ident, _user):
-        try:
-            if self.listener is None:
-                raise SpiceError(f"external source {name.decode()} with no listener")
-            voltage[0] = self.listener.source(name.decode().lower(), time)
-        except Exception as error:  # noqa: BLE001, kept and raised after the run
-            voltage[0] = 0.0
-            if self._fault is None:
-                self._fault = error
-        return 0
-
-    def tran(self, plan, stop, listener=None):
+    def tran(self, plan, stop):
         """Transient to stop under a step plan; tmax is the plan's coarse step.
 
         With a step callback in place, ngspice trims its last step short of
@@ -227,9 +135,6 @@ class Session:
         after stop, is taken as the end of the run.
         """
         self.plan = plan
-        self.listener = listener
-        self._columns = None
-        self._fault = None
         final = stop + 2 * plan.coarse
         plan.stop = final
         try:
@@ -238,9 +143,6 @@ class Session:
             printed = self.lines[self._mark:]
         finally:
             self.plan = None
-            self.listener = None
-        if self._fault is not None:
-            raise SpiceError(f"listener failed in tran to {stop:g}: {self._fault}")
         for line in printed:
             low = line.lower()
             if "timestep too small" in low:

@@ -18,6 +18,20 @@ QUENCH_HIGH_NS   = 180
 QUENCH_EDGE_NS   = 1
 EMF_75DBM        = 159e-6
 
+# Vectors of rtl/rudq_ctrl_cosim.sv, each from its MSB, as d_cosim lists them
+LOGIC_LIBRARY    = ROOT / "build" / "rtl" / "rudq_ctrl_cosim.so"
+LOGIC_INPUTS     = ("clk_ctrl", "rst_n", "start", "pd", "onset")
+LOGIC_OUTPUTS    = ("range_err", "done", "hold", "code5", "code4", "code3", "code2", "code1", "code0")
+LOGIC_DRIVEN     = ("hold", "code5", "code4", "code3", "code2", "code1", "code0")
+
+# Bridges of the co-simulated logic, as fractions of vdd and in ps
+LOGIC_LOW        = 0.4
+LOGIC_HIGH       = 0.6
+LOGIC_IN_PS      = 10
+LOGIC_DELAY_PS   = 100
+LOGIC_EDGE_PS    = 100
+START_DELAY_PS   = 1000
+
 TOP_PORTS = ("vdd vss ant_p ant_n quench iref pd bank4 bank3 bank2 bank1 bank0 "
              "code5 code4 code3 code2 code1 code0 hold onset clk_ctrl")
 
@@ -185,6 +199,47 @@ def initial_kick():
 * start near the clamp with the tank unbalanced
 .ic v(xdut.tank_p)={vdd+0.05} v(xdut.tank_n)={vdd-0.05}
 """
+
+
+def require_logic():
+    if not LOGIC_LIBRARY.exists():
+        raise SpiceError(f"{LOGIC_LIBRARY} is not built (make rtl)")
+
+
+def logic(reset_ns, arm_ns):
+    """rudq_ctrl through d_cosim, with the tester's reset and start.
+
+    The tester raises start START_DELAY_PS after the first clk_ctrl edge past
+    arm_ns, from a flip-flop on the logic's own clock bridge.
+    """
+    require_logic()
+    inputs = " ".join(f"d_{name}" for name in LOGIC_INPUTS)
+    outputs = " ".join(f"d_{name}" for name in LOGIC_OUTPUTS)
+    driven = " ".join(f"{name}_pin" if name in LOGIC_DRIVEN else name for name in LOGIC_OUTPUTS)
+    lines = [
+        "* tester reset and start",
+        f"vrst     rst_n    0        pwl(0 0 {reset_ns}n 0 {reset_ns + 0.1}n {{vdd}})",
+        f"varm     arm      0        pwl(0 0 {arm_ns}n 0 {arm_ns + 0.1}n {{vdd}})",
+        f".model tester_dff d_dff(clk_delay={START_DELAY_PS}p set_delay={START_DELAY_PS}p "
+        f"reset_delay={START_DELAY_PS}p rise_delay=1p fall_delay=1p)",
+        "atester   d_arm d_clk_ctrl NULL NULL d_start_q NULL  tester_dff",
+        "atester_out [d_start_q] [start]  logic_out",
+        "",
+        "* search logic, co-simulated",
+        f".model logic_in  adc_bridge(in_low={{{LOGIC_LOW}*vdd}} in_high={{{LOGIC_HIGH}*vdd}} "
+        f"rise_delay={LOGIC_IN_PS}p fall_delay={LOGIC_IN_PS}p)",
+        f".model logic_out dac_bridge(out_low=0 out_high={{vdd}} t_rise={LOGIC_EDGE_PS}p "
+        f"t_fall={LOGIC_EDGE_PS}p)",
+        f'.model logic     d_cosim(simulation="{LOGIC_LIBRARY}" delay={LOGIC_DELAY_PS}p)',
+        f"alogic_in  [{' '.join(LOGIC_INPUTS)} arm] [{inputs} d_arm]  logic_in",
+        f"alogic     [{inputs}] [{outputs}]  logic",
+        f"alogic_out [{outputs}] [{driven}]  logic_out",
+        "",
+        "* code and hold reach the macro through 100 ohm, as in the static benches",
+    ]
+    for name in LOGIC_DRIVEN:
+        lines.append(f"r{name:<7} {name}_pin {name}  100")
+    return "\n" + "\n".join(lines) + "\n"
 
 
 def load(session, name, body):
