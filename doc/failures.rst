@@ -945,6 +945,105 @@ mid-on-time release moved from 0.26 to 0.71 µs at tt and from 0.28 to
 coherent burst. An 11% saving does not bring a loaded burst run under 15
 minutes on its own.
 
+2.22 Step control cut by the XSPICE instances
+---------------------------------------------
+
+The burst bench runs ``rtl/rudq_ctrl.sv`` through d_cosim again, as the
+specification has it, and the Python stepping of 2.17 is gone. The 22 ps
+step that any XSPICE instance held (2.15) comes from ngspice itself. When a
+deck holds an ``A`` device, ngspice sets trtol to 1 in place of 7 and
+prints "Reducing trtol to 1 for xspice 'A' devices". ``.options trtol=7``
+in the deck is overridden, and only the shell variable ``xtrtol`` restores
+it. A 200 ns RC deck driven at 2.44 GHz (tmax 1 ns) gave these counts of
+points:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20
+
+   * - Deck
+     - Points
+   * - no XSPICE instance
+     - 3,658
+   * - one idle adc_bridge
+     - 8,159
+   * - one idle adc_bridge, ``.options trtol=7``
+     - 8,159
+   * - one idle adc_bridge, ``set xtrtol=7``
+     - 3,658
+
+The burst bench sets ``xtrtol`` to 7 before its transient, because every
+burst figure was read at 7, and it fails when ngspice does not print the
+override. A 60 ps search on-time then takes about 3,400 points, against
+7,836 with the logic co-simulated at trtol 1 in 2.15. The bridges state
+the thresholds and delays of 2.17 (0.4 and 0.6 of vdd, 10 ps into the
+logic, 100 ps in d_cosim, 100 ps output edges).
+
+2.23 Tester start on the logic's own digital net
+------------------------------------------------
+
+The tester's start now comes from a d_dff in the deck, clocked by the
+logic's clk_ctrl bridge, that raises start 1 ns after the first clk_ctrl
+edge past on-time 0. In the first deck its output and the logic's input
+bridge for start drove the same digital net, so start sat at the bridge's
+unknown level (0.9 V) and the search never started. A small deck with a
+bench onset model showed it in a second. The logic's digital nets now carry
+a ``d_`` prefix and the flip-flop has its own output net, and
+``tests/test_logic.py`` runs that small deck at five thresholds against the
+successive approximation.
+
+2.24 Release on-time after a long power-down
+--------------------------------------------
+
+The second pd of the burst bench now lasts 2.1 µs (3.5 quench periods,
+three on-times asleep) and is released 5 ns into on-time 16, against
+300 ns into on-time 13 before. The on-times asleep run at the coarse step
+with the input off, and the control on-times moved to 18 and 19. In the
+release on-time the ramp runs no slow segment. At tt vtg rises from 0.6 V
+to the clamp within 15 ns of the release, the tail reaches 14.9 mA against
+a settled clamp of 13.2 mA, and vbrk overshoots to 1.30 V against 1.256 V.
+That burst does not start from the input, and its phase
+lands 34°, 106°, 20° and 35° from the settled offset at tt, ss_cold,
+ss_hot and ff_cold, against 24.6° at tt after the 300 ns pd. Only at ss_hot
+does it count as coherent, and elsewhere the first coherent burst is the
+next one. first_burst_us at tt is 0.71 µs against 0.26 µs, within the
+1.5 µs limit, and the other corners keep their figures (0.73, 0.28 and
+0.70 µs).
+
+The four runs of the bench of d778518 (``signoff sim``, extracted core
+with the other blocks as schematic, one to three runs on 8 cores) gave the
+searched codes and cycles of before, with the same trials (32, 16, 24, 20,
+18, 19 at tt). The phase steps, pout and power equal the README table at
+its rounding, and the control error moved with its on-times (5.4°, 4.8°,
+1.7° and 6.2° against 7.6°, 4.3°, 4.3° and 7.8° at tt, ss_cold, ss_hot
+and ff_cold).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Run
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - Wall time (s)
+     - 472
+     - 528
+     - 501
+     - 488
+   * - Accepted points
+     - 130,685
+     - 130,819
+     - 130,574
+     - 131,148
+
+The bench of 7032018, run at tt on the same machine in part beside these
+runs, took 473 s with 126,919 points. Each 20 ps on-time takes 9,358
+points, each 60 ps search on-time about 3,400, each off-time about 960 and
+each on-time asleep about 420, so the step plan alone sets the count, and
+the three added periods cost 3,766 points.
+
 3. Layout
 =========
 
