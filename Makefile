@@ -14,7 +14,7 @@ CROSS_DECKS := core_tank quench_ramp dac_transfer det_threshold bias_settle ctrl
 RUN         := build/signoff/rudquench/spec
 
 .PHONY: all setup rtl layout layout-png unit sim trim onset blocks crossings plots freq-step \
-        held-drift mismatch-hot crossings-macro unit-mult test signoff pending clean
+        held-drift mismatch-hot crossings-macro unit-mult rc-study test signoff pending clean
 
 all: rtl
 
@@ -114,6 +114,11 @@ held-drift: rtl layout
 # 20 fixed seeds at ss_hot: I_max, clamp power, DAC ends against onset
 mismatch-hot: rtl layout
 	$(SIGNOFF) sim $(STUDIES) mismatch_hot --corner ss_hot -j $(JOBS) --out build/studies/mismatch_hot
+
+# held clamp at tt and ss_hot on the capacitance-only and resistive cores,
+# the code trimmed on the first held for the second
+rc-study: rtl layout
+	$(PYTHON) studies/rc_study.py
 
 # spread of m=N mult=N units against N separate units, 180 draws each
 unit-mult:

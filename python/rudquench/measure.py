@@ -71,6 +71,45 @@ def average_power(time, current, volts, start, stop):
     return volts * np.trapezoid(i, t) / (t[-1] - t[0])
 
 
+def settled_oscillation(time, tail, tank, port, start, stop, step):
+    """Tail current, tank and port amplitudes, port power and frequency over a settled window.
+
+    Amplitudes are half the peak-to-peak of the differential trace. The
+    window must be read at the fixed step, whose trapezoidal slowing is taken
+    out of the frequency.
+    """
+    time, tail = _trace(time, tail)
+    _, tank = _trace(time, tank)
+    _, port = _trace(time, port)
+    fixed_step(time, start, stop, step)
+    _, tail_in = _window(time, tail, start, stop)
+    _, tank_in = _window(time, tank, start, stop)
+    _, port_in = _window(time, port, start, stop)
+    tank_peak = 0.5 * float(tank_in.max() - tank_in.min())
+    port_peak = 0.5 * float(port_in.max() - port_in.min())
+    if not (tank_peak > 0 and port_peak > 0):
+        raise MeasureError("no oscillation in the window")
+    simulated = frequency(time, tank, start, stop)
+    return {
+        "clamp_ma":    1e3 * float(np.mean(tail_in)),
+        "tank_peak_v": tank_peak,
+        "port_peak_v": port_peak,
+        "port_dbm":    float(dbm_from_peak(port_peak)),
+        "freq_ghz":    trapezoidal_true_frequency(simulated, step) / 1e9,
+    }
+
+
+def figure_differences(reference, other, names):
+    """other less reference for each name; a name missing or not finite in either fails."""
+    differences = {}
+    for name in names:
+        pair = [table.get(name) for table in (reference, other)]
+        if any(value is None or not math.isfinite(float(value)) for value in pair):
+            raise MeasureError(f"figure {name} missing or not finite: {pair}")
+        differences[name] = float(pair[1]) - float(pair[0])
+    return differences
+
+
 # ----------------------------------------------------------------------------
 # Crossings
 # ----------------------------------------------------------------------------

@@ -3,6 +3,7 @@
 # ============================================================================
 
 import dataclasses
+import os
 import sys
 
 import numpy as np
@@ -144,7 +145,46 @@ def mismatch_hot(corner):
     }
 
 
-STUDIES = {"freq_step": freq_step, "held_drift": held_drift, "mismatch_hot": mismatch_hot}
+# ----------------------------------------------------------------------------
+# Settled clamp with the quench held high
+# ----------------------------------------------------------------------------
+# The wiring resistance study runs this on the capacitance-only and on the
+# resistive extraction. The first trims the bank, and the code found there
+# is handed to the second in RUDQ_BANK_CODE, so both run at the same code.
+
+SETTLED_NS     = 80
+SETTLED_WINDOW = (72e-9, 80e-9)
+BANK_CODE_ENV  = "RUDQ_BANK_CODE"
+
+
+def held_clamp(corner):
+    session = testbench.open_session("trim", testbench.free_running_bench())
+    given = os.environ.get(BANK_CODE_ENV, "")
+    if given:
+        if not given.isdigit() or int(given) >= 1 << trim.BANK_BITS:
+            raise measure.MeasureError(f"{BANK_CODE_ENV}={given!r} is no bank code")
+        bank = int(given)
+    else:
+        bank = trim.run_in(session, corner, span=False)["bank_code"]
+
+    for bit in range(trim.BANK_BITS):
+        session.checked(f"alterparam bank{bit}={(bank >> bit) & 1}")
+    session.checked(f"alterparam vdd={corner.vdd}")
+    session.checked("reset")
+    session.checked(f"option temp={corner.temp}")
+    session.checked("save xdut.tank_p xdut.tank_n ant_p ant_n "
+                    "l.xdut.xcoil.l_half_p#branch l.xdut.xcoil.l_half_n#branch")
+    session.tran(StepPlan(trim.READ_STEP), SETTLED_NS * 1e-9)
+    time = session.vector("time")
+    tank = session.vector("v(xdut.tank_p)") - session.vector("v(xdut.tank_n)")
+    port = session.vector("v(ant_p)") - session.vector("v(ant_n)")
+    figures = measure.settled_oscillation(time, onset.tail_current(session), tank, port,
+                                          *SETTLED_WINDOW, trim.READ_STEP)
+    return {"bank_code": bank, **figures}
+
+
+STUDIES = {"freq_step": freq_step, "held_drift": held_drift, "mismatch_hot": mismatch_hot,
+           "held_clamp": held_clamp}
 
 
 def main(arguments):
