@@ -48,6 +48,7 @@ vdet     det_in   0        0.75
 xdac     code5 code4 code3 code2 code1 code0 vbrk dac_in qp_in vdd vss rudq_dac
 xq       quench hold vbrk vtg qp_in qn_in vdd vss                   rudq_quench
 xtail    tail_d vtg vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=48
+xdiode   vtg    vtg vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
 vtail    tail_d   0        0.9
 
 .control

@@ -11,7 +11,7 @@ Rudquench core and coil, frequency, port power and onset
 .include spice/rudq_core.sp
 
 .param supply = {corner_vdd}
-.param iref   = 250u
+.param iref   = 500u
 .param code4 = 0 code3 = 0 code2 = 0 code1 = 0 code0 = 0
 
 vdd       vdd    0      {supply}
@@ -25,9 +25,8 @@ cdet_n    tank_n 0      20f
 rant_p    ant_p  0      50
 rant_n    ant_n  0      50
 
-* mirror input, one unit diode on vtg
+* reference into the core's own two mirror input units
 iref      vdd    vtg    {iref}
-xmirror   vtg    vtg    0      0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * bank bits
 * The bits are static levels set before each operating point. A bit turned
@@ -53,11 +52,11 @@ save v(tank_p) v(tank_n) v(ant_p) v(ant_n) v(xcore.tail) i(vtail)
 * ============================================================================
 * Tail calibration
 * ============================================================================
-* The tail runs at a lower Vds than the diode, so the mirror gives about 46x
-* instead of 48x. The reference is trimmed here to put 12 mA in the tail.
+* The tail runs at a lower Vds than the diodes, so the mirror gives about 23x
+* instead of 24x. The reference is trimmed here to put 12 mA in the tail.
 * Results are kept in control variables because vectors die with their plot.
 op
-let iref_12ma = 250u * 12m / i(vtail)
+let iref_12ma = 500u * 12m / i(vtail)
 set iref12 = "$&iref_12ma"
 alterparam iref = $iref12
 reset

@@ -55,8 +55,10 @@ xbias    iref pd ib_det ib_qp ib_qn ib_dac vdd vss                  rudq_bias
 xdac     code5 code4 code3 code2 code1 code0 vbrk ib_dac ib_qp vdd vss rudq_dac
 xq       quench hold vbrk vtg ib_qp ib_qn vdd vss                   rudq_quench
 
-* core tail, 48 units with the drain held at 0.9 V
+* core tail, 48 units with the drain held at 0.9 V, and the core's two
+* mirror input units
 xtail    tail_d vtg vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=48
+xdiode   vtg    vtg vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
 vtail    tail_d   0        0.9
 
 .control

@@ -6,7 +6,7 @@ Rudquench core with the coil model, free-running frequency at codes 0 and 31
 * ============================================================================
 * Circuit
 * ============================================================================
-.param iref  = 262u
+.param iref  = 524u
 .param code4 = 0 code3 = 0 code2 = 0 code1 = 0 code0 = 0
 
 vdd       vdd    0      {vdd}
@@ -19,9 +19,8 @@ rant_p    ant_p  0      50
 rant_n    ant_n  0      50
 cdet_p    tank_p 0      20f
 
-* mirror input, one tail unit as a diode
+* reference into the core's own two mirror input units
 iref      vdd    vtg    {iref}
-xmirror   vtg    vtg    0      0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * bank bits through 1 kohm of source impedance
 vbank4    src4   0      {vdd * code4}

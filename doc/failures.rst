@@ -1000,3 +1000,101 @@ span from 11.74% to 11.05% at ff_cold, against 10%. Holding the metal2
 buses 0.7 µm off the finger and the metal5 tank sheets off the switches won
 back about 20 MHz of it. Code 31 stayed at 2.185 GHz, and 2.44 GHz still
 falls between codes 14 and 15 at tt, so the fixed MIM was not retuned.
+
+3.6 Wire resistance of the high-current paths
+---------------------------------------------
+
+Sign-off simulates the capacitance-only extraction, which shows no wire
+resistance. The 48 tail sources returned to vss through one 1 µm metal2
+bus whose only via2 to the rail sat 31.7 µm past the array (about 5.5 Ω,
+and over the kit's current density at 12 mA), while the mirror input sat in
+the quench block on the ideal vss. The pair's drains reached the metal5
+tank sheets through single-cut via stacks. ``make rc-study`` holds the
+quench high at the code trimmed on the capacitance-only netlist and reads
+the clamp, the tank and the port from 72 to 80 ns on both extractions. On
+the layout of commit 7032018 it printed the figures below (run of
+``studies/rc_study.py``, extracted core, 6.4 minutes for the resistive run
+at tt).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, code
+     - Extraction
+     - Clamp (mA)
+     - Tank (V diff peak)
+     - Port (dBm)
+     - Frequency (GHz)
+   * - tt, 15
+     - c
+     - 12.359
+     - 1.1142
+     - 3.30
+     - 2.4339
+   * - tt, 15
+     - rc
+     - 9.509
+     - 0.6643
+     - -1.41
+     - 2.4120
+   * - ss_hot, 8
+     - c
+     - 11.666
+     - 0.9196
+     - 2.23
+     - 2.4448
+   * - ss_hot, 8
+     - rc
+     - 9.241
+     - 0.2847
+     - -8.15
+     - 2.4237
+
+3.7 Via arrays, source strap and mirror input in the tail row
+-------------------------------------------------------------
+
+The first redraw gave every strip of the tail and the pair its own column
+of via1 (four cuts on a tail strip, five on a pair strip) and laid metal3
+plates over the metal2 buses with via2 along their whole length. The tail
+sources return through a 2.7 µm metal2 strap tied by two rows of via2 to a
+metal3 and metal4 vss strap, which runs from the rail to past the right
+dummy. The two mirror input units moved from ``rudq_quench`` into the tail
+row, round its middle drain strip, so they share the tail's source strap.
+The pair's tank buses reach metal4 straps over their own half of the row
+and the metal5 sheets by via4 right above the pair, where the tank ports
+are now labelled. The tail current reaches the pair through a metal3 plate
+across the row and a 4 µm riser each side. Every strap stays under the
+kit's average current density at 15 mA of tail (2.8 mA/µm on metal1 and
+metal2, 6.8 mA/µm on metal3 and metal4, 0.29 mA a via1 cut, from the
+``DCCURRENTDENSITY`` entries of ``sky130_fd_sc_hd__nom.tlef`` at 90 °C).
+
+``make rc-study`` on this layout printed the figures below (code 14 at tt,
+since the redrawn core trims there).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Clamp c / rc (mA)
+     - Tank c / rc (V)
+     - Port c / rc (dBm)
+     - Frequency c / rc (GHz)
+   * - tt
+     - 12.360 / 12.148 (-1.7%)
+     - 1.120 / 0.874
+     - 3.37 / 1.03
+     - 2.4453 / 2.4290
+   * - ss_hot
+     - 11.667 / 11.211 (-3.9%)
+     - 0.920 / 0.470
+     - 2.21 / -3.79
+     - 2.4379 / 2.4236
+
+The clamp came back, but the port power did not. Runs of the held-clamp
+command on the resistive netlist of this layout at tt, with groups of its
+resistors divided by 1000, placed the loss. With the tank nets' wires alone
+made ideal the port read 2.77 dBm, with the pair's own terminals alone 1.35
+dBm, and with the tail, vss and vtg nets ideal 1.17 dBm. The tank's
+circulating current (about 36 mA at 1.1 V) flowed to the fixed capacitors
+over about 1.1 Ω of metal5 sheet a side, because they sat at the far end of
+the bank from the pair and the coil's connection.

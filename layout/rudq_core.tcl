@@ -62,11 +62,18 @@ proc hstrip {x y} {
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
-# stack from metal2 to metal5 over a point
-proc stack25 {x y} {
+# via1 column on a 0.23 um strip, cuts every 0.32 um
+proc vcolumn {x y1 y2} {
+    rect metal1 [expr {$x - 0.16}] $y1 [expr {$x + 0.16}] $y2
+    rect metal2 [expr {$x - 0.16}] $y1 [expr {$x + 0.16}] $y2
+    rect via1 [expr {$x - 0.13}] [expr {$y1 + 0.09}] [expr {$x + 0.13}] [expr {$y2 - 0.09}]
+}
+
+# stack from metal2 to metal4 over a point, metal3 widened to its least area
+proc stack23 {x y} {
     vpt via2 $x $y
     vpt via3 $x $y
-    vpt via4 $x $y
+    rect metal3 [expr {$x - 0.35}] [expr {$y - 0.22}] [expr {$x + 0.35}] [expr {$y + 0.22}]
 }
 
 # place a kit device, centre at (x, y), turned a quarter clockwise if turn is
@@ -120,13 +127,18 @@ proc port {text layer x y} {
 # Floorplan
 # ----------------------------------------------------------------------------
 # The tank axis is x = 0, tank_p to the left and tank_n to the right. From the
-# bottom: tail row, pair row, 31 bank rows (bit 0 lowest), fixed and coupling
-# capacitors. Each bank row holds one unit of one bit: MIM, switch, MIM,
+# bottom: tail row, pair row, fixed and coupling capacitors, 31 bank rows
+# (bit 0 lowest). Each bank row holds one unit of one bit: MIM, switch, MIM,
 # mirrored about the axis. The first row of a bit also holds its two clamps.
+# The fixed and coupling capacitors sit next to the pair and the coil's
+# connection, because they carry most of the tank's current, which would
+# otherwise cross about 1 ohm of metal5 sheet a side.
 set row_pitch [expr {$unit_mim + 1.6}]
 set tail_y    0.0
 set pair_y    17.0
-set bank_y    33.0
+set fixed_y   [expr {$pair_y + 19.5}]
+set couple_y  [expr {$fixed_y + $fixed_mim / 2.0 + 2.8 + $couple_mim / 2.0 + 0.4}]
+set bank_y    [expr {$couple_y + $couple_mim / 2.0 + 6.0}]
 set rail_vss  -51.5
 set rail_vdd  -38.5
 set bits {0 1 1 2 2 2 2 3 3 3 3 3 3 3 3 4 4 4 4 4 4 4 4 4 4 4 4 4 4 4 4}
@@ -140,32 +152,60 @@ proc row_y {row} {
 }
 
 # ----------------------------------------------------------------------------
-# Tail, 48 fingers between two shorted dummies
+# Tail, 48 fingers and the mirror input between two shorted dummies
 # ----------------------------------------------------------------------------
-# w=4 l=0.5 unit fingers with source strips at both ends of the array
+# w=4 l=0.5 unit fingers. Fingers 24 and 25, round the middle drain strip,
+# are the two mirror input units. The diode therefore sits on the tail's own
+# source strap, and the strap's drop no longer comes off the tail's Vgs.
 set pitch 0.79
-set ring [device xtail sky130_fd_pr__nfet_01v8 0 $tail_y 0 w 4 l 0.5 nf 48]
+set ring [device xtail sky130_fd_pr__nfet_01v8 0 $tail_y 0 w 4 l 0.5 nf 50]
 set tail_hw [lindex $ring 0]
 set dummy [device xtail_dummy_l sky130_fd_pr__nfet_01v8 [expr {-$tail_hw - 2.72 / 2.0}] $tail_y 0 w 4 l 0.5 nf 2]
 set dummy_hw [lindex $dummy 0]
 device xtail_dummy_r sky130_fd_pr__nfet_01v8 [expr {$tail_hw + $dummy_hw}] $tail_y 0 w 4 l 0.5 nf 2
 set dummy_x [expr {$tail_hw + $dummy_hw}]
+set tail_end [expr {25 * $pitch}]
+set strap_end [expr {$dummy_x + $pitch + 0.3}]
 
 # gate bars, both finger ends on vtg
 foreach sign {1 -1} {
-    rect metal1 [expr {-24 * $pitch + 0.1}] [expr {$tail_y + $sign * 2.16}] \
-        [expr {24 * $pitch - 0.1}] [expr {$tail_y + $sign * 2.6}]
+    rect metal1 [expr {-$tail_end + 0.1}] [expr {$tail_y + $sign * 2.16}] \
+        [expr {$tail_end - 0.1}] [expr {$tail_y + $sign * 2.6}]
 }
-rect metal1 [expr {-24 * $pitch + 0.1}] [expr {$tail_y + 2.16}] [expr {-24 * $pitch + 0.7}] [expr {$tail_y + 4.2}]
-port vtg metal1 [expr {-24 * $pitch + 0.4}] [expr {$tail_y + 3.8}]
+rect metal1 [expr {-$tail_end + 0.1}] [expr {$tail_y + 2.16}] [expr {-$tail_end + 0.7}] [expr {$tail_y + 4.2}]
+port vtg metal1 [expr {-$tail_end + 0.4}] [expr {$tail_y + 3.8}]
 
-# drains up to the tail bus, sources down to the vss bus
-for {set k 0} {$k <= 48} {incr k} {
-    set x [expr {($k - 24) * $pitch}]
-    if {$k % 2} {vstrip $x [expr {$tail_y + 1.0}]} else {vstrip $x [expr {$tail_y - 1.0}]}
+# strips: sources down, drains up, four via1 cuts each (0.16 mA a cut at
+# 15 mA of tail); the mirror input's drain strip goes to the gate bar
+for {set k 0} {$k <= 50} {incr k} {
+    set x [expr {($k - 25) * $pitch}]
+    rect metal1 [expr {$x - 0.16}] [expr {$tail_y - 1.94}] [expr {$x + 0.16}] [expr {$tail_y + 1.94}]
+    if {$k == 25} {
+        rect metal1 [expr {$x - 0.115}] [expr {$tail_y + 1.8}] [expr {$x + 0.115}] [expr {$tail_y + 2.3}]
+    } elseif {$k % 2} {
+        vcolumn $x [expr {$tail_y + 0.3}] [expr {$tail_y + 1.94}]
+    } else {
+        vcolumn $x [expr {$tail_y - 1.94}] [expr {$tail_y - 0.3}]
+    }
 }
-rect metal2 [expr {-24 * $pitch - 0.2}] [expr {$tail_y + 0.6}] [expr {24 * $pitch + 0.2}] [expr {$tail_y + 1.6}]
-rect metal2 [expr {$rail_vss - 1}] [expr {$tail_y - 1.6}] [expr {$dummy_x + 2}] [expr {$tail_y - 0.6}]
+
+# Drain bus and source strap: metal2 under metal3, two rows of via2 along
+# the whole row, so a strip's current crosses about 2 um of metal2.
+# Strip 1.1 ohm (4 via1), via2 rows 0.02 ohm (about 200 cuts) each side.
+rect metal2 [expr {-$tail_end - 0.2}] [expr {$tail_y + 0.3}] [expr {$tail_end + 0.2}] [expr {$tail_y + 3.0}]
+vbox via2 [expr {-$tail_end - 0.2}] [expr {$tail_y + 2.05}] [expr {$tail_end + 0.2}] [expr {$tail_y + 2.95}]
+rect metal3 [expr {-$tail_end - 0.2}] [expr {$tail_y + 0.3}] [expr {$tail_end + 0.2}] [expr {$tail_y + 4.0}]
+rect metal2 -$strap_end [expr {$tail_y - 3.0}] $strap_end [expr {$tail_y - 0.3}]
+vbox via2 -$strap_end [expr {$tail_y - 2.95}] $strap_end [expr {$tail_y - 2.05}]
+
+# vss strap, metal3 over metal4 from the rail to past the right dummy, tied
+# to the source strap over its whole length
+# Rail to the array's end: 28.7 um by 5.65 um, 5.1 sq of each, 0.12 ohm,
+# 1.8 mV at 15 mA; 15 mA over 11.3 um of metal3 and metal4 is 1.3 mA/um.
+set vss_lo [expr {$tail_y - 6.0}]
+rect metal3 [expr {$rail_vss - 0.8}] $vss_lo [expr {$strap_end + 0.5}] [expr {$tail_y - 0.35}]
+rect metal4 [expr {$rail_vss - 0.8}] $vss_lo [expr {$strap_end + 0.5}] [expr {$tail_y - 0.35}]
+vbox via3 [expr {$rail_vss - 0.8}] $vss_lo [expr {$strap_end + 0.5}] [expr {$tail_y - 3.3}]
 
 # dummies: every strip and gate on vss
 foreach x0 [list [expr {-$dummy_x}] $dummy_x] {
@@ -199,7 +239,7 @@ shift_selection [i [expr {100 - $dummy_x}]] 0
 select clear
 device xpair_dummy_r sky130_fd_pr__nfet_01v8 $dummy_x $pair_y 0 w 6 l 0.25 nf 2 min_allc 0.2
 
-# m2 lines: gate lines outside the row, drain and tail buses over it
+# gate straps to the metal2 gate lines outside the row
 set gate_near 4.5
 set gate_far  5.6
 for {set unit 1} {$unit <= 12} {incr unit} {
@@ -213,19 +253,29 @@ for {set unit 1} {$unit <= 12} {incr unit} {
         rect metal1 [expr {$x - 0.15}] [expr {$pair_y + $sign * 3.16}] [expr {$x + 0.15}] [expr {$pair_y + $sign * ($reach + 0.25)}]
         vpt via1 $x [expr {$pair_y + $sign * $reach}]
     }
-    if {$unit % 2} {vstrip $x [expr {$pair_y + 1.8}]} else {vstrip $x [expr {$pair_y - 1.8}]}
 }
-for {set k 0} {$k <= 24} {incr k 2} {
-    vstrip [expr {($k - 12) * $pitch}] [expr {$pair_y}]
+
+# Strips: metal1 widened to 0.32 um along the whole finger, so a drain strip
+# carries its 1.25 mA (15 mA of tail) at 2.7 mA/um where it meets its bus.
+# Sources to the middle bus, drains of tank_p units up and of tank_n units
+# down, five via1 cuts a strip (0.25 mA a cut).
+for {set k 0} {$k <= 24} {incr k} {
+    set x [expr {($k - 12) * $pitch}]
+    rect metal1 [expr {$x - 0.16}] [expr {$pair_y - 2.94}] [expr {$x + 0.16}] [expr {$pair_y + 2.94}]
+    if {$k % 2 == 0} {
+        vcolumn $x [expr {$pair_y - 0.98}] [expr {$pair_y + 0.98}]
+    } elseif {(($k + 1) / 2) % 2} {
+        vcolumn $x [expr {$pair_y + 1.14}] [expr {$pair_y + 2.94}]
+    } else {
+        vcolumn $x [expr {$pair_y - 2.94}] [expr {$pair_y - 1.14}]
+    }
 }
 set span [expr {$pair_hw + 2 * $dummy_hw}]
 foreach sign {1 -1} {
     rect metal2 -$span [expr {$pair_y + $sign * ($gate_near - 0.3)}] $span [expr {$pair_y + $sign * ($gate_near + 0.3)}]
     rect metal2 -$span [expr {$pair_y + $sign * ($gate_far - 0.3)}] $span [expr {$pair_y + $sign * ($gate_far + 0.3)}]
+    rect metal2 -$pair_hw [expr {$pair_y + $sign * 1.14}] $pair_hw [expr {$pair_y + $sign * 3.9}]
 }
-rect metal2 -$pair_hw [expr {$pair_y + 1.3}] $pair_hw [expr {$pair_y + 2.2}]
-rect metal2 -$pair_hw [expr {$pair_y - 0.5}] $pair_hw [expr {$pair_y + 0.5}]
-rect metal2 -$pair_hw [expr {$pair_y - 2.2}] $pair_hw [expr {$pair_y - 1.3}]
 
 # dummies: strips and gates on vss, tied to the vss rail by metal2
 foreach x0 [list [expr {-$dummy_x}] $dummy_x] {
@@ -239,26 +289,46 @@ foreach x0 [list [expr {-$dummy_x}] $dummy_x] {
 vstrip [expr {-$dummy_x - $pitch}] [expr {$pair_y + 2.75}]
 rect metal2 $rail_vss [expr {$pair_y + 2.55}] [expr {-$dummy_x - $pitch + 0.16}] [expr {$pair_y + 2.95}]
 
-# tank nodes up to metal5, tail down to the tail row
-foreach {x sign} {-6.2 1 -4.6 1 4.6 -1 6.2 -1} {
-    # sign 1: tank_p (drain bus above centre, far gate lines)
-    if {$sign > 0} {set drain [expr {$pair_y + 1.75}]} else {set drain [expr {$pair_y - 1.75}]}
-    rect metal3 [expr {$x - 0.3}] [expr {$pair_y - $gate_far - 0.3}] [expr {$x + 0.3}] [expr {$pair_y + $gate_far + 0.3}]
-    if {$sign > 0} {
-        vpt via2 $x [expr {$pair_y + $gate_far}]
-        vpt via2 $x [expr {$pair_y - $gate_far}]
-    } else {
-        vpt via2 $x [expr {$pair_y + $gate_near}]
-        vpt via2 $x [expr {$pair_y - $gate_near}]
-    }
-    vpt via2 $x $drain
-    stack25 $x [expr {$pair_y + 8.5}]
-    rect metal3 [expr {$x - 0.3}] [expr {$pair_y}] [expr {$x + 0.3}] [expr {$pair_y + 8.5}]
+# Tail: metal2 bus under a metal3 plate through the middle of the row, via2
+# between the source columns, and a 4 um metal3 riser each side past the
+# dummies down to the tail row's drain plate.
+# Risers 3 sq, 0.14 ohm each; plate 3.8 sq a side, 0.18 ohm end to end;
+# 7.5 mA a side at 15 mA is 3.8 mA/um in the plate, 1.9 mA/um in a riser.
+set riser_in  [expr {$pair_hw + 0.45}]
+set riser_out [expr {$riser_in + 4.0}]
+rect metal2 -$riser_out [expr {$pair_y - 0.98}] $riser_out [expr {$pair_y + 0.98}]
+rect metal3 -$riser_out [expr {$pair_y - 0.98}] $riser_out [expr {$pair_y + 0.98}]
+for {set k 1} {$k <= 23} {incr k 2} {
+    set x [expr {($k - 12) * $pitch}]
+    vbox via2 [expr {$x - 0.19}] [expr {$pair_y - 0.98}] [expr {$x + 0.19}] [expr {$pair_y + 0.98}]
 }
-foreach x {-3.2 -1.6 0.0 1.6 3.2} {
-    rect metal3 [expr {$x - 0.4}] [expr {$tail_y + 0.6}] [expr {$x + 0.4}] [expr {$pair_y + 0.5}]
-    vbox via2 [expr {$x - 0.4}] [expr {$tail_y + 0.6}] [expr {$x + 0.4}] [expr {$tail_y + 1.6}]
-    vbox via2 [expr {$x - 0.4}] [expr {$pair_y - 0.5}] [expr {$x + 0.4}] [expr {$pair_y + 0.5}]
+foreach sign {-1 1} {
+    rect metal3 [expr {$sign * $riser_in}] [expr {$tail_y + 0.3}] [expr {$sign * $riser_out}] [expr {$pair_y + 0.98}]
+    vbox via2 [expr {$sign * $riser_in}] [expr {$pair_y - 0.98}] [expr {$sign * $riser_out}] [expr {$pair_y + 0.98}]
+}
+
+# Tank: each bus under a metal3 plate with two rows of via2, each plate to a
+# metal4 strap over its own half of the row by via3, and the strap to the
+# metal5 sheet by via4 right above the pair, where the coil connects. The
+# gate lines join the straps by via2 and via3 stacks set between the units'
+# via1 cuts.
+# Per side: 70 via2 0.05 ohm, 96 via3 0.04 ohm, strap 1.2 sq 0.06 ohm, via4
+# 0.05 ohm, plus 0.2 ohm of the six strips' via1 in parallel.
+foreach sign {1 -1} {
+    rect metal3 -$pair_hw [expr {$pair_y + $sign * 1.5}] $pair_hw [expr {$pair_y + $sign * 3.95}]
+    vbox via2 -$pair_hw [expr {$pair_y + $sign * 3.0}] $pair_hw [expr {$pair_y + $sign * 3.9}]
+}
+vbox via3 -6.9 [expr {$pair_y + 1.5}] -0.3 [expr {$pair_y + 3.95}]
+vbox via3 0.3 [expr {$pair_y - 3.95}] 6.9 [expr {$pair_y - 1.5}]
+foreach x {1.62 3.78 6.2} {
+    foreach sign {1 -1} {
+        stack23 [expr {-$x}] [expr {$pair_y + $sign * $gate_far}]
+        stack23 $x [expr {$pair_y + $sign * $gate_near}]
+    }
+}
+foreach sign {-1 1} {
+    rect metal4 [expr {$sign * 0.3}] [expr {$pair_y - 5.95}] [expr {$sign * 6.9}] [expr {$pair_y + 10.5}]
+    vbox via4 [expr {$sign * 0.8}] [expr {$pair_y + 6.3}] [expr {$sign * 6.9}] [expr {$pair_y + 10.5}]
 }
 
 # ----------------------------------------------------------------------------
@@ -456,7 +526,6 @@ foreach {bit gap} $bit_gap {
 set top_row_y [row_y [expr {$rows - 1}]]
 rect metal3 [expr {$rail_vss - 0.8}] [expr {$tail_y - 2.0}] [expr {$rail_vss + 0.8}] [expr {$top_row_y + 4}]
 rect metal3 [expr {$rail_vdd - 0.8}] [expr {$bank_y - 8}] [expr {$rail_vdd + 0.8}] [expr {$top_row_y + 4}]
-vbox via2 [expr {$rail_vss - 0.8}] [expr {$tail_y - 1.6}] [expr {$rail_vss + 0.8}] [expr {$tail_y - 0.6}]
 vpt via2 $rail_vss [expr {$pair_y + 2.7}]
 port vss metal3 $rail_vss [expr {$tail_y - 1.0}]
 port vdd metal3 $rail_vdd [expr {$bank_y - 7}]
@@ -467,7 +536,6 @@ port vdd metal3 $rail_vdd [expr {$bank_y - 7}]
 # fixed_a (top tank_p) left of the axis, fixed_b (top tank_n) its mirror
 # image; each bottom plate reaches the other tank sheet by a metal5 tongue
 set gap 2.5
-set fixed_y [expr {$top_row_y + $row_pitch / 2.0 + 2.0 + $fixed_mim / 2.0 + 0.8}]
 set fixed_hw [mim xfixed_a $fixed_mim -$gap $fixed_y p]
 mim xfixed_b $fixed_mim $gap $fixed_y n
 set fixed_top [expr {$fixed_y + $fixed_mim / 2.0 + 0.3}]
@@ -484,7 +552,6 @@ vbox via4 0.6 [expr {$fixed_bot + 0.6}] 2.6 [expr {$tongue_lo - 0.4}]
 rect metal5 -2.8 $tongue_hi 4.4 [expr {$fixed_top - 0.4}]
 rect metal5 -4.4 [expr {$fixed_bot + 0.4}] 2.8 $tongue_lo
 
-set couple_y [expr {$fixed_top + 2.5 + $couple_mim / 2.0 + 0.4}]
 set couple_hw [mim xcouple_p $couple_mim -$gap $couple_y p]
 mim xcouple_n $couple_mim $gap $couple_y n
 foreach sign {-1 1} net {ant_p ant_n} {
@@ -498,16 +565,16 @@ foreach sign {-1 1} net {ant_p ant_n} {
 # Tank sheets on metal5
 # ----------------------------------------------------------------------------
 # Along the bank the sheets keep clear of the switches and on_b lines, which
-# would otherwise load the tank.
+# would otherwise load the tank. Sheet from the pair to the first bank row:
+# about 60 um of 20 um metal5, 0.09 ohm a side.
 set sheet_top [expr {$couple_y + $couple_mim / 2.0}]
 set bank_lo   [expr {$bank_y - 3.0}]
 set bank_hi   [expr {$top_row_y + 3.0}]
 foreach sign {-1 1} net {tank_p tank_n} {
-    rect metal5 [expr {$sign * 4.4}] [expr {$pair_y + 7.2}] [expr {$sign * ($plate_out - 0.2)}] $bank_lo
+    rect metal5 [expr {$sign * 4.4}] [expr {$pair_y + 7.2}] [expr {$sign * ($gap + 2 * $couple_hw)}] $sheet_top
+    rect metal5 [expr {$sign * 4.4}] $sheet_top [expr {$sign * ($plate_out - 0.2)}] $bank_lo
     rect metal5 [expr {$sign * ($plate_in + 0.5)}] $bank_lo [expr {$sign * ($plate_out - 0.2)}] $bank_hi
-    rect metal5 [expr {$sign * 4.4}] [expr {$fixed_bot + 0.4}] [expr {$sign * ($gap + 2 * $couple_hw)}] $sheet_top
-    rect metal5 [expr {$sign * 4.4}] $bank_hi [expr {$sign * ($plate_out - 0.2)}] [expr {$fixed_bot + 0.4}]
-    port $net metal5 [expr {$sign * 6.0}] [expr {$pair_y + 8.5}]
+    port $net metal5 [expr {$sign * 3.85}] [expr {$pair_y + 8.4}]
 }
 
 # ----------------------------------------------------------------------------

@@ -29,7 +29,7 @@ xpair_n5    tank_n  tank_p  tail    vss     sky130_fd_pr__nfet_01v8     w=12 l=0
 xpair_n6    tank_n  tank_p  tail    vss     sky130_fd_pr__nfet_01v8     w=12 l=0.25 nf=2 ad=1.74 as=3.48 pd=0.58 ps=13.16
 
 * ----------------------------------------------------------------------------
-* Tail, 48 mirror units on vtg
+* Tail, 48 mirror units and the mirror input on vtg
 * ----------------------------------------------------------------------------
 * 48 x 250 uA = 12 mA clamp, unit shared with the mirror input
 * Units are separate instances, so the mirror ratio averages 48 draws.
@@ -81,6 +81,12 @@ xtail45     tail    vtg     vss     vss     sky130_fd_pr__nfet_01v8     w=4 l=0.
 xtail46     tail    vtg     vss     vss     sky130_fd_pr__nfet_01v8     w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xtail47     tail    vtg     vss     vss     sky130_fd_pr__nfet_01v8     w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xtail48     tail    vtg     vss     vss     sky130_fd_pr__nfet_01v8     w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Mirror input, two of the same units between tail units 24 and 25, so the
+* 24:1 mirror senses the tail's own source strap. They are separate
+* instances for the same reason as the tail units.
+xdiode1     vtg     vtg     vss     vss     sky130_fd_pr__nfet_01v8     w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdiode2     vtg     vtg     vss     vss     sky130_fd_pr__nfet_01v8     w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ----------------------------------------------------------------------------
 * Antenna coupling

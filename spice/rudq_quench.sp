@@ -35,6 +35,8 @@ xmnb         ib_qn     ib_qn     vss       vss  sky130_fd_pr__nfet_01v8  w=0.5 l
 * The mirror input is two tail units, a 24:1 mirror, which halves the pole
 * of vtg against the 48 tail gates. The source, the V-to-I and the trickle
 * are doubled with it, so the tail currents stay those of a 48:1 mirror.
+* The two diodes are drawn in the core's tail row, where they share the
+* tail's source strap, and this block drives their drains on vtg.
 
 * 56 units, 28 a mirror input unit, 12.5 mA of tail at the clamp
 xmmax        max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58 m=56 mult=56
@@ -42,8 +44,6 @@ xmmax        max_d     ib_qp     vdd       vdd  sky130_fd_pr__pfet_01v8  w=4 l=0
 xmmaxon      vtg       quench_b  max_d     vdd  sky130_fd_pr__pfet_01v8  w=80 l=0.15 nf=1   ad=23.2 as=23.2 pd=160.58 ps=160.58
 xmmaxoff     vss       on        max_d     vdd  sky130_fd_pr__pfet_01v8  w=20 l=0.15 nf=1   ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* tail mirror input, two units of the core's 48
-xmvtg        vtg       vtg       vss       vss  sky130_fd_pr__nfet_01v8  w=4 l=0.5 nf=1     ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2
 * A 1 uA trickle a unit keeps the mirror input near threshold between
 * bursts, so the first nanoseconds of the ramp are not spent charging the
 * core's tail gates.
