@@ -1012,9 +1012,9 @@ the quench block on the ideal vss. The pair's drains reached the metal5
 tank sheets through single-cut via stacks. ``make rc-study`` holds the
 quench high at the code trimmed on the capacitance-only netlist and reads
 the clamp, the tank and the port from 72 to 80 ns on both extractions. On
-the layout of commit 7032018 it printed the figures below (run of
-``studies/rc_study.py``, extracted core, 6.4 minutes for the resistive run
-at tt).
+the layout of commit 7032018 its held_clamp bench printed the figures
+below. The resistive runs took 6.4 minutes at tt and 5.4 minutes at
+ss_hot.
 
 .. list-table::
    :header-rows: 1
@@ -1098,3 +1098,57 @@ dBm, and with the tail, vss and vtg nets ideal 1.17 dBm. The tank's
 circulating current (about 36 mA at 1.1 V) flowed to the fixed capacitors
 over about 1.1 Ω of metal5 sheet a side, because they sat at the far end of
 the bank from the pair and the coil's connection.
+
+3.8 Fixed and coupling capacitors beside the pair
+-------------------------------------------------
+
+The fixed and coupling capacitors moved from above the bank to between the
+pair and the first bank row, so the floorplan from the bottom is now tail,
+pair, fixed and coupling capacitors, bank. The core's outline did not
+change, since the bank moved up by what the capacitors took. The fixed
+capacitor's top plate now lies 0.04 Ω from the tank port against 1.04 Ω
+before. ``make rc-study`` printed the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Clamp c / rc (mA)
+     - Tank c / rc (V)
+     - Port c / rc (dBm)
+     - Frequency c / rc (GHz)
+   * - tt, code 14
+     - 12.359 / 12.191 (-1.4%)
+     - 1.120 / 1.035
+     - 3.37 / 2.55 (-0.82 dB)
+     - 2.4454 / 2.4212
+   * - ss_hot, code 8
+     - 11.667 / 11.348 (-2.7%)
+     - 0.919 / 0.817
+     - 2.21 / 1.08 (-1.13 dB)
+     - 2.4379 / 2.4122
+
+Of the 0.82 dB left at tt, the tank nets' wires made ideal gave back 0.23
+dB and the pair's own terminals 0.33 dB. Magic's resistance extraction
+places each finger's gate at one node between its two end contacts, about
+400 Ω a 6 µm finger against about 100 Ω for the distributed gate, and that
+node alone moved the frequency by 24 MHz.
+
+3.9 Tank sheets widened over the bias resistors
+-----------------------------------------------
+
+Along the bank the metal5 sheets were widened outward from 6.9 to 18.5 µm,
+over the bias resistors. ``make rc-study`` then printed 2.54 dBm against
+3.34 dBm at tt (-0.80 dB, clamp -1.4%) and 1.10 dBm against 2.19 dBm at
+ss_hot (-1.09 dB, clamp -2.7%). The sheets added tank capacitance, which
+lowered the trimmed frequency at tt by 8 MHz on the capacitance-only
+netlist and the least span of the tank bench from 10.99% to 10.95% at
+ff_cold, for 0.02 dB. The widening was therefore not kept, and the core is
+that of 3.8.
+
+After three attempts the resistive extraction still reads 0.8 dB below the
+capacitance-only one at tt and 1.08 dBm at ss_hot, against 0.5 dB and 1.5
+dBm. Most of what is left lies in the terminals of the pair's fingers (0.33
+dB at tt), whose gates Magic lumps at about four times their distributed
+resistance. Shorter pair fingers would lower it for the same width, at the
+cost of a new pair row.

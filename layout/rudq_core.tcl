@@ -312,8 +312,8 @@ foreach sign {-1 1} {
 # metal5 sheet by via4 right above the pair, where the coil connects. The
 # gate lines join the straps by via2 and via3 stacks set between the units'
 # via1 cuts.
-# Per side: 70 via2 0.05 ohm, 96 via3 0.04 ohm, strap 1.2 sq 0.06 ohm, via4
-# 0.05 ohm, plus 0.2 ohm of the six strips' via1 in parallel.
+# Per side: 70 via2 0.05 ohm, 96 via3 0.04 ohm, strap 1.2 sq 0.06 ohm, six
+# via4 0.06 ohm, and 0.15 ohm of the six strips' via1 in parallel.
 foreach sign {1 -1} {
     rect metal3 -$pair_hw [expr {$pair_y + $sign * 1.5}] $pair_hw [expr {$pair_y + $sign * 3.95}]
     vbox via2 -$pair_hw [expr {$pair_y + $sign * 3.0}] $pair_hw [expr {$pair_y + $sign * 3.9}]
