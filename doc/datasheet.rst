@@ -86,14 +86,15 @@ hand-written subcircuit in ``spice/``.
        series loss for Q = 10
      - L_diff 2.0 nH, R_p about 307 Ω diff
    * - rudq_core
-     - cross-coupled pair, tail of 48 mirror units on vtg, 5-bit binary MIM
-       bank with series NMOS switches, fixed MIM, coupling MIM to the antenna
+     - cross-coupled pair, tail of 48 mirror units on vtg and the mirror's
+       two diode units in the same row, 5-bit binary MIM bank with series
+       NMOS switches, fixed MIM, coupling MIM to the antenna
      - pair 12 fingers of 6/0.25 µm a side, tail 48 × 4/0.5 µm, bank unit
        74 fF a side, fixed 0.86 pF diff, coupling 0.89 pF
    * - rudq_quench
      - ramp MIM reset to a pedestal, 25 + 1 unit current sinks (I_fast and
        I_slow), degenerated V-to-I subtracting from a 56-unit I_max source
-       into a mirror input of two tail units, continuous-time comparator
+       into vtg, the mirror input drawn in the core, continuous-time comparator
        against vbrk, one-shot ending the slow window, hold gating
      - V-to-I 16.5 mA/V of tail, slow window about 90 ns, I_max about
        12.5 mA
@@ -121,21 +122,31 @@ The oscillator core ``rudq_core`` is drawn by ``layout/rudq_core.tcl``, a
 Magic script that places the kit's device generators and wires them with
 explicit paint. The pair is one row of 2-finger units of the two sides in
 turn, with dummies at both ends and a gate contact at both ends of every
-finger. The 48 tail units form one device row with a dummy at each end. The
-31 bank rows are mirrored about the tank's axis, the tank_n half a copy of
-the tank_p half. Each row holds one unit: its switch is a single 16 µm
-finger along the row, and the first row of a bit also holds that bit's two
-clamps. The tank nodes run on metal 5. The core measures about
-81.5 × 306.7 µm (24,975 µm²) and passes Magic's and KLayout's DRC and an LVS
-match in ``signoff run signoff/rudquench_core.toml``. Its capacitance-only
-extraction adds about 0.2 pF across the tank, which the fixed capacitor
-already leaves out.
+finger. The 48 tail units and the mirror's two diode units form one device
+row with a dummy at each end, the diode units in the middle, all on one
+metal2 source strap. The fixed and coupling capacitors sit between the pair
+and the bank, next to the tank ports. The 31 bank rows are mirrored about
+the tank's axis, the tank_n half a copy of the tank_p half. Each row holds
+one unit: its switch is a single 16 µm finger along the row, and the first
+row of a bit also holds that bit's two clamps. The tank nodes run on
+metal 5. The core measures 81.25 × 309.05 µm (25,110 µm²) and passes
+Magic's and KLayout's DRC and an LVS match in ``signoff run
+signoff/rudquench_core.toml``. Its capacitance-only extraction adds about
+0.2 pF across the tank, which the fixed capacitor already leaves out.
+
+Every high-current path carries via arrays at its changes of level, and
+the tail's source strap is tied along its whole length to a vss strap on
+metal 3 and 4 that reaches the rail at both ends. The straps are sized for
+15 mA of tail against the kit's average current density at 90 C
+(2.8 mA/µm on metal 1 and 2, 6.8 mA/µm on metal 3 and 4, 0.29 mA a via1
+cut). The tightest are the pair's drain strips, at 2.7 mA/µm and 0.25 mA a
+cut.
 
 .. figure:: rudq_core_layout.png
 
-   The drawn core: coupling and fixed capacitors at the top, the mirrored
-   bank rows with their switches across the axis, the pair and the tail
-   array at the bottom.
+   The drawn core: the tail array at the bottom, then the pair, the fixed
+   and coupling capacitors and the mirrored bank rows with their switches
+   across the axis.
 
 4. Operation
 ============
@@ -601,6 +612,44 @@ search-input``, which printed the same figures in 327 s and 292 s of wall
 time, on the netlists and layout of commit e230a67. The -75 dBm column
 equals the onset figures of section 5 at tt.
 
+5.5 Wire resistance of the core
+-------------------------------
+
+Sign-off simulates the core's capacitance-only extraction. ``make
+rc-study`` holds quench high at the bank code trimmed on that netlist and
+reads the settled clamp, tank and port from 72 to 80 ns on it and on the
+resistance-and-capacitance extraction of the same layout, at tt and
+ss_hot. The study must be rerun after every change of the layout. The
+table gives each figure as capacitance-only / resistive, from the run on
+the layout of commit 78d096a (extracted core, other blocks schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, code 14
+     - ss_hot, code 8
+   * - Clamp current (mA)
+     - 12.359 / 12.191
+     - 11.667 / 11.348
+   * - Tank (V diff peak)
+     - 1.120 / 1.035
+     - 0.919 / 0.817
+   * - Port power (dBm)
+     - 3.37 / 2.55
+     - 2.21 / 1.08
+   * - Frequency (GHz)
+     - 2.4454 / 2.4212
+     - 2.4379 / 2.4122
+
+The clamp holds within 3% of the capacitance-only figure at both corners.
+The port power falls by 0.82 dB at tt and reaches 1.08 dBm at ss_hot,
+against the goals of 0.5 dB and 1.5 dBm, and is listed in
+``signoff/pending``. Of the loss at tt, about 0.3 dB lies in the pair's
+fingers, whose gates the resistive extraction lumps at one node of about
+400 Ω a finger, four times the distributed figure. Before the wiring was
+redrawn the same study read -1.41 dBm at tt and -8.15 dBm at ss_hot on the
+resistive extraction (``doc/failures.rst`` 3.6 to 3.9).
 
 6. Verification status
 ======================

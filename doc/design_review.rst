@@ -221,8 +221,8 @@ failing case, the fix taken and the run that covers it.
      - Transients run under a step plan set through the shared library's
        step callback: 20 ps inside the burst on-times, 60 ps in the search
        on-times, up to 0.5 ns outside, where the carrier is switched off.
-       The burst bench runs the search logic beside the transient in place
-       of XSPICE. Trim reads last 11 ns and walk from code 15. The onset
+       The burst bench ran the search logic beside the transient in place
+       of XSPICE, until the cost of XSPICE was traced to trtol (D2). Trim reads last 11 ns and walk from code 15. The onset
        bench runs its search as single on-times steered by their own held
        breakpoints, with a short conductance sweep. Parallel units of the
        schematic blocks are one instance each, and the bank switch is one
@@ -266,3 +266,78 @@ failing case, the fix taken and the run that covers it.
        bench with 20 mismatch samples, and every onset row holds.
      - ``make crossings``, ``make crossings-macro``, tables in
        ``doc/crossings.rst``
+
+4. Review of the drawn core
+===========================
+
+The macro with its drawn core, every transistor row met on the
+capacitance-only extraction, was reviewed by reading its netlists, layout
+script, benches and the waveforms of a clean-clone run, with block runs at
+single corners and a resistance-and-capacitance extraction of the core. The
+table gives each finding with its failing case, the fix taken and the run
+that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run
+   * - D1
+     - The tail sources returned to vss through one 1 µm metal2 bus with a
+       single via2 31.7 µm past the array, the mirror input sat in the
+       quench block on the ideal vss, and the pair's drains reached the
+       metal5 tank through single-cut stacks. On the resistive extraction
+       at tt with quench held high the clamp fell from 12.36 to 9.51 mA and
+       the port power from 3.30 to -1.42 dBm, and at ss_hot from 2.23 to
+       -8.25 dBm.
+     - high
+     - Via arrays at every change of level on the tank and tail paths, the
+       tail sources on a full-width strap tied along its length to a vss
+       strap that reaches the rail at both ends, the mirror's diode units
+       moved from the quench block into the tail row on the same strap, the
+       fixed and coupling capacitors beside the pair, straps sized for
+       15 mA. The resistive extraction now reads the clamp 1.4% and 2.7%
+       low at tt and ss_hot, and the port 0.82 dB low at tt and 1.08 dBm at
+       ss_hot, short of the 0.5 dB and 1.5 dBm goals after three attempts
+       (``signoff/pending``, ``doc/failures.rst`` 3.6 to 3.9).
+     - ``make rc-study`` at tt and ss_hot (datasheet), rerun after every
+       layout change
+   * - D2
+     - The search ran in a Verilated library stepped from Python beside
+       the transient, not in ngspice through d_cosim.
+     - medium
+     - The burst deck runs ``rtl/rudq_ctrl.sv`` through d_cosim with its
+       bridges stated (0.4 and 0.6 of vdd, 10 ps in, 100 ps in d_cosim,
+       100 ps edges). The 22 ps step came from ngspice cutting trtol to 1
+       for XSPICE devices, and ``set xtrtol=7`` keeps the tolerance at which
+       every burst figure was read, so the run time is unchanged
+       (``doc/failures.rst`` 2.22).
+     - ``burst`` searched_code and search_cycles at every corner
+   * - D3
+     - The onset rows are read on the extracted core, and no schematic
+       onset run existed. At ss_hot the schematic trims to bank code 14
+       with onset near 4.67 mA, against code 8 and 4.82 mA extracted.
+     - low
+     - The extracted rows stay, as the stricter view. The schematic onset
+       bench is recorded beside them.
+     - ``make onset-schematic`` (datasheet)
+   * - D4
+     - Both power-down pulses were shorter than a quench period, so
+       first_burst_us never saw a part that had slept.
+     - medium
+     - The second pd lasts 2.1 µs, three on-times asleep, and is released
+       5 ns into an on-time. first_burst_us takes the later of the two
+       releases (``doc/failures.rst`` 2.24).
+     - ``burst`` first_burst_us at every corner
+   * - D5
+     - The searched code depends on the antenna level during the search.
+       At tt the trials at codes 18 and 19 ended at 104 and 135 mV against
+       a threshold near 140 mV.
+     - medium
+     - The datasheet's tester steps state the antenna condition of the
+       search, from a study with the antenna quiet and at -55 dBm.
+     - ``make search-input`` at tt (datasheet)

@@ -125,6 +125,7 @@ written as one instance with `m=N mult=N` against N separate units
 (`doc/failures.rst` 2.19).
 `make onset-schematic` runs the onset bench at the four corners on the schematic of every block, with estimated tank wire loads (`studies/rudquench_schematic.toml`, datasheet 5.3).
 `make search-input` repeats the onset bench's search and margins at tt with the antenna quiet, at -75 dBm and at -55 dBm (`studies/rudquench_studies.toml`, datasheet 5.4).
+`make rc-study` reads the held clamp, tank and port power at tt and ss_hot on the capacitance-only and the resistance-and-capacitance extraction of the core (datasheet 5.5). It is rerun after every change of the layout.
 
 `make blocks` runs every block deck in `bench/` at the typical corner and
 fails when a deck fails or prints a failure. `make crossings` runs each
@@ -150,8 +151,8 @@ off. Every figure that is not met yet, and every part not built yet, stands in
 | Path | Content |
 |---|---|
 | `spice/` | one block a file, the coil model and the analog top `rudquench.sp` |
-| `rtl/` | the search logic `rudq_ctrl.sv`, its d_cosim wrapper for the block deck and build script |
-| `bench/` | block testbenches (plain ngspice decks), their corner table and runner, the drivers of the command benches, and the C wrapper through which the burst bench runs the Verilated logic |
+| `rtl/` | the search logic `rudq_ctrl.sv`, its d_cosim wrapper (one input and one output vector) for the burst bench and the block deck, and its build script |
+| `bench/` | block testbenches (plain ngspice decks), their corner table and runner, and the drivers of the command benches |
 | `layout/` | Magic script of the drawn core `rudq_core` and the script of its picture |
 | `python/rudquench/` | trim procedure, command benches, studies, measurements and the ngspice session |
 | `studies/` | configuration of the recorded studies outside CI |
