@@ -261,12 +261,13 @@ a burst after power-down needs no new search at unchanged conditions.
 ==================
 
 The table gives the figures of the benches of ``signoff/rudquench.toml`` in
-the run of ``.ci/run`` on a clean clone of commit e230a67, on the drawn
-core's capacitance-only extraction with the other blocks as schematic. The corners are tt (1.80 V, 27 C), ss_cold
-(1.71 V, -40 C), ss_hot (1.71 V, 85 C) and ff_cold (1.89 V, -40 C), with
-resistor and capacitor corners that follow the process. The frequency and
-span come from the trim bench, the burst figures from the burst bench and the
-onset figures from the onset bench.
+the run of ``.ci/run`` on a clean clone of commit 8fe2e56, on the drawn
+core's capacitance-only extraction with the other blocks as schematic. The
+corners are tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V,
+85 C) and ff_cold (1.89 V, -40 C), with resistor and capacitor corners that
+follow the process. The frequency and span come from the trim bench, the
+burst figures from the burst bench, whose search runs ``rtl/rudq_ctrl.sv``
+through d_cosim, and the onset figures from the onset bench.
 
 .. list-table::
    :header-rows: 1
@@ -280,49 +281,49 @@ onset figures from the onset bench.
      - Bench
    * - Free-running frequency, trimmed code held (GHz)
      - 2.415 to 2.465
-     - 2.4339
-     - 2.4542
-     - 2.4447
+     - 2.4453
+     - 2.4480
      - 2.4379
+     - 2.4469
      - trim
    * - Bank code found at 27 C, 1.8 V
      - 
-     - 15
+     - 14
      - 8
      - 8
-     - 23
+     - 22
      - trim
    * - Bank span about its centre (%)
      - ≥ 10
-     - 11.75
-     - 12.51
-     - 12.37
-     - 11.06
+     - 11.69
+     - 12.45
+     - 12.31
+     - 11.00
      - trim
    * - Code 0 / code 31 frequency (GHz)
      - ≥ 2.684 / ≤ 2.196 at tt
-     - 2.7667 / 2.1848
-     - 2.6552 / 2.0649
-     - 2.6424 / 2.0604
-     - 2.9008 / 2.3228
+     - 2.7574 / 2.1802
+     - 2.6473 / 2.0611
+     - 2.6337 / 2.0562
+     - 2.8905 / 2.3177
      - trim
    * - Least / largest phase step (deg)
      - 65 / 115
-     - 87.1 / 91.5
-     - 83.9 / 90.2
-     - 86.8 / 95.6
-     - 87.3 / 96.3
+     - 86.5 / 96.9
+     - 78.2 / 97.3
+     - 85.9 / 99.2
+     - 82.1 / 91.8
      - burst
    * - Peak output power, last 20 ns (dBm)
      - ≥ 0
-     - 3.21
-     - 2.96
-     - 2.18
-     - 3.78
+     - 3.28
+     - 2.97
+     - 2.17
+     - 3.84
      - burst
    * - First coherent burst after pd (µs)
      - ≤ 1.5
-     - 0.26
+     - 0.71
      - 0.73
      - 0.28
      - 0.70
@@ -343,10 +344,10 @@ onset figures from the onset bench.
      - burst
    * - Control on-times, output off the input step (deg)
      - ≤ 25
-     - 7.6
-     - 4.3
-     - 4.3
-     - 7.8
+     - 6.6
+     - 7.0
+     - 4.9
+     - 3.4
      - burst
    * - Average power (mW)
      - ≤ 8 at tt
@@ -357,42 +358,42 @@ onset figures from the onset bench.
      - burst
    * - Onset current (mA)
      - 
-     - 2.89
-     - 2.45
-     - 4.82
+     - 2.87
+     - 2.46
+     - 4.83
      - 1.79
      - onset
    * - Breakpoint below onset (%)
      - ≥ 0
-     - 21.5
-     - 19.0
-     - 9.9
-     - 46.4
+     - 21.7
+     - 19.7
+     - 10.0
+     - 48.9
      - onset
    * - End of slow segment above onset (%)
      - ≥ 0
-     - 26.5
-     - 26.4
-     - 11.9
-     - 41.1
+     - 26.1
+     - 26.3
+     - 11.8
+     - 40.8
      - onset
    * - Tail slope ratio
      - 20 to 30 (own row)
-     - 25.7
+     - 26.3
      - 35.6
-     - 25.8
-     - not read (break 0.96 mA)
+     - 25.9
+     - not read (break 0.91 mA)
      - onset
    * - Breakpoint below / end above onset, least of 20 mismatch samples at tt (%)
      - ≥ 0
-     - 19.0 / 15.6
+     - 15.3 / 26.1
      - 
      - 
      - 
      - onset
    * - Tail slope ratio, range of the 20 samples
      - 20 to 30 (own row)
-     - 19.8 to 32.9 (3 outside)
+     - 20.8 to 28.1
      - 
      - 
      - 
@@ -490,8 +491,10 @@ those of the committed knee search.
    Power envelope at the antenna port from the first power-down release on,
    with a -75 dBm input that is on from 30 ns before each on-time and whose
    phase steps 90 degrees each period, 0 and 180 degrees into the last two
-   (control) on-times. The long burst near 3 µs belongs to the on-time in
-   which pd is released 5 ns after its start.
+   (control) on-times. The gap from 2.6 to 4.8 µs is the second
+   power-down, 2.1 µs long. The long burst near 4.85 µs belongs to the
+   on-time in which pd is released 5 ns after its start. Its ramp runs no
+   slow segment, so it starts from the bias and not from the input.
 
 5.3 Onset on the schematic
 --------------------------
@@ -504,7 +507,7 @@ has carried no wire load on the tank nodes since the core was drawn, because
 the extraction holds that wiring, so the configuration includes
 ``studies/tank_wire.sp``, the earlier estimate of 15 fF from each tank node
 to vss. The schematic then lacks most of the 0.2 pF of drawn tank wiring,
-and the trim sets six more bank codes at every corner. The table gives each
+and the trim sets six or seven more bank codes at every corner. The table gives each
 figure as schematic / extracted. The extracted figures are those of
 section 5.
 
@@ -517,45 +520,44 @@ section 5.
      - ss_hot
      - ff_cold
    * - Bank code found at 27 C, 1.8 V
-     - 21 / 15
+     - 21 / 14
      - 14 / 8
      - 14 / 8
-     - 29 / 23
+     - 29 / 22
    * - Onset current (mA)
-     - 2.756 / 2.89
-     - 2.369 / 2.45
-     - 4.670 / 4.82
-     - 1.689 / 1.79
+     - 2.756 / 2.874
+     - 2.369 / 2.458
+     - 4.670 / 4.833
+     - 1.689 / 1.787
    * - Searched code
      - 11 / 12
      - 10 / 11
      - 29 / 31
      - 3 / 4
    * - Breakpoint below onset (%)
-     - 21.6 / 21.5
-     - 20.5 / 19.0
-     - 11.1 / 9.9
-     - 52.5 / 46.4
+     - 21.6 / 21.7
+     - 20.5 / 19.7
+     - 11.1 / 10.0
+     - 48.7 / 48.9
    * - End of slow segment above onset (%)
-     - 27.3 / 26.5
-     - 26.1 / 26.4
-     - 11.5 / 11.9
-     - 45.6 / 41.1
+     - 27.3 / 26.1
+     - 26.1 / 26.3
+     - 11.5 / 11.8
+     - 41.9 / 40.8
    * - Tail slope ratio
-     - 26.5 / 25.7
+     - 26.5 / 26.3
      - 35.7 / 35.6
-     - 26.0 / 25.8
+     - 26.0 / 25.9
      - not read / not read
 
 Onset on the schematic lies 3% to 6% below onset on the extracted core,
 and the search follows it with one or two codes less. The lesser of the two
-margins is lower on the extracted core at every corner, by 0.1 to 4.5
-points, so the extracted rows are the stricter. The end of the slow segment
-alone sits 0.3 and 0.4 points closer to onset on the schematic at ss_cold
-and ss_hot. The schematic figures come from two runs of ``make
-onset-schematic``, which printed the same figures in 188 s and 222 s of wall
-time with two corners at a time, on the netlists of commit e230a67 and
-without mismatch samples.
+margins is lower on the extracted core at ss_cold, ss_hot and ff_cold, by
+0.8 to 1.1 points, and 0.1 point higher at tt. The extracted rows are
+therefore kept as the stricter view. The schematic
+figures come from one run of ``make onset-schematic`` (116 s of wall time,
+four corners at a time, without mismatch samples) on the netlists of commit
+8fe2e56, and the extracted ones from the run of section 5.
 
 5.4 Searched code against the input level
 -----------------------------------------
@@ -565,7 +567,7 @@ Each trial of the search starts its growth from what the antenna gives.
 at tt on the extracted core, with the antenna quiet, at the bench's -75 dBm
 and at -55 dBm. The quiet antenna is the thermal noise of its 100 Ω
 source alone, drawn with seed 1 as in the burst bench, and each trial of a
-search sees the same draw. Onset (2.887 mA) and the bank code (15) are read
+search sees the same draw. Onset (2.874 mA) and the bank code (14) are read
 once. The two trials either side of the search's boundary are then repeated
 with the tank saved, and the table gives the tank's differential amplitude
 in the last 10 ns of each.
@@ -582,35 +584,35 @@ in the last 10 ns of each.
      - 12
      - 12
    * - Tank at code 19, not flagged (mV)
-     - 134.8
-     - 135.9
-     - 145.2
+     - 136.1
+     - 139.0
+     - 144.1
    * - Tank at code 20, flagged (mV)
-     - 155.8
-     - 159.4
-     - 167.8
+     - 159.5
+     - 159.9
+     - 165.4
    * - Breakpoint below onset (%)
-     - 21.0
-     - 21.5
-     - 20.9
+     - 21.8
+     - 21.7
+     - 21.2
    * - End of slow segment above onset (%)
-     - 28.6
-     - 26.5
-     - 29.7
+     - 30.1
+     - 26.1
+     - 30.8
 
 The code is the same over the 40 dB range. Near the boundary the held
-breakpoint lies above onset (3.17 mA at code 19), so by the end of the trial
-the tank has grown out of the input and approaches the amplitude that the
-held tail sustains. The input moves that end amplitude at code 19 by 10 mV
-over the range, against 21 to 24 mV from one code. Between 100 and 110 ns
-into the trial the quiet antenna had brought the tank at code 19 to 86 mV,
-against 133 mV at -75 dBm, so a shorter on-time would bring the input level
-back into the decision. The margins, read on a run on-time that carries
-the same input, move by up to 3.3 points and stay at least 20.9% at tt.
-Only tt and one noise draw were run. The figures come from two runs of ``make
-search-input``, which printed the same figures in 327 s and 292 s of wall
-time, on the netlists and layout of commit e230a67. The -75 dBm column
-equals the onset figures of section 5 at tt.
+breakpoint lies above onset, so by the end of the trial the tank has grown
+out of the input and approaches the amplitude that the held tail sustains.
+The input moves that end amplitude at code 19 by 8 mV over the range,
+against 21 to 24 mV from one code. Between 100 and 110 ns into the trial
+the quiet antenna had brought the tank at code 19 to 81 mV, against 137 mV
+at -75 dBm, so a shorter on-time would bring the input level back into the
+decision. The margins, read on a run on-time that carries the same input,
+move by up to 4.7 points and stay at least 21.2% at tt. Only tt and one
+noise draw were run. The figures come from one run of ``make
+search-input`` (276 s of wall time) on the redrawn core of commit 8fe2e56.
+An earlier run on the core of commit e230a67 found the same code with the
+same spread.
 
 5.5 Wire resistance of the core
 -------------------------------

@@ -24,7 +24,7 @@ phase, without lowering the quench rate.
 ## Results
 
 The figures below come from the run of `.ci/run` on a clean clone of
-commit e230a67 (`signoff run signoff/rudquench.toml`) at the four corners of
+commit 8fe2e56 (`signoff run signoff/rudquench.toml`) at the four corners of
 the specification: tt (1.80 V, 27 C), ss_cold (ss, 1.71 V, -40 C), ss_hot
 (ss, 1.71 V, 85 C) and ff_cold (ff, 1.89 V, -40 C), with resistor and
 capacitor corners that follow the process, and 20 fixed-seed mismatch
@@ -32,73 +32,78 @@ samples at tt. Every bench simulates the drawn core's capacitance-only
 extraction with the other blocks as schematic. The bench that printed each
 figure is named in the last column.
 
-The searched codes of the onset bench (12, 11, 31, 4) equal those of the
-search in the burst bench, which runs `rtl/rudq_ctrl.sv` itself. At ff_cold
-the searched breakpoint lies 0.96 mA above the ramp's start, less than the
+The burst bench runs `rtl/rudq_ctrl.sv` in ngspice through d_cosim, and its
+searched codes (12, 11, 31, 4) equal those of the onset bench. At ff_cold
+the searched breakpoint lies 0.91 mA above the ramp's start, less than the
 milliampere over which the slope ratio fits the fast slope, so the ratio is
-not read there and its row reads not measured (`doc/failures.rst` 2.16). The
-burst bench reads the clamp power from sines fitted to two-period blocks of
-the simulated points (`doc/failures.rst` 2.17). Its phase steps move by up
-to 7° between a relative tolerance of 1e-3 (the default, used here) and
-5e-4 (`doc/failures.rst` 2.20). The first coherent burst at tt comes in the
-on-time in which pd is released mid-way, whose phase lands 24.6° from the
-settled one, inside the 25° of a coherent burst.
+not read there and its row reads not measured (`doc/failures.rst` 2.16).
+The burst bench reads the clamp power from sines fitted to two-period blocks
+of the simulated points (`doc/failures.rst` 2.17). Its phase steps move by
+up to 7° between a relative tolerance of 1e-3 (the default, used here) and
+5e-4 (`doc/failures.rst` 2.20). The first coherent burst is judged after
+the later of two power-downs, the second of which lasts 2.1 µs and is
+released 5 ns into an on-time (`doc/failures.rst` 2.24).
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|---|
-| Free-running frequency, trimmed code held (GHz) | 2.415 to 2.465 | 2.4339 | 2.4542 | 2.4447 | 2.4379 | trim |
-| Bank code found at 27 C, 1.8 V | | 15 | 8 | 8 | 23 | trim |
-| Bank span about its centre (%) | ≥ 10 | 11.75 | 12.51 | 12.37 | 11.06 | trim |
-| Code 0 / code 31 frequency (GHz) | ≥ 2.684 / ≤ 2.196 at tt | 2.7667 / 2.1848 | 2.6552 / 2.0649 | 2.6424 / 2.0604 | 2.9008 / 2.3228 | trim |
-| Least / largest phase step (deg) | 65 / 115 | 87.1 / 91.5 | 83.9 / 90.2 | 86.8 / 95.6 | 87.3 / 96.3 | burst |
-| Peak output power, last 20 ns (dBm) | ≥ 0 | 3.21 | 2.96 | 2.18 | 3.78 | burst |
-| First coherent burst after pd (µs) | ≤ 1.5 | 0.26 | 0.73 | 0.28 | 0.70 | burst |
+| Free-running frequency, trimmed code held (GHz) | 2.415 to 2.465 | 2.4453 | 2.4480 | 2.4379 | 2.4469 | trim |
+| Bank code found at 27 C, 1.8 V | | 14 | 8 | 8 | 22 | trim |
+| Bank span about its centre (%) | ≥ 10 | 11.69 | 12.45 | 12.31 | 11.00 | trim |
+| Code 0 / code 31 frequency (GHz) | ≥ 2.684 / ≤ 2.196 at tt | 2.7574 / 2.1802 | 2.6473 / 2.0611 | 2.6337 / 2.0562 | 2.8905 / 2.3177 | trim |
+| Least / largest phase step (deg) | 65 / 115 | 86.5 / 96.9 | 78.2 / 97.3 | 85.9 / 99.2 | 82.1 / 91.8 | burst |
+| Peak output power, last 20 ns (dBm) | ≥ 0 | 3.28 | 2.97 | 2.17 | 3.84 | burst |
+| First coherent burst after pd (µs) | ≤ 1.5 | 0.71 | 0.73 | 0.28 | 0.70 | burst |
 | Search cycles | ≤ 8 | 7 | 7 | 7 | 7 | burst |
 | Coherent bursts of 4 | 4 | 4 | 4 | 4 | 4 | burst |
-| Control on-times, output off the input step (deg) | ≤ 25 | 7.6 | 4.3 | 4.3 | 7.8 | burst |
+| Control on-times, output off the input step (deg) | ≤ 25 | 6.6 | 7.0 | 4.9 | 3.4 | burst |
 | Average power (mW) | ≤ 8 at tt | 5.92 | 4.76 | 5.70 | 6.36 | burst |
-| Onset current (mA) | | 2.89 | 2.45 | 4.82 | 1.79 | onset |
-| Breakpoint below onset (%) | ≥ 0 | 21.5 | 19.0 | 9.9 | 46.4 | onset |
-| End of slow segment above onset (%) | ≥ 0 | 26.5 | 26.4 | 11.9 | 41.1 | onset |
-| Tail slope ratio | 20 to 30 (own row) | 25.7 | 35.6 | 25.8 | not read (break 0.96 mA) | onset |
-| Breakpoint below / end above onset, least of 20 mismatch samples at tt (%) | ≥ 0 | 19.0 / 15.6 | | | | onset |
-| Tail slope ratio, range of the 20 samples | 20 to 30 (own row) | 19.8 to 32.9 (3 outside) | | | | onset |
+| Onset current (mA) | | 2.87 | 2.46 | 4.83 | 1.79 | onset |
+| Breakpoint below onset (%) | ≥ 0 | 21.7 | 19.7 | 10.0 | 48.9 | onset |
+| End of slow segment above onset (%) | ≥ 0 | 26.1 | 26.3 | 11.8 | 40.8 | onset |
+| Tail slope ratio | 20 to 30 (own row) | 26.3 | 35.6 | 25.9 | not read (break 0.91 mA) | onset |
+| Breakpoint below / end above onset, least of 20 mismatch samples at tt (%) | ≥ 0 | 15.3 / 26.1 | | | | onset |
+| Tail slope ratio, range of the 20 samples | 20 to 30 (own row) | 20.8 to 28.1 | | | | onset |
 
 The onset rows run on the extracted core, whereas the specification takes
-onset from the schematic; no separate schematic onset run was made for this
-table. The drawn core alone (`signoff run signoff/rudquench_core.toml`)
-passes DRC (Magic and KLayout), LVS and the core_span row at every corner,
-with 11.73% at tt and 11.05% at ff_cold on its own tank bench. The core measures 81.5 × 306.7 µm
-(24,975 µm²).
+onset from the schematic. `make onset-schematic` records the schematic
+beside them (datasheet 5.3). The drawn core alone (`signoff run
+signoff/rudquench_core.toml`) passes DRC (Magic and KLayout), LVS and the
+core_span row at every corner, with 11.67% at tt and 10.99% at ff_cold on
+its own tank bench. The core measures 81.25 × 309.05 µm (25,110 µm²).
 
 ![Drawn core](doc/rudq_core_layout.png)
+
+The core's high-current wiring carries via arrays at every change of level,
+a tail source strap tied along its length to the vss rail, and the mirror's
+diode units in the tail row. On the resistance-and-capacitance extraction
+with quench held high (`make rc-study`, datasheet 5.5) the clamp reads 1.4%
+and 2.7% below the capacitance-only figure at tt and ss_hot, and the port
+power 0.82 dB lower at tt and 1.08 dBm at ss_hot, against goals of 0.5 dB
+and 1.5 dBm. That shortfall is listed in `signoff/pending`. The study must
+be rerun after every change of the layout.
 
 The layout fault (`tests/faults/pair_straps_swapped.patch`) is caught by
 LVS in the core's sign-off run. The bank fault
 (`tests/faults/bank_msb_weight.patch`, bit 4 drawn and netlisted with the
-units of bit 3) is caught by the bank_bottom row on the extracted core: in signoff's
-fault run code 31 reads 2.3384 GHz at tt against at most 2.196 GHz, and the
-patched layout still matches LVS.
+units of bit 3) is caught by the bank_bottom row on the extracted core: in
+signoff's fault run code 31 reads 2.3328 GHz at tt against at most
+2.196 GHz, and the patched layout still matches LVS.
 
-In the run of record (8 cores, beside one study run for its first 40 s) a
-trim run took 51 to 62 s,
-an onset run 2.6 to 4.5 minutes (the longest at ss_cold) and a burst run
-18.7 to 20.2 minutes (the longest at ff_cold). `signoff run
-signoff/rudquench.toml` took 1,457 s (24 minutes) of wall time and 9,892 s
-(165 CPU-minutes) of CPU time, `signoff run signoff/rudquench_core.toml`
-35 s and 85 s, and the whole of `.ci/run` 1,533 s. The previous run of
-record took 3,373 s and 24,484 s for the macro; `doc/failures.rst` 2.19
-gives the changes. The targets of 30 minutes for the whole of `make test`
-and 180 CPU-minutes for all sign-off runs are met. The target of 15 minutes
-for a single run is not, because a burst run takes 19 to 20 minutes with
-eight runs at a time (`doc/failures.rst` 2.21). The bench limits (trim 10,
-onset 20, burst 70 minutes) are at least three times the longest runs of
-this run. A second clean-clone run, of commit 64bbdf5, printed the same
-figures in 1,437 s, with 1,361 s of wall time and 9,388 s of CPU time for
-the macro and burst runs of 17.8 to 19.3 minutes, and a third, of 550cae7,
-the same figures with burst runs of 18.1 to 21.2 minutes. `make test` prints the wall and CPU time of each
-`signoff run`. Rows that
-are not met or not built are listed in `signoff/pending`.
+In the run of record (8 cores, nothing else running) a trim run took 21 to
+30 s, an onset run 74 to 118 s (the longest at ss_cold) and a burst run
+451 to 506 s (the longest at ff_cold). `signoff run
+signoff/rudquench.toml` took 614 s of wall time and 4,277 s (71
+CPU-minutes) of CPU time, `signoff run signoff/rudquench_core.toml` 17 s
+and 45 s, and the whole of `.ci/run` 659 s. The budget of 40 minutes for
+the whole of `make test` on 8 cores and 210 CPU-minutes for all sign-off
+runs is met. Most of the drop from the previous run of record (1,457 s and
+9,892 s) comes from the machine, because the burst bench of the previous
+commit took 473 s alone at tt on this machine against 472 s for the present
+one (`doc/failures.rst` 2.24). The bench limits (trim 10, onset 20, burst
+70 minutes) are at least three times the longest runs of this run, and of
+the previous run of record on a slower machine. `make test` prints the wall
+and CPU time of each `signoff run`. Rows that are not met or not built are
+listed in `signoff/pending`.
 
 ## Use
 
