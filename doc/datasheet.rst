@@ -201,9 +201,9 @@ the application.
    runs 11 ns from a kicked start at a fixed 20 ps step and counts the
    periods of its last 6 ns. The trapezoidal rule runs the tank slow at that
    step, so the read f_n is corrected to f = tan(π f_n h)/(π h), which agrees
-   with a 2.5 ps reference within 0.62 MHz at codes 0, 15 and 31
+   with a 2.5 ps reference within 0.61 MHz at codes 0, 15 and 31
    (``make freq-step``, extracted core, tt, netlists and layout of commit
-   e230a67).
+   8fe2e56).
 2. The tester raises start. The search logic holds the tail at the trial
    breakpoint (hold high) and tries DAC bits from the MSB, one per quench
    period. A set onset flag clears the bit under test. The last decision
@@ -233,17 +233,17 @@ a larger change of temperature or supply the search must be repeated.
      - 1.85 V, 7 C
      - 1.75 V, 47 C
      - 10
-     - 31.6%
-     - 9.4%
+     - 31.4%
+     - 9.9%
    * - cooling
      - 1.75 V, 47 C
      - 1.85 V, 7 C
      - 14
-     - 7.9%
-     - 30.5%
+     - 7.6%
+     - 31.4%
 
-Both rows come from one run of ``make held-drift`` (5.6 minutes) on the
-netlists and layout of commit e230a67.
+Both rows come from one run of ``make held-drift`` (3 minutes) on the
+netlists and layout of commit 8fe2e56.
 
 4.3 Power-down
 --------------
@@ -421,49 +421,51 @@ and the onset current. The table gives the spread over the samples
      - Greatest
      - σ
    * - I_max (mA)
-     - 11.27
-     - 11.73
-     - 12.03
-     - 0.21
+     - 11.26
+     - 11.56
+     - 11.89
+     - 0.17
    * - Port power at the clamp (dBm)
-     - 1.88
-     - 2.28
-     - 2.54
-     - 0.18
+     - 1.85
+     - 2.12
+     - 2.41
+     - 0.15
    * - Held breakpoint at code 0 (mA)
-     - 1.20
-     - 1.55
-     - 1.90
-     - 0.22
+     - 1.01
+     - 1.36
+     - 1.68
+     - 0.18
    * - Held breakpoint at code 63 (mA)
-     - 7.22
-     - 7.50
-     - 7.80
+     - 6.90
+     - 7.31
+     - 7.60
      - 0.16
    * - Onset current (mA)
-     - 4.819
-     - 4.823
-     - 4.827
-     - 0.002
+     - 4.829
+     - 4.834
+     - 4.841
+     - 0.003
    * - Code 63 above onset (%)
-     - 49.8
-     - 55.6
-     - 61.8
+     - 42.6
+     - 51.2
+     - 57.2
      - 3.3
    * - Code 0 below onset (%)
-     - 60.6
-     - 67.9
-     - 75.1
-     - 4.5
+     - 65.3
+     - 71.8
+     - 79.2
+     - 3.8
 
-I_max spreads by 1.8% (σ), against about 5% when the source's units were
-copies made with ``m`` alone, and the clamp keeps at least 1.88 dBm at the
-port in every sample, 1.9 dB above the pout limit. Code 63 stays at least
-49.8% above onset, so the search does not run out of range at ss_hot. The
+I_max spreads by 1.4% (σ), against about 5% when the source's units were
+copies made with ``m`` alone, and the clamp keeps at least 1.85 dBm at the
+port in every sample, 1.85 dB above the pout limit. Code 63 stays at least
+42.6% above onset, so the search does not run out of range at ss_hot. The
 units are written as one instance a group with ``m=N mult=N``, whose spread
 matches that of N separate units (``make unit-mult``: 2.06% against 1.97%
 for the clamp source in 180 draws each). The table comes from ``make
-mismatch-hot`` on the netlists and layout of commit e230a67.
+mismatch-hot`` on the redrawn core of commit 8fe2e56, whose mirror diode
+units sit in the tail row. On the core before, I_max read 11.27 to
+12.03 mA and the clamp at least 1.88 dBm.
 
 5.2 Curves
 ----------
