@@ -223,11 +223,11 @@ The core and coil deck gives the bank's frequencies, the code nearest 2.440 GHz,
      -
      - 7 to 63
    * - tt
-     - 13.76
+     - 13.77
      - 2.963
      - 2.246
      - 20
-     - 3.553
+     - 3.554
      - 2.745
      - 16.68
    * - ff_hot
@@ -236,38 +236,38 @@ The core and coil deck gives the bank's frequencies, the code nearest 2.440 GHz,
      - 2.243
      - 20
      - 3.303
-     - 3.293
+     - 3.294
      - 21.53
    * - ff_cold_high
-     - 14.81
+     - 14.82
      - 2.852
      - 2.116
      - 14
-     - 3.954
-     - 2.229
-     - 12.88
+     - 3.955
+     - 2.228
+     - 12.87
    * - ss_hot_low
      - 12.63
-     - 3.08
+     - 3.081
      - 2.389
      - 27
-     - 3.155
-     - 3.15
-     - 19.74
+     - 3.157
+     - 3.148
+     - 19.72
    * - sf_hot
      - 14
      - 2.974
      - 2.244
      - 20
-     - 3.158
-     - 3.483
-     - 24.52
+     - 3.159
+     - 3.482
+     - 24.51
    * - sf_cold
-     - 14.17
+     - 14.18
      - 2.992
      - 2.249
      - 20
-     - 3.781
+     - 3.782
      - 1.986
      - 12.31
    * - fs_hot
@@ -275,28 +275,28 @@ The core and coil deck gives the bank's frequencies, the code nearest 2.440 GHz,
      - 2.935
      - 2.243
      - 19
-     - 3.216
-     - 3.544
-     - 21.89
+     - 3.218
+     - 3.543
+     - 21.87
    * - fs_cold
      - 13.6
-     - 2.957
-     - 2.249
+     - 2.958
+     - 2.25
      - 20
-     - 3.898
+     - 3.9
      - 2.02
-     - 9.687
+     - 9.684
    * - ss_cold_low
      - 12.78
      - 3.1
      - 2.397
      - 28
-     - 3.413
-     - 1.787
-     - 8.75
+     - 3.415
+     - 1.786
+     - 8.746
    * - ff_hot_low
-     - 13
-     - 3.103
+     - 13.01
+     - 3.104
      - 2.389
      - 28
      - 3.371
@@ -522,7 +522,7 @@ The detector deck gives the threshold as a differential peak on the tank, the fl
      - 20.6
    * - sf_cold
      - 137.5
-     - -2.211e-08
+     - 2.485e-09
      - -4.255e-08
      - 18.54
    * - fs_hot
@@ -707,8 +707,8 @@ by the command below, which runs ``signoff sim
 studies/rudquench_crossings.toml onset --corner CORNER --samples 20`` at
 each crossing in turn, with its logs under
 ``build/studies/crossings/CORNER/``. The runs of record used the netlists and
-layout of commit 2ff0664 (single-finger bank switches, units written with m
-and mult) and the same command, four runs at a time.
+layout of commit 8fe2e56 (the redrawn core, whose mirror diode units sit in
+the tail row) and the same command, eight runs at a time.
 
 .. code-block:: sh
 
@@ -735,44 +735,44 @@ crossings.
      - slope_ratio
      - Slow segment (ns)
    * - ff_hot
-     - 15
+     - 14
      - 17
-     - 2.872
-     - 3.436
-     - 4.028
-     - 16.44
-     - 17.20
-     - 23.22
+     - 2.859
+     - 3.418
+     - 4.014
+     - 16.35
+     - 17.46
+     - 23.04
      - 76.7
    * - fs_hot
      - 14
      - 19
-     - 3.228
-     - 3.740
-     - 4.319
-     - 13.67
-     - 15.50
-     - 24.26
+     - 3.226
+     - 3.748
+     - 4.329
+     - 13.95
+     - 15.48
+     - 24.43
      - 72.9
    * - ss_hot_low
-     - 23
+     - 22
      - 16
-     - 2.845
-     - 3.440
-     - 4.182
-     - 17.30
-     - 21.56
-     - 22.88
+     - 2.833
+     - 3.425
+     - 4.186
+     - 17.29
+     - 22.19
+     - 22.74
      - 70.6
    * - ff_hot_low
-     - 23
+     - 22
      - 13
      - 2.346
-     - 2.952
-     - 3.664
-     - 20.52
-     - 24.09
-     - 20.62
+     - 2.942
+     - 3.690
+     - 20.28
+     - 25.41
+     - 21.02
      - 67.2
 
 .. list-table:: The 20 mismatch samples at each crossing (extracted core)
@@ -786,51 +786,53 @@ crossings.
      - slope_ratio, range
    * - ff_hot
      - 20
-     - 13 to 20
-     - 14.24
-     - 11.09
-     - 18.7 to 28.3 (1 outside 20 to 30)
+     - 15 to 23
+     - 12.30
+     - 16.35
+     - 19.0 to 24.9 (1 outside 20 to 30)
    * - fs_hot
      - 20
-     - 15 to 21
-     - 12.78
-     - 8.96
-     - 18.9 to 30.3 (3 outside 20 to 30)
+     - 17 to 25
+     - 10.79
+     - 12.15
+     - 18.9 to 25.7 (1 outside 20 to 30)
    * - ss_hot_low
      - 20
-     - 11 to 18
-     - 15.50
-     - 12.92
-     - 17.4 to 26.8 (5 outside 20 to 30)
+     - 13 to 22
+     - 14.25
+     - 17.68
+     - 18.1 to 23.2 (4 outside 20 to 30)
    * - ff_hot_low
      - 20
-     - 9 to 15
-     - 17.59
-     - 10.12
-     - 16.3 to 24.6 (9 outside 20 to 30)
+     - 10 to 18
+     - 17.96
+     - 19.87
+     - 17.3 to 21.7 (11 outside 20 to 30)
 
 Onset lies inside the slow segment at all four crossings and in all 80
 samples, so both onset rows and both mismatch rows are met there. The least
-margins are 12.8% below onset and 9.0% above it, both at fs_hot. The slow
+margins are 10.8% below onset and 12.2% above it, both at fs_hot. The slow
 segment is shorter than the 80 ns budget at every crossing, yet it spans
-1.09 to 1.34 mA of tail current for the nominal draw. The 80 ns budget stood for
-exactly this condition, so it is replaced by the rows themselves.
+1.10 to 1.34 mA of tail current for the nominal draw. The 80 ns budget stood
+for exactly this condition, so it is replaced by the rows themselves.
 
 The project's slope-ratio row (20 to 30) is met for the nominal draw at
-every crossing, but 1 to 5 samples of 20 fall outside it at each, from 16.3
-to 30.3. The row is open in the sign-off for the same reason
-(``signoff/pending``).
+every crossing, but 1 to 11 samples of 20 fall outside it at each, from
+17.3 to 25.7, most of them at ff_hot_low, where the ratio sits near 21 for
+the nominal draw. The row is open in the sign-off at ss_cold
+(``signoff/pending``). On the core before its wiring was redrawn (commit
+2ff0664) the same runs gave least margins of 12.8% and 9.0% and 1 to 9
+samples outside the slope-ratio row.
 
 6. Run time
 ===========
 
-The tables were made by the same runner on the circuits of the present
-schematic: 60 runs of all decks, three at a time, in 2,404 s on 8 shared
-cores, then the quench deck again at every crossing in 223 s, four at a
-time, after its measure of the last milliampere at code 0 had been kept
-inside the ramp. The longest single runs were det_threshold, dac_transfer
-and core_tank, each two to four minutes under that load.
+The tables of section 3 were made by ``make crossings`` on the netlists of
+commit 8fe2e56: 60 runs of all decks, two at a time, in 969 s on 8 cores
+shared with the onset runs of section 5. The longest single runs were
+det_threshold, dac_transfer and core_tank, each one to two minutes under
+that load.
 
-The onset runs of section 5 took 131 to 288 s each, four at a time on 8
-cores shared with two or three burst runs, and 1,023 to 1,269 s for the 21
-runs of one crossing (4,546 s for all four).
+The onset runs of section 5 took 71 to 166 s each, eight at a time on 8
+cores shared with the block decks, and 269 to 390 s for the 21 runs of one
+crossing (about 1,280 s for all four).
