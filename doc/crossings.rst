@@ -677,7 +677,7 @@ onset plus 3σ needs. The whole macro was then run at these four crossings
 with 20 mismatch samples each (section 5). Onset lies inside the slow
 segment in every run, so the budget's shortfall costs no row there.
 
-Two figures pass with little margin. At ss_cold_low, onset sits 8.8
+Two figures pass with little margin. At ss_cold_low, onset sits 8.7
 codes above the DAC's code 0, against the search's margin of 7, so a part
 there is close to range_err. At ff_cold_high the clamp lasts 23.7 ns
 against the 20 ns that the output window needs. Note that the core deck's
