@@ -101,7 +101,9 @@ runs is met. Most of the drop from the previous run of record (1,457 s and
 commit took 473 s alone at tt on this machine against 472 s for the present
 one (`doc/failures.rst` 2.24). The bench limits (trim 10, onset 20, burst
 70 minutes) are at least three times the longest runs of this run, and of
-the previous run of record on a slower machine. `make test` prints the wall
+the previous run of record on a slower machine. A second clean-clone run, of
+commit 3bf0538, printed the same figures in 668 s, with 615 s of wall time
+and 4,384 s of CPU time for the macro. `make test` prints the wall
 and CPU time of each `signoff run`. Rows that are not met or not built are
 listed in `signoff/pending`.
 
