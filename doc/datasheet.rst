@@ -662,7 +662,10 @@ Figures not yet met, and parts not built yet, are listed in
 ``signoff/pending`` and printed by CI. The oscillator core (pair, tail, bank,
 fixed and coupling capacitors) is drawn, passes DRC and LVS, and every bench
 of the macro simulates its capacitance-only extraction, with the other
-blocks as schematic. The noise of the antenna source in the burst bench is
+blocks as schematic. The burst bench runs the search logic in ngspice
+through d_cosim. On the core's resistance-and-capacitance extraction the
+port power at the clamp falls short of its goal (section 5.5), and that
+item is listed as well. The noise of the antenna source in the burst bench is
 the thermal noise of its 100 Ω, without the device noise that a ``.noise``
 estimate would add. The model, the search logic's own bench, its reset test
 and its routed flow are not built yet.
