@@ -321,15 +321,13 @@ def run(corner):
     else:
         print("antenna noise: off (SIGNOFF_ANTENNA_NOISE=0), a noiseless accuracy check")
 
-    # The input sits where the sensitivity window is centred, on the tank's
-    # resonance at the onset bias. That lies several MHz below the frequency
-    # read at the clamp, a good part of the window's own bandwidth.
+    # input on the free-running frequency that trim reads at the clamp
     centre = noise.onset_resonance(points.values(), tail_on)
-    frequency = measure.trapezoidal_simulated_frequency(centre, burst_step())
-    print(f"input at the onset resonance {centre / 1e9:.4f} GHz, "
-          f"{(free_running - centre) / 1e6:.1f} MHz below the clamp's, "
-          f"{frequency / 1e9:.4f} GHz at a {burst_step() * 1e12:.1f} ps step")
-    body, release1, release2 = bench_body(code, centre, corner.temp, seed, factor)
+    frequency = measure.trapezoidal_simulated_frequency(free_running, burst_step())
+    print(f"input at the free-running frequency {free_running / 1e9:.4f} GHz, "
+          f"{frequency / 1e9:.4f} GHz at a {burst_step() * 1e12:.1f} ps step; "
+          f"onset resonance {centre / 1e9:.4f} GHz, {(free_running - centre) / 1e6:+.1f} MHz off")
+    body, release1, release2 = bench_body(code, free_running, corner.temp, seed, factor)
     steps = input_steps()
     testbench.load(session, "burst", body)
     plan = step_plan()
