@@ -156,13 +156,13 @@ onset-schematic:
 	TIMEFORMAT="onset-schematic: %R s wall"; time $(SIGNOFF) sim $(SCHEMATIC) onset \
 	  --corner $(SPEC_CORNERS) --samples 0 -j $(JOBS) --out build/studies/onset_schematic
 
-# burst bench at tt under ten seeds of the antenna noise alone, and the
-# spread of its phase steps
+# burst bench at ss_cold, where the phase rows have the least margin, under
+# ten seeds of the antenna noise alone, and the spread of its phase steps
 PHASE_SPREAD := studies/rudquench_phase_spread.toml
 NOISE_SEEDS  := 1,2,3,4,5,6,7,8,9,10
 
 phase-spread: rtl layout
-	TIMEFORMAT="phase-spread: %R s wall"; time $(SIGNOFF) sim $(PHASE_SPREAD) burst --corner tt \
+	TIMEFORMAT="phase-spread: %R s wall"; time $(SIGNOFF) sim $(PHASE_SPREAD) burst --corner ss_cold \
 	  --at noise_seed=$(NOISE_SEEDS) -j $(JOBS) --out build/studies/phase_spread
 	$(PYTHON) studies/phase_spread.py build/studies/phase_spread/spec/burst \
 	  build/studies/phase_spread/table.txt

@@ -8,6 +8,7 @@
 set unit_mim    5.9
 set fixed_mim   14.70
 set couple_mim  21.0
+set tail_mim    30.0
 
 set out_dir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
 
@@ -219,6 +220,36 @@ foreach x0 [list [expr {-$dummy_x}] $dummy_x] {
     set outer [expr {$x0 > 0 ? 1 : -1}]
     rect locali [expr {$x0 + $outer * $pitch}] [expr {$tail_y - 0.1}] [expr {$x0 + $outer * ($dummy_hw + 0.08)}] [expr {$tail_y + 0.1}]
 }
+
+# ----------------------------------------------------------------------------
+# Tail capacitor, four MIMs below the vss strap
+# ----------------------------------------------------------------------------
+# Bottom plates on vss, joined into one metal3 sheet that meets the strap
+# along its lower edge. Top plates reach the tail drain plate through a
+# metal5 sheet and a metal4 pad over the row. The 2f current is about 20 mA
+# peak: sheet 2 sq of metal5 (0.06 ohm), via4 and via3 arrays well under
+# 0.1 ohm, against 4.5 ohm of reactance.
+set tail_cap_gap 1.5
+set tail_cap_row1 [expr {$tail_y - 6.0 - $tail_cap_gap - $tail_mim / 2.0 - 0.3}]
+set tail_cap_row2 [expr {$tail_cap_row1 - $tail_mim - 0.6 - 2 * $tail_cap_gap}]
+set tail_cap_hw 0
+foreach row {1 2} y [list $tail_cap_row1 $tail_cap_row2] {
+    set tail_cap_hw [mim xctail_p$row $tail_mim -$tail_cap_gap $y p]
+    mim xctail_n$row $tail_mim $tail_cap_gap $y n
+}
+set tail_cap_out [expr {$tail_cap_gap + 2 * $tail_cap_hw}]
+set tail_cap_lo [expr {$tail_cap_row2 - $tail_cap_hw}]
+rect metal3 -$tail_cap_out $tail_cap_lo $tail_cap_out [expr {$tail_y - 5.0}]
+foreach y [list $tail_cap_row1 $tail_cap_row2] {
+    foreach sign {-1 1} {
+        set cap_x [expr {$sign * ($tail_cap_gap + 2 * $tail_cap_hw - 0.2 - $tail_mim / 2.0)}]
+        vbox via4 [expr {$cap_x - 12.0}] [expr {$y - 12.0}] [expr {$cap_x + 12.0}] [expr {$y + 12.0}]
+    }
+}
+set tail_pad [expr {$tail_end - 0.5}]
+vbox via3 -$tail_pad [expr {$tail_y + 0.6}] $tail_pad [expr {$tail_y + 3.7}]
+vbox via4 -$tail_pad [expr {$tail_y + 0.6}] $tail_pad [expr {$tail_y + 3.7}]
+rect metal5 -$tail_cap_out $tail_cap_lo $tail_cap_out [expr {$tail_y + 3.7}]
 
 # ----------------------------------------------------------------------------
 # Cross-coupled pair, ABAB... between two shorted dummies

@@ -89,6 +89,22 @@ xdiode1     vtg     vtg     vss     vss     sky130_fd_pr__nfet_01v8     w=4 l=0.
 xdiode2     vtg     vtg     vss     vss     sky130_fd_pr__nfet_01v8     w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ----------------------------------------------------------------------------
+* Tail capacitor
+* ----------------------------------------------------------------------------
+* At the clamp the common-source node swings at twice the carrier, and the
+* charge it takes each half-cycle passes through the on device in quadrature
+* with the tank voltage. That lifts the free-running frequency 6 to 11 MHz
+* above the tank's resonance at the onset bias, where the sensitivity window
+* is centred. 7.3 pF holds the node at 2f (4.5 ohm at 4.9 GHz) and brings the
+* two within 2.5 MHz at every corner. It adds nothing in the differential
+* mode, so onset and the window are unchanged, and the clamp swing rises
+* about 1 dB. Bottom plates on vss.
+xctail1     tail    vss                     sky130_fd_pr__cap_mim_m3_1  w=30 l=30
+xctail2     tail    vss                     sky130_fd_pr__cap_mim_m3_1  w=30 l=30
+xctail3     tail    vss                     sky130_fd_pr__cap_mim_m3_1  w=30 l=30
+xctail4     tail    vss                     sky130_fd_pr__cap_mim_m3_1  w=30 l=30
+
+* ----------------------------------------------------------------------------
 * Antenna coupling
 * ----------------------------------------------------------------------------
 * 0.9 pF a side, so the 100 ohm port loads the tank to about 310 ohm diff
