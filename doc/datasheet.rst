@@ -353,8 +353,8 @@ rising edge. A rise of start therefore starts the search at the first
 rising edge that follows a falling edge after it, and done rises at most
 7 quench periods and the 180 ns low phase of clk_ctrl after start rises,
 within the 8 cycles of the specification. A start that rises less than a
-quench period after pd falls is counted from pd falling, and its search ends
-within 8 periods of that edge. pd clears the search state asynchronously,
+quench period after pd falls is done within 8 periods of the later of the
+two edges. pd clears the search state asynchronously,
 so hold falls at once and the previous result drives the DAC again. done and
 range_err then read 0 until a search ends. start acts on its rising edge
 only and is ignored while a search runs.
