@@ -76,8 +76,7 @@ def on_time(session, corner, bank, code, true_frequency, step):
     session.tran(plan, stop + 2e-9)
     time = session.vector("time")
     port = session.vector("v(ant_p)") - session.vector("v(ant_n)")
-    tail = measure.period_mean(time, onset.tail_current(session), 1.0 / frequency)
-    return time, tail, port, frequency
+    return time, onset.tail_current(session), port, frequency
 
 
 def quench_segments(time, tail):

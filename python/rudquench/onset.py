@@ -229,9 +229,7 @@ def run_knees(session, corner, bank, code, frequency, chip=None, antenna=None):
     if chip is not None:
         chip.check([float(np.interp(on_start(0) - 10e-9, time, session.vector(f"v({net})")))
                     for net in WITNESS_NETS], "run")
-    # The tail capacitor's current at twice the carrier flows through the
-    # coil's centre tap, so the quench's own tail is the mean over a period.
-    tail = measure.period_mean(time, tail_current(session), 1.0 / frequency)
+    tail = tail_current(session)
     np.savez_compressed(corner.folder / "run_waveforms.npz", time=time, tail=tail,
                         port=session.vector("v(ant_p)") - session.vector("v(ant_n)"),
                         start=on_start(0))
