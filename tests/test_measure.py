@@ -215,6 +215,69 @@ def test_ramp_knees_single_slope_fails():
         measure.ramp_knees(time, current, 0, 100e-9)
 
 
+def test_period_mean_removes_the_carrier_and_its_second_harmonic():
+    time = np.arange(0, 20e-9, 5e-12)
+    ramp = 1e-3 + 0.3e6 * time
+    ripple = 2e-3 * np.sin(2 * np.pi * 2 * CARRIER * time) + 1e-3 * np.cos(2 * np.pi * CARRIER * time)
+    mean = measure.period_mean(time, ramp + ripple, 1 / CARRIER)
+    inner = (time > 1e-9) & (time < 19e-9)
+    assert np.max(np.abs(mean - ramp)[inner]) < 10e-6
+    half = measure.period_mean(time, ramp + ripple, 0.5 / CARRIER)
+    assert np.max(np.abs(half - ramp)[inner]) > 0.3e-3
+
+
+def test_period_mean_of_a_step_rises_over_one_period():
+    period = 1 / CARRIER
+    time = np.arange(0, 10e-9, 1e-12)
+    step = np.where(time >= 5e-9, 1.0, 0.0)
+    mean = measure.period_mean(time, step, period)
+    assert np.interp(5e-9 + 0.3 * period, time, mean) == pytest.approx(0.8, abs=0.01)
+    assert np.interp(5e-9 - 0.3 * period, time, mean) == pytest.approx(0.2, abs=0.01)
+    wide = measure.period_mean(time, step, 2 * period)
+    assert np.interp(5e-9 + 0.3 * period, time, wide) == pytest.approx(0.65, abs=0.01)
+
+
+def test_period_mean_on_uneven_steps_keeps_a_known_area():
+    time = np.array([0.0, 1.0, 1.5, 4.0, 4.2, 7.0, 10.0])
+    value = 2.0 * time
+    mean = measure.period_mean(time, value, 2.0)
+    assert mean[3] == pytest.approx(8.0)
+    assert mean[0] == pytest.approx(1.0)
+    assert mean[-1] == pytest.approx(19.0)
+
+
+def test_ramp_knees_of_a_rippled_ramp_after_the_period_mean():
+    time, current = dual_slope(32e-9, 90e-9)
+    time, current = time[::3], current[::3]
+    growth = np.clip((time - 60e-9) / 60e-9, 0, None) ** 2
+    rippled = current + 3e-3 * growth * np.sin(2 * np.pi * 2 * CARRIER * time)
+    assert measure.ramp_knees(time, rippled, 0, 130e-9)[0] > 80e-9
+    mean = measure.period_mean(time, rippled, 1 / CARRIER)
+    t_break, _, t_end, _, fast, slow = measure.ramp_knees(time, mean, 0, 130e-9)
+    assert t_break == pytest.approx(32e-9, abs=1e-9)
+    assert t_end == pytest.approx(122e-9, abs=1.5e-9)
+    assert fast / slow == pytest.approx(25.0, rel=0.1)
+
+
+@pytest.mark.parametrize("period", [0.0, -1e-9, float("nan"), 1.0])
+def test_period_mean_of_a_period_that_does_not_fit_fails(period):
+    time = np.arange(0, 10e-9, 10e-12)
+    with pytest.raises(MeasureError):
+        measure.period_mean(time, np.ones_like(time), period)
+
+
+def test_period_mean_of_a_garbled_trace_fails():
+    time = np.arange(0, 10e-9, 10e-12)
+    value = np.ones_like(time)
+    value[7] = np.nan
+    with pytest.raises(MeasureError):
+        measure.period_mean(time, value, 1e-9)
+    with pytest.raises(MeasureError):
+        measure.period_mean(time[::-1], np.ones_like(time), 1e-9)
+    with pytest.raises(MeasureError):
+        measure.period_mean(time, np.ones(5), 1e-9)
+
+
 # ----------------------------------------------------------------------------
 # Onset
 # ----------------------------------------------------------------------------

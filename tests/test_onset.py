@@ -11,9 +11,11 @@ import pytest
 
 from rudquench import measure
 from rudquench.measure import MeasureError
+from rudquench.spice import SpiceError
 from rudquench.onset import (FLAG_EXCESS, HELD_STEP, HELD_ZERO, TANK_PROBE, WITNESS_NETS,
                              SameChip, flag_predictor, read_slope_ratio, search_result,
-                             successive_approximation)
+                             successive_approximation, tail_capacitors, tail_current,
+                             tail_current_dc, tail_saves)
 
 
 def values(*numbers):
@@ -202,3 +204,67 @@ def test_slope_ratio_left_out_below_a_milliampere_of_ramp(capsys):
     time, tail, t_break, i_break, t_end = two_slope_tail(0.06e6, 0.0024e6, start=0.3e-3)
     assert read_slope_ratio(time, tail, t_break, i_break, t_end) is None
     assert "slope ratio not read" in capsys.readouterr().out
+
+
+# ----------------------------------------------------------------------------
+# Tail current less the tail capacitor's
+# ----------------------------------------------------------------------------
+
+CORE_NETLIST = """* cells
+.subckt rudq_core tank_p tank_n ant_p ant_n vtg bank4 bank3 bank2 bank1 bank0 vdd vss
+X3 tail vss sky130_fd_pr__cap_mim_m3_1 l=30 w=30
+X4 tank_p sw0_p sky130_fd_pr__cap_mim_m3_1 l=5.9 w=5.9
+X7 vss tail sky130_fd_pr__cap_mim_m3_1 l=30 w=30
+X9 tail vtg vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5
+.ends rudq_core
+.subckt rudq_det tank_p tank_n vss
+X1 tail vss sky130_fd_pr__cap_mim_m3_1 l=30 w=30
+.ends rudq_det
+"""
+
+
+class FakeSession:
+    def __init__(self, vectors):
+        self.vectors = vectors
+
+    def vector(self, name):
+        if name not in self.vectors:
+            raise SpiceError(f"no vector {name}")
+        return np.asarray(self.vectors[name], dtype=float)
+
+
+def test_tail_capacitors_of_the_core_with_their_signs():
+    found = tail_capacitors(CORE_NETLIST)
+    assert found == [("@c.xdut.xcore.x3.c1[i]", 1), ("@c.xdut.xcore.x7.c1[i]", -1)]
+    assert tail_saves(found).split()[2:] == ["@c.xdut.xcore.x3.c1[i]", "@c.xdut.xcore.x7.c1[i]"]
+
+
+def test_tail_capacitors_of_a_core_without_one():
+    text = CORE_NETLIST.replace("X3 tail vss", "X3 tail vdd").replace("X7 vss tail", "X7 vss vdd")
+    assert tail_capacitors(text) == []
+
+
+@pytest.mark.parametrize("garbled", [CORE_NETLIST.replace(".ends rudq_core", "", 1),
+                                     CORE_NETLIST.replace("rudq_core", "rudq_other"),
+                                     CORE_NETLIST + CORE_NETLIST])
+def test_tail_capacitors_of_a_garbled_netlist_fail(garbled):
+    with pytest.raises(MeasureError):
+        tail_capacitors(garbled)
+
+
+def test_tail_current_takes_out_the_capacitor_current():
+    ripple = np.array([2e-3, -2e-3, 2e-3, -2e-3])
+    session = FakeSession({"l.xdut.xcoil.l_half_n#branch": np.full(4, 1.5e-3) + 0.5 * ripple,
+                           "l.xdut.xcoil.l_half_p#branch": np.full(4, -1.5e-3) - 0.5 * ripple,
+                           "@c.xdut.xcore.x3.c1[i]": 0.25 * ripple,
+                           "@c.xdut.xcore.x7.c1[i]": -0.75 * ripple})
+    tail = tail_current(session, tail_capacitors(CORE_NETLIST))
+    assert tail == pytest.approx(np.full(4, 3e-3))
+    assert tail_current_dc(session) == pytest.approx(3e-3 + ripple)
+
+
+def test_tail_current_without_the_saved_capacitor_current_fails():
+    session = FakeSession({"l.xdut.xcoil.l_half_n#branch": np.ones(4),
+                           "l.xdut.xcoil.l_half_p#branch": np.zeros(4)})
+    with pytest.raises(SpiceError):
+        tail_current(session, tail_capacitors(CORE_NETLIST))

@@ -8,7 +8,7 @@ import sys
 
 import numpy as np
 
-from rudquench import measure, noise, testbench, trim
+from rudquench import measure, noise, onset, testbench, trim
 from rudquench.spice import StepPlan
 from rudquench.testbench import QUENCH_HIGH_NS, QUENCH_PERIOD_NS
 
@@ -53,8 +53,7 @@ STEP_LEAD_NS     = 5
 RETUNE_NS        = 50
 
 SAVED            = ("ant_p ant_n vsupply#branch clk_ctrl onset hold done range_err start pd rst_n "
-                    "code0 code1 code2 code3 code4 code5 xdut.vtg xdut.vbrk xdut.tank_p xdut.tank_n "
-                    "l.xdut.xcoil.l_half_p#branch l.xdut.xcoil.l_half_n#branch")
+                    "code0 code1 code2 code3 code4 code5 xdut.vtg xdut.vbrk xdut.tank_p xdut.tank_n")
 
 
 def on_start(index):
@@ -278,12 +277,6 @@ def digital_code(session, time):
     return sum((bits[bit] > threshold).astype(int) << bit for bit in range(6)), threshold
 
 
-def tail_current(session):
-    """Tail current as the common-mode current of the two coil halves."""
-    return (session.vector("l.xdut.xcoil.l_half_n#branch")
-            - session.vector("l.xdut.xcoil.l_half_p#branch"))
-
-
 def first_coherent(bursts, release, settled):
     for index in sorted(bursts):
         figures = bursts[index]
@@ -337,7 +330,7 @@ def run(corner):
     # all read at 7, so the bench restores it and fails without the override.
     session.checked("set xtrtol=7")
     session.checked(f"option temp={corner.temp}")
-    session.checked("save " + SAVED)
+    session.checked("save " + SAVED + " " + onset.tail_saves())
     printed = session.tran(plan, on_end(LAST_ON_TIME) + 20e-9)
     check_trtol(printed)
 
@@ -396,10 +389,10 @@ def run(corner):
     # the whole run's control nets, for review of the search against the figures
     np.savez_compressed(corner.folder / "burst_controls.npz", time=time, code=codes,
                         onset=session.vector("v(onset)"), vbrk=session.vector("v(xdut.vbrk)"),
-                        vtg=session.vector("v(xdut.vtg)"), tail=tail_current(session),
+                        vtg=session.vector("v(xdut.vtg)"), tail=onset.tail_current(session),
                         tank=session.vector("v(xdut.tank_p)") - session.vector("v(xdut.tank_n)"))
     np.savez_compressed(corner.folder / "burst_waveforms.npz", time=time[keep], port=port[keep],
-                        tail=tail_current(session)[keep], start=on_start(PD1_ON_TIME))
+                        tail=onset.tail_current(session)[keep], start=on_start(PD1_ON_TIME))
 
     judged = [bursts[index] for index in BURSTS]
     phase_steps = measure.phase_steps([b["phase"] for b in judged])

@@ -298,6 +298,30 @@ def cycles_between(start, last_change, period):
 # Ramp knees
 # ----------------------------------------------------------------------------
 
+def period_mean(time, value, period):
+    """Mean of a piecewise-linear trace over one period centred on each point.
+
+    A mean over one carrier period removes every harmonic of the carrier, so
+    the tail current keeps only what the quench sets. Near either end of the
+    trace the window is cut to the part inside it.
+    """
+    time, value = _trace(time, value)
+    if not (math.isfinite(period) and 0 < period < time[-1] - time[0]):
+        raise MeasureError(f"a period of {period} s does not fit the trace")
+    slopes = np.diff(value) / np.diff(time)
+    steps = np.diff(time)
+    area = np.concatenate(([0.0], np.cumsum(0.5 * (value[1:] + value[:-1]) * steps)))
+
+    def integral(at):
+        k = np.clip(np.searchsorted(time, at, side="right") - 1, 0, time.size - 2)
+        lead = at - time[k]
+        return area[k] + value[k] * lead + 0.5 * slopes[k] * lead ** 2
+
+    low = np.maximum(time - 0.5 * period, time[0])
+    high = np.minimum(time + 0.5 * period, time[-1])
+    return (integral(high) - integral(low)) / (high - low)
+
+
 def ramp_knees(time, current, start, stop, ratio=5.0, smooth=1e-9):
     """Breakpoint and end of the slow segment of a dual-slope ramp.
 

@@ -70,13 +70,14 @@ def on_time(session, corner, bank, code, true_frequency, step):
         session.checked(f"alterparam code{bit}={(code >> bit) & 1}")
     session.checked("reset")
     session.checked(f"option temp={corner.temp}")
-    session.checked("save " + onset.SAVED)
+    session.checked("save " + onset.SAVED + " " + onset.tail_saves())
     start, stop = onset.on_start(0), onset.on_end(0)
     plan = StepPlan(COARSE_STEP, [(start - STEP_LEAD_NS * 1e-9, stop + 2e-9, step)])
     session.tran(plan, stop + 2e-9)
     time = session.vector("time")
     port = session.vector("v(ant_p)") - session.vector("v(ant_n)")
-    return time, onset.tail_current(session), port, frequency
+    tail = measure.period_mean(time, onset.tail_current(session), 1.0 / frequency)
+    return time, tail, port, frequency
 
 
 def quench_segments(time, tail):
@@ -198,8 +199,7 @@ def compression(session, corner, bank, points, target, capacitance, step):
     testbench.load(session, "compression", noise.small_signal_body(bank, KICK))
     session.checked(f"alter iiref dc = {iref_ua * 1e-6:.9g}")
     session.checked(f"option temp={corner.temp}")
-    session.checked("save xdut.tank_p xdut.tank_n l.xdut.xcoil.l_half_p#branch "
-                    "l.xdut.xcoil.l_half_n#branch")
+    session.checked("save xdut.tank_p xdut.tank_n " + onset.tail_saves())
     session.tran(StepPlan(step), COMPRESSION_NS * 1e-9)
     time = session.vector("time")
     volts = session.vector("v(xdut.tank_p)") - session.vector("v(xdut.tank_n)")

@@ -61,7 +61,7 @@ class Tank:
         self.session.checked(f"alter iiref dc = {iref_ua * 1e-6:.9g}")
         self.session.checked(f"option temp={self.corner.temp}")
         self.session.checked("op")
-        return float(onset.tail_current(self.session)[0])
+        return float(onset.tail_current_dc(self.session)[0])
 
     def ac(self):
         self.session.checked(f"ac lin {onset.AC_POINTS} {(1 - onset.AC_SPAN) * self.frequency} "

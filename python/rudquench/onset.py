@@ -2,6 +2,8 @@
 # onset.py   searched breakpoint against the tank's onset current
 # ============================================================================
 
+import os
+import pathlib
 import sys
 
 import numpy as np
@@ -11,8 +13,7 @@ from rudquench.spice import SpiceError, StepPlan
 from rudquench.testbench import QUENCH_PERIOD_NS
 
 FIRST_ON_NS   = 20
-SAVED         = ("ant_p ant_n onset clk_ctrl iref xdut.ib_det "
-                 "l.xdut.xcoil.l_half_p#branch l.xdut.xcoil.l_half_n#branch")
+SAVED         = "ant_p ant_n onset clk_ctrl iref xdut.ib_det"
 
 # Step plan. Search on-times only need the growth of the tank, whose sign a
 # coarser trapezoidal step keeps, and the run on-time only the tail current.
@@ -39,10 +40,62 @@ def on_end(index):
     return on_start(index) + testbench.QUENCH_HIGH_NS * 1e-9
 
 
-def tail_current(session):
-    """Tail current as the common-mode current of the two coil halves."""
+def tail_current_dc(session):
+    """Tail current at an operating point, the common-mode current of the two coil halves."""
     return (session.vector("l.xdut.xcoil.l_half_n#branch")
             - session.vector("l.xdut.xcoil.l_half_p#branch"))
+
+
+def tail_current(session, capacitors=None):
+    """Tail current in a transient: the coil's common-mode current less the tail capacitor's.
+
+    The tail capacitor carries the common-source node's current at twice the
+    carrier, which reaches the coil's centre tap and is no part of the quench.
+    Its currents must have been saved (tail_saves).
+    """
+    capacitors = tail_capacitors() if capacitors is None else capacitors
+    tail = tail_current_dc(session)
+    for name, sign in capacitors:
+        tail = tail - sign * session.vector(name)
+    return tail
+
+
+def tail_capacitors(netlist=None):
+    """(vector, sign) of each capacitor of rudq_core between tail and vss in the netlist.
+
+    The netlist is the bench's own cells file, schematic or extracted. The
+    sign makes each current flow from tail to vss.
+    """
+    if netlist is None:
+        path = os.environ.get("SIGNOFF_NETLIST")
+        if not path:
+            raise SpiceError("SIGNOFF_NETLIST is not set")
+        netlist = pathlib.Path(path).read_text()
+    lines = netlist.splitlines()
+    starts = [k for k, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", "rudq_core"]]
+    if len(starts) != 1:
+        raise measure.MeasureError(f"{len(starts)} rudq_core subcircuits in the netlist")
+    capacitors = []
+    for line in lines[starts[0] + 1:]:
+        words = line.lower().split()
+        if words[:1] == [".ends"]:
+            return capacitors
+        if words[:1] == [".subckt"]:
+            break
+        if len(words) < 4 or not words[0].startswith("x") or words[3] != "sky130_fd_pr__cap_mim_m3_1":
+            continue
+        nodes = words[1:3]
+        if sorted(nodes) == ["tail", "vss"]:
+            sign = 1 if nodes[0] == "tail" else -1
+            capacitors.append((f"@c.xdut.xcore.{words[0]}.c1[i]", sign))
+    raise measure.MeasureError("rudq_core has no .ends")
+
+
+def tail_saves(capacitors=None):
+    """Vectors that tail_current reads, for a save command."""
+    capacitors = tail_capacitors() if capacitors is None else capacitors
+    return " ".join(["l.xdut.xcoil.l_half_p#branch", "l.xdut.xcoil.l_half_n#branch"]
+                    + [name for name, _ in capacitors])
 
 
 class SameChip:
@@ -130,7 +183,7 @@ class Trials:
     def __init__(self, session, corner, saved=SAVED):
         self.session = session
         self.corner = corner
-        self.saved = saved
+        self.saved = saved + " " + tail_saves()
 
     def on_time(self, code, stop):
         for bit in range(CODE_BITS):
@@ -229,7 +282,9 @@ def run_knees(session, corner, bank, code, frequency, chip=None, antenna=None):
     if chip is not None:
         chip.check([float(np.interp(on_start(0) - 10e-9, time, session.vector(f"v({net})")))
                     for net in WITNESS_NETS], "run")
-    tail = tail_current(session)
+    # What is left is the tail units' own current, whose swing at twice the
+    # carrier grows with the burst; the quench's tail is its mean over a period.
+    tail = measure.period_mean(time, tail_current(session), 1.0 / frequency)
     np.savez_compressed(corner.folder / "run_waveforms.npz", time=time, tail=tail,
                         port=session.vector("v(ant_p)") - session.vector("v(ant_n)"),
                         start=on_start(0))
@@ -306,7 +361,7 @@ def conductance_at(session, corner, iref_ua, frequency):
     session.checked(f"alter iiref dc = {iref_ua * 1e-6:.9g}")
     session.checked(f"option temp={corner.temp}")
     session.checked("op")
-    tail = float(tail_current(session)[0])
+    tail = float(tail_current_dc(session)[0])
     session.checked(f"ac lin {AC_POINTS} {(1 - AC_SPAN) * frequency} "
                     f"{(1 + AC_SPAN) * frequency}")
     freq = np.real(session.vector_complex("frequency"))

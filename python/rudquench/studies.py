@@ -111,8 +111,7 @@ def clamp_figures(session, bank):
     for bit in range(trim.BANK_BITS):
         session.checked(f"alterparam bank{bit}={(bank >> bit) & 1}")
     session.checked("reset")
-    session.checked("save xdut.tank_p xdut.tank_n ant_p ant_n "
-                    "l.xdut.xcoil.l_half_p#branch l.xdut.xcoil.l_half_n#branch")
+    session.checked("save xdut.tank_p xdut.tank_n ant_p ant_n " + onset.tail_saves())
     session.tran(StepPlan(trim.READ_STEP), CLAMP_READ_NS * 1e-9)
     time = session.vector("time")
     tail = onset.tail_current(session)
@@ -266,8 +265,7 @@ def held_clamp(corner):
     session.checked(f"alterparam vdd={corner.vdd}")
     session.checked("reset")
     session.checked(f"option temp={corner.temp}")
-    session.checked("save xdut.tank_p xdut.tank_n ant_p ant_n "
-                    "l.xdut.xcoil.l_half_p#branch l.xdut.xcoil.l_half_n#branch")
+    session.checked("save xdut.tank_p xdut.tank_n ant_p ant_n " + onset.tail_saves())
     session.tran(StepPlan(trim.READ_STEP), SETTLED_NS * 1e-9)
     time = session.vector("time")
     tank = session.vector("v(xdut.tank_p)") - session.vector("v(xdut.tank_n)")
