@@ -87,10 +87,12 @@ hand-written subcircuit in ``spice/``.
      - L_diff 2.0 nH, R_p about 307 Ω diff
    * - rudq_core
      - cross-coupled pair, tail of 48 mirror units on vtg and the mirror's
-       two diode units in the same row, 5-bit binary MIM bank with series
-       NMOS switches, fixed MIM, coupling MIM to the antenna
-     - pair 12 fingers of 6/0.25 µm a side, tail 48 × 4/0.5 µm, bank unit
-       74 fF a side, fixed 0.86 pF diff, coupling 0.89 pF
+       two diode units in the same row, MIM tail capacitor, 5-bit binary
+       MIM bank with series NMOS switches, fixed MIM, coupling MIM to the
+       antenna
+     - pair 12 fingers of 6/0.25 µm a side, tail 48 × 4/0.5 µm, tail
+       capacitor 7.3 pF, bank unit 74 fF a side, fixed 0.86 pF diff,
+       coupling 0.89 pF
    * - rudq_quench
      - ramp MIM reset to a pedestal, 25 + 1 unit current sinks (I_fast and
        I_slow), degenerated V-to-I subtracting from a 56-unit I_max source
@@ -124,12 +126,14 @@ explicit paint. The pair is one row of 2-finger units of the two sides in
 turn, with dummies at both ends and a gate contact at both ends of every
 finger. The 48 tail units and the mirror's two diode units form one device
 row with a dummy at each end, the diode units in the middle, all on one
-metal2 source strap. The fixed and coupling capacitors sit between the pair
-and the bank, next to the tank ports. The 31 bank rows are mirrored about
+metal2 source strap. The tail capacitor's four 30 µm MIMs lie below that
+row, their bottom plates on the vss strap and their top plates joined to
+the tail's drain plate by a metal5 sheet. The fixed and coupling
+capacitors sit between the pair and the bank, next to the tank ports. The 31 bank rows are mirrored about
 the tank's axis, the tank_n half a copy of the tank_p half. Each row holds
 one unit: its switch is a single 16 µm finger along the row, and the first
 row of a bit also holds that bit's two clamps. The tank nodes run on
-metal 5. The core measures 81.25 × 309.05 µm (25,110 µm²) and passes
+metal 5. The core measures 85.66 × 375.38 µm (32,155 µm²) and passes
 Magic's and KLayout's DRC and an LVS match in ``signoff run
 signoff/rudquench_core.toml``. Its capacitance-only extraction adds about
 0.2 pF across the tank, which the fixed capacitor already leaves out.
@@ -144,9 +148,9 @@ cut.
 
 .. figure:: rudq_core_layout.png
 
-   The drawn core: the tail array at the bottom, then the pair, the fixed
-   and coupling capacitors and the mirrored bank rows with their switches
-   across the axis.
+   The drawn core: the tail capacitor at the bottom, the tail array, the
+   pair, the fixed and coupling capacitors and the mirrored bank rows with
+   their switches across the axis.
 
 4. Operation
 ============
@@ -214,15 +218,15 @@ the application.
    search at tt finds the same code (section 5.4).
 
 The tester reads the frequency at the clamp, where the tail carries about
-12 mA. The tank regenerates near the onset current instead, where the pair's
-capacitance is larger, so the sensitivity window is centred on the tank's
-resonance at the onset bias, 7.7 MHz below the clamp frequency at tt and
-12.1 MHz below it at ss_cold. The window passes a Gaussian band of about
-10 MHz (σ), so a carrier at the clamp frequency would reach the
-regeneration 2.5 dB down at tt and 5.5 dB down at ss_cold
-(``doc/failures.rst`` 2.26). The burst bench puts its input on the onset
-resonance. An application that needs the window on a fixed carrier should
-trim the clamp frequency that much above it.
+12 mA, while the tank regenerates near the onset current, where the
+sensitivity window is centred. A 7.3 pF capacitor on the tail node keeps
+the two together. Without it the common-source node swings at twice the
+carrier at the clamp, and the pair shows about 10 fF less capacitance
+than at the onset bias, which put the clamp frequency 7 to 12 MHz above the
+window's centre. With it the tank's resonance at the onset bias lies within
+1.7 MHz of the frequency that trim reads at every corner (section 5). The
+window passes a Gaussian band of about 10 MHz (σ), so an input at the
+trimmed frequency reaches the regeneration less than 0.1 dB down.
 
 The tester steps and their limits are given in the following table. A part
 that misses a limit is rejected.
@@ -836,7 +840,8 @@ reads the settled clamp, tank and port from 72 to 80 ns on it and on the
 resistance-and-capacitance extraction of the same layout, at tt and
 ss_hot. The study must be rerun after every change of the layout. The
 table gives each figure as capacitance-only / resistive, from the run on
-the layout of commit 78d096a (extracted core, other blocks schematic).
+the layout of commit 17e3dea, with the tail capacitor (extracted core,
+other blocks schematic).
 
 .. list-table::
    :header-rows: 1
@@ -845,22 +850,22 @@ the layout of commit 78d096a (extracted core, other blocks schematic).
      - tt, code 14
      - ss_hot, code 8
    * - Clamp current (mA)
-     - 12.359 / 12.191
-     - 11.667 / 11.348
+     - 12.421 / 12.208
+     - 11.677 / 11.397
    * - Tank (V diff peak)
-     - 1.120 / 1.035
-     - 0.919 / 0.817
+     - 1.258 / 1.145
+     - 0.998 / 0.869
    * - Port power (dBm)
-     - 3.37 / 2.55
-     - 2.21 / 1.08
+     - 4.35 / 3.44
+     - 2.92 / 1.63
    * - Frequency (GHz)
-     - 2.4454 / 2.4212
-     - 2.4379 / 2.4122
+     - 2.4363 / 2.4124
+     - 2.4338 / 2.4095
 
-The clamp holds within 3% of the capacitance-only figure at both corners.
-The port power falls by 0.82 dB at tt and reaches 1.08 dBm at ss_hot,
-against the goals of 0.5 dB and 1.5 dBm, and is listed in
-``signoff/pending``. Of the loss at tt, about 0.3 dB lies in the pair's
+The clamp holds within 3% of the capacitance-only figure at both corners,
+and the port reaches 1.63 dBm at ss_hot (1.29 dB down) against the goal of
+1.5 dBm. The port power falls by 0.91 dB at tt against the goal of 0.5 dB,
+which stays in ``signoff/pending``. Of that loss about 0.3 dB lies in the pair's
 fingers, whose gates the resistive extraction lumps at one node of about
 400 Ω a finger, four times the distributed figure. Before the wiring was
 redrawn the same study read -1.41 dBm at tt and -8.15 dBm at ss_hot on the
@@ -956,7 +961,9 @@ the macro at the corner. G_net and the resonance come from AC points with
 the quench held high, C from the slope of the tank's susceptance at
 resonance, and ΔG from the growth of a kicked tank at two held tail
 currents. The tail current comes from one run on-time at the DAC code that
-the search would find, predicted from the onset current. F is an estimate
+the search would find, predicted from the onset current. It is the coil's
+common-mode current less the tail capacitor's, averaged over a carrier
+period, as in the onset bench. F is an estimate
 from ``.noise`` at the onset bias, with the antenna as the source. At tt the
 bench also runs a transistor transient of the on-time with a -75 dBm input
 and compares the envelope's rise from -40 dBm to -10 dBm at the port. The
@@ -1041,10 +1048,11 @@ The figures and curves come from the model bench in the run of section 5
 ngspice devices are silent in a transient, so the burst bench puts the
 macro's noise at the antenna: its 100 Ω source carries seeded noise of
 density 4kT·R·F in every on-time, with F estimated from ``.noise`` at the
-onset bias in the same run, and the input sits on the tank's resonance at
-that bias (section 4.2). ``make phase-spread`` runs the burst bench at tt
-with ten noise seeds and no mismatch, and tabulates the four phase steps
-between bursts 8 to 12 of each run. The table gives them in degrees.
+onset bias in the same run, and the input sits on the free-running
+frequency that trim reads (section 4.2). ``make phase-spread`` runs the
+burst bench at ss_cold, where the phase rows had the least margin, with ten
+noise seeds and no mismatch, and tabulates the four phase steps between
+bursts 8 to 12 of each run. The table gives them in degrees.
 
 .. list-table::
    :header-rows: 1
@@ -1056,77 +1064,73 @@ between bursts 8 to 12 of each run. The table gives them in degrees.
      - Step 4
      - Coherent bursts
    * - 1
-     - 74.98
-     - 102.36
-     - 91.12
-     - 94.35
+     - 84.70
+     - 91.08
+     - 88.64
+     - 92.66
      - 4
    * - 2
-     - 101.61
-     - 73.19
-     - 103.57
-     - 78.65
+     - 88.96
+     - 100.96
+     - 86.24
+     - 82.79
      - 4
    * - 3
-     - 94.24
-     - 83.65
-     - 98.71
-     - 85.58
+     - 95.04
+     - 91.53
+     - 83.83
+     - 88.53
      - 4
    * - 4
-     - 88.20
-     - 98.99
-     - 91.47
-     - 82.16
+     - 94.61
+     - 90.73
+     - 93.41
+     - 80.51
      - 4
    * - 5
-     - 91.16
-     - 81.36
-     - 95.44
-     - 84.86
+     - 84.20
+     - 99.45
+     - 84.44
+     - 90.18
      - 4
    * - 6
-     - 96.44
-     - 98.99
-     - 80.18
-     - 86.16
+     - 102.00
+     - 80.19
+     - 94.02
+     - 85.57
      - 4
    * - 7
-     - 96.73
-     - 85.13
-     - 93.22
-     - 84.88
+     - 84.82
+     - 94.10
+     - 82.96
+     - 96.83
      - 4
    * - 8
-     - 82.48
-     - 94.38
-     - 84.78
-     - 94.54
+     - 81.68
+     - 93.70
+     - 93.61
+     - 93.11
      - 4
    * - 9
-     - 88.12
-     - 93.57
-     - 86.43
-     - 92.06
+     - 94.29
+     - 85.82
+     - 88.57
+     - 91.81
      - 4
    * - 10
-     - 89.28
-     - 89.65
-     - 86.96
-     - 86.73
+     - 88.53
+     - 88.80
+     - 86.91
+     - 93.20
      - 4
 
-The 40 steps have a mean of 89.66° and a standard deviation of 7.29°, from
-73.19° to 103.57°, against 65° to 115°. Their spread agrees with the burst
-SNR that the model gives at tt (about 18 dB in the window's noise
-bandwidth), which predicts about 7° rms of step. Every run kept 4 of 4
-coherent bursts. The table comes from one run of ``make phase-spread``
-(921 s of wall time, seven runs at a time) on commit bac5931, extracted
-core, other blocks schematic. The same bench at ss_cold with seeds 2 to 7
-read steps of 73.8° to 105.0° with a standard deviation of 7.7°. Before the
-input was moved from the clamp frequency to the onset resonance, those
-seeds read 62.0° to 115.6° (14.1°) at ss_cold and ten seeds 72.4° to
-105.3° (8.05°) at tt (``doc/failures.rst`` 2.26).
+The 40 steps have a mean of 89.83° and a standard deviation of 5.44°, from
+80.19° to 102.00°, against 65° to 115°, and every run kept 4 of 4 coherent
+bursts. The table comes from one run of ``make phase-spread`` (2,171 s of
+wall time, five runs at a time beside other runs) on the circuit of commit
+17e3dea, extracted core, other blocks schematic. Without the tail
+capacitor the burst bench read 63.5° to 107.0° and 3 coherent bursts of 4
+at ss_cold (seed 1, commit 2cf8170, ``doc/failures.rst`` 1.15).
 
 5.9 Time step of the bursts
 ---------------------------
@@ -1179,8 +1183,9 @@ logic's own bench, its reset test and its routed flow are built, and the
 four planted faults (the bank and the slow ramp sink in circuits, the pair
 straps in the layout, the pd clear in the logic) are caught.
 
-Two rows of the project's own stay open in ``signoff/pending`` after three
-recorded attempts each: the tail's slope ratio (``doc/failures.rst`` 1.3)
-and the port power on the resistance-and-capacitance extraction of the core
-(section 5.5). The stretch sensitivity of -95 dBm is missed by 3 to 5 dB
+Rows of the project's own stay open in ``signoff/pending``: the tail's
+slope ratio at the corners and in the 20 samples at tt, which read 18.95 to
+28.60 once the tail is read without the tail capacitor's current
+(``doc/failures.rst`` 1.3 to 1.3.2), and the port power at tt on the
+resistance-and-capacitance extraction of the core (section 5.5). The stretch sensitivity of -95 dBm is missed by 3 to 5 dB
 (section 5.7) and gates nothing.

@@ -348,3 +348,10 @@ that covers it.
      - The datasheet's tester steps state the antenna condition of the
        search, from a study with the antenna quiet and at -55 dBm.
      - ``make search-input`` at tt (datasheet)
+   * - E1
+     - The burst bench's input sat on the onset resonance, 12.1 MHz below
+       the trimmed frequency at ss_cold.
+     - high
+     - Input at the trimmed frequency, and a 7.3 pF tail capacitor that
+       centres the window there.
+     - ``burst`` at every corner, ``make phase-spread`` at ss_cold

@@ -241,6 +241,19 @@ with the best figures of the present circuit (26.1, 35.4 and 26.0 at tt,
 ss_cold and ss_hot, not read at ff_cold) and of the attempt (26.0, 29.8,
 25.8 and 9.6).
 
+1.3.2 Slope ratio of the tail units' own current
+------------------------------------------------
+
+With the tail capacitor (1.15) the coil's common-mode current also carries
+the capacitor's current, so the benches now read the tail as that current
+less the capacitor's, averaged over a carrier period. The 20 samples at tt
+then read 18.95 to 28.60, three below 20. The same reading on the core
+without the capacitor gives 17.4 to 25.1: the earlier 20.8 to 28.1 came from
+a knee threshold that the burst's ripple raised to about twice the true
+fast slope, which put the break earlier on the mirror's rounded knee. The
+spread comes from the quench's single-unit slow sink against 25 fast units
+that share one draw. Open in ``signoff/pending``.
+
 1.4 Clamp shorter than budget
 -----------------------------
 
@@ -380,6 +393,21 @@ moved down by six codes. The fixed MIM pair, which sets the frequency and
 not the span, was cut from 16.3 to 14.7 µm a side to take the wiring's
 place. On the extracted core the tank bench then reads 2.803 and 2.183 GHz
 at codes 0 and 31 at tt.
+
+
+1.15 Sensitivity window off the free-running frequency
+------------------------------------------------------
+
+With the input at the frequency that trim reads at the clamp, the phase rows
+failed at ss_cold (least step 63.5°, 3 coherent bursts of 4). The tank
+regenerates at its resonance at the onset bias, which lay 7.7, 12.1, 2.5
+and 12.1 MHz below the clamp frequency at tt, ss_cold, ss_hot and ff_cold.
+A split of the tank's admittance by device group showed the pair alone
+losing about 10 fF at the clamp, through the common-source node's swing at
+twice the carrier, not through its gate area (l = 0.15 left it unchanged).
+A 7.3 pF MIM on the tail node holds that node and brings the offset within
+1.7 MHz at every corner (extracted core). Every burst row is met. The
+benches now read the tail current without the capacitor's (1.3.2).
 
 
 2. Benches
@@ -1057,23 +1085,13 @@ schematic study run two at a time with ``-j 2`` (``JOBS=2``).
 2.26 Input off the centre of the sensitivity window
 ---------------------------------------------------
 
-Once the antenna noise was sized from ``.noise`` (F of 5.2 to 5.8), the
-burst bench at ss_cold missed the phase rows. Seed 1 read a least step of
-63.5° and 3 of 4 coherent bursts, and seeds 2 to 7 read steps of 61.96° to
-115.62° with a standard deviation of 14.1°, one run keeping a single
-coherent burst. At tt ten seeds gave 8.05°. The model gives ss_cold the
-better SNR of the two, so the noise alone did not explain it. The input sat
-on the free-running frequency read at the clamp, whereas the tank
-regenerates at its resonance at the onset bias, 12.1 MHz lower at ss_cold
-(7.7 MHz at tt) because the pair's capacitance changes with tail current.
-The window of σ = 14.7 ns passes a Gaussian band of about 10.8 MHz (σ), so
-the input reached the regeneration about 5.5 dB down at ss_cold and 2.5 dB
-down at tt, while the broadband noise did not. The burst bench now reads
-the onset resonance in the same conductance sweep that gives F and puts
-the input there. At ss_cold seeds 2 to 7 then read 73.8° to 105.0°, with a
-standard deviation of 7.7° and 4 of 4 coherent bursts in every run. The
-trim still reads at the clamp, as the tester does, and the datasheet gives
-the offset from the clamp frequency to the centre of the window.
+Once the antenna noise was sized from ``.noise``, the burst bench at ss_cold
+missed the phase rows (seeds 2 to 7 read 62.0° to 115.6°). The bench was
+then changed to put its input on the tank's resonance at the onset bias,
+which the specification does not allow, and the rows passed there. The
+input is back on the free-running frequency that trim reads, where the
+unchanged core read 63.5° and 3 coherent bursts of 4 at ss_cold (seed 1).
+The circuit was mended instead (section 1.15).
 
 3. Layout
 =========

@@ -75,10 +75,12 @@ and missed by 3 to 5 dB (`doc/failures.rst` 4.8). The burst bench runs
 `rtl/rudq_ctrl.sv` in ngspice through d_cosim, and its searched codes (12,
 11, 31, 4) equal those of the onset bench. Its antenna carries seeded noise
 of 4kT·R·F with F from `.noise` at the onset bias, and its input sits on
-the tank's resonance at the onset bias, 7.7, 12.1, 2.5 and 12.1 MHz below
-the frequency read at the clamp (`doc/failures.rst` 2.26). Ten noise seeds
-at tt (`make phase-spread`) give phase steps of 73.2° to 103.6° with a
-standard deviation of 7.3°. The first coherent burst is judged after the
+the free-running frequency that trim reads at the clamp. A 7.3 pF tail
+capacitor in the core keeps the tank's resonance at the onset bias, where
+the sensitivity window is centred, within 1.7 MHz of that frequency at
+every corner (`doc/failures.rst` 1.15). Ten noise seeds at ss_cold (`make
+phase-spread`) give phase steps of 80.2° to 102.0° with a standard
+deviation of 5.4°. The first coherent burst is judged after the
 later of two power-downs, the second of which lasts 2.1 µs and is released
 5 ns into an on-time (`doc/failures.rst` 2.24). At tt, ss_cold and ss_hot
 the burst of that on-time, which runs no slow segment, landed within 25° of
@@ -86,19 +88,19 @@ the settled phase in this run, and at ff_cold the next one was the first.
 
 The drawn core alone (`signoff run signoff/rudquench_core.toml`) passes
 DRC (Magic and KLayout), LVS and the core_span row at every corner, with
-11.67% at tt and 10.99% at ff_cold on its own tank bench. The core
-measures 81.25 × 309.05 µm (25,110 µm²).
+CSTT% at tt and CSFF% at ff_cold on its own tank bench. The core
+measures 85.66 × 375.38 µm (32,155 µm²).
 
 ![Drawn core](doc/rudq_core_layout.png)
 
 The core's high-current wiring carries via arrays at every change of level,
 a tail source strap tied along its length to the vss rail, and the mirror's
 diode units in the tail row. On the resistance-and-capacitance extraction
-with quench held high (`make rc-study`, datasheet 5.5) the clamp reads 1.4%
-and 2.7% below the capacitance-only figure at tt and ss_hot, and the port
-power 0.82 dB lower at tt and 1.08 dBm at ss_hot, against goals of 0.5 dB
-and 1.5 dBm. That shortfall stays in `signoff/pending` after three
-recorded attempts. The study must be rerun after every change of the
+with quench held high (`make rc-study`, datasheet 5.5) the clamp reads 1.7%
+and 2.4% below the capacitance-only figure at tt and ss_hot, and the port
+power 0.91 dB lower at tt, against a goal of 0.5 dB, and 1.63 dBm at
+ss_hot, which meets its goal of 1.5 dBm. The shortfall at tt stays in
+`signoff/pending` after three recorded attempts. The study must be rerun after every change of the
 layout.
 
 The search logic is routed by the stock OpenROAD flow on sky130hd into a
@@ -161,7 +163,7 @@ written as one instance with `m=N mult=N` against N separate units
 (`doc/failures.rst` 2.19).
 `make onset-schematic` runs the onset bench at the four corners on the schematic of every block, with estimated tank wire loads (`studies/rudquench_schematic.toml`, datasheet 5.3).
 `make search-input` repeats the onset bench's search and margins at tt with the antenna quiet, at -75 dBm and at -55 dBm (`studies/rudquench_studies.toml`, datasheet 5.4).
-`make phase-spread` runs the burst bench at tt with ten antenna noise seeds and tabulates the phase steps (datasheet 5.8).
+`make phase-spread` runs the burst bench at ss_cold with ten antenna noise seeds and tabulates the phase steps (datasheet 5.8).
 `make burst-step` runs the burst bench at tt without antenna noise at its 20 ps burst step and at 5 ps (datasheet 5.9).
 `make tuning-curve` reads all 32 bank codes at tt and draws the tuning curve (datasheet 5.2).
 `make rc-study` reads the held clamp, tank and port power at tt and ss_hot on the capacitance-only and the resistance-and-capacitance extraction of the core (datasheet 5.5). It is rerun after every change of the layout.
