@@ -88,7 +88,7 @@ the settled phase in this run, and at ff_cold the next one was the first.
 
 The drawn core alone (`signoff run signoff/rudquench_core.toml`) passes
 DRC (Magic and KLayout), LVS and the core_span row at every corner, with
-CSTT% at tt and CSFF% at ff_cold on its own tank bench. The core
+11.48% at tt and 10.75% at ff_cold on its own tank bench. The core
 measures 85.66 × 375.38 µm (32,155 µm²).
 
 ![Drawn core](doc/rudq_core_layout.png)
