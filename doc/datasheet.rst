@@ -367,7 +367,7 @@ only and is ignored while a search runs.
 ==================
 
 The table gives the figures of the benches of ``signoff/rudquench.toml`` in
-the run of ``.ci/run`` on a clean clone of commit b245880. The corners are
+the run of ``.ci/run`` on a clean clone of commit cee716a. The corners are
 tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 85 C) and
 ff_cold (1.89 V, -40 C), with resistor and capacitor corners that follow the
 process. The view column says what each figure was read on. Extracted means
@@ -395,10 +395,10 @@ corners.
      - Bench
    * - Free-running frequency, trimmed code held (GHz)
      - 2.415 to 2.465
-     - 2.4453
-     - 2.4480
-     - 2.4379
-     - 2.4469
+     - 2.4363
+     - 2.4355
+     - 2.4337
+     - 2.4362
      - extracted
      - trim
    * - Bank code found at 27 C, 1.8 V
@@ -411,50 +411,50 @@ corners.
      - trim
    * - Bank span about its centre (%)
      - ≥ 10
-     - 11.69
-     - 12.45
-     - 12.31
-     - 11.00
+     - 11.50
+     - 12.20
+     - 12.20
+     - 10.78
      - extracted
      - trim
    * - Code 0 / code 31 frequency (GHz)
      - ≥ 2.684 / ≤ 2.196 at tt
-     - 2.7574 / 2.1802
-     - 2.6473 / 2.0611
-     - 2.6337 / 2.0562
-     - 2.8905 / 2.3177
+     - 2.7414 / 2.1758
+     - 2.6289 / 2.0570
+     - 2.6268 / 2.0554
+     - 2.8680 / 2.3100
      - extracted
      - trim
-   * - Input below the clamp frequency, onset resonance (MHz)
+   * - Free-running frequency less the onset resonance (MHz)
      -
-     - 7.7
-     - 12.1
-     - 2.5
-     - 12.1
+     - -1.4
+     - -0.3
+     - -1.7
+     - +1.4
      - extracted
      - burst
    * - Least / largest phase step (deg)
      - 65 / 115
-     - 75.0 / 102.4
-     - 84.8 / 104.2
-     - 87.6 / 99.8
-     - 81.2 / 102.8
+     - 80.5 / 105.5
+     - 84.7 / 92.7
+     - 86.6 / 100.6
+     - 80.0 / 109.6
      - extracted
      - burst
    * - Peak output power, last 20 ns (dBm)
      - ≥ 0
-     - 3.28
-     - 2.97
-     - 2.17
-     - 3.84
+     - 4.30
+     - 4.21
+     - 2.89
+     - 4.93
      - extracted
      - burst
    * - First coherent burst after pd (µs)
      - ≤ 1.5
-     - 0.26
-     - 0.29
-     - 0.28
-     - 0.70
+     - 0.71
+     - 0.73
+     - 0.72
+     - 0.25
      - extracted
      - burst
    * - Search cycles
@@ -475,16 +475,16 @@ corners.
      - burst
    * - Control on-times, output off the input step (deg)
      - ≤ 25 (own row)
-     - 7.6
-     - 3.0
-     - 5.8
-     - 4.0
+     - 12.0
+     - 7.2
+     - 7.9
+     - 5.6
      - extracted
      - burst
    * - Average power (mW)
      - ≤ 8 at tt
-     - 5.92
-     - 4.76
+     - 5.90
+     - 4.73
      - 5.70
      - 6.36
      - extracted
@@ -499,31 +499,31 @@ corners.
      - onset
    * - Breakpoint below onset (%)
      - ≥ 0
-     - 21.7
-     - 19.7
-     - 10.0
-     - 48.9
+     - 22.5
+     - 19.9
+     - 10.3
+     - 34.9
      - extracted
      - onset
    * - End of slow segment above onset (%)
      - ≥ 0
-     - 26.1
-     - 26.3
-     - 11.8
-     - 40.8
+     - 25.0
+     - 35.2
+     - 11.9
+     - 60.2
      - extracted
      - onset
    * - Tail slope ratio
      - 20 to 30 (own row)
-     - 26.3
-     - 35.6
+     - 21.8
+     - 30.04
      - 25.9
-     - not read (break 0.91 mA)
+     - 12.6
      - extracted
      - onset
    * - Breakpoint below / end above onset, least of 20 mismatch samples at tt (%)
      - ≥ 0
-     - 15.3 / 26.1
+     - 18.1 / 18.3
      -
      -
      -
@@ -531,7 +531,7 @@ corners.
      - onset
    * - Tail slope ratio, range of the 20 samples
      - 20 to 30 (own row)
-     - 20.8 to 28.1
+     - 18.95 to 28.60
      -
      -
      -
@@ -539,15 +539,15 @@ corners.
      - onset
    * - Dual-slope regenerative gain (dB)
      - ≥ 8
-     - 13.28
-     - 15.21
-     - 13.36
-     - 10.18
+     - 12.82
+     - 14.13
+     - 13.37
+     - 9.74
      - model
      - model
    * - Envelope rise time, model against transistors (%)
      - ≤ 15 at tt
-     - 3.22
+     - 0.41
      -
      -
      -
@@ -565,7 +565,7 @@ corners.
      - ≤ -95 (stretch)
      - -90.29
      - -91.92
-     - -91.95
+     - -91.96
      - -89.65
      - model, estimate
      - model
@@ -603,10 +603,10 @@ corners.
      - flow
 
 The first coherent burst after the second power-down, released 5 ns into an
-on-time, came in that same on-time at tt, ss_cold and ss_hot in this run.
-Its ramp runs no slow segment, so its phase comes from the bias rather than
-the input, and it landed within 25° of the settled phase by chance. At
-ff_cold the next burst was the first, as in earlier runs.
+on-time, came in that same on-time at ff_cold in this run. Its ramp runs no
+slow segment, so its phase comes from the bias rather than the input, and
+it landed within 25° of the settled phase by chance. At the other corners
+the next burst was the first.
 
 5.1 Mismatch at ss_hot
 ----------------------
@@ -695,7 +695,9 @@ those of the committed knee search.
 
    Tail current in the on-time after the search, at the searched code, with
    the breakpoint and end of the slow segment read by the onset bench and the
-   onset current from the conductance points.
+   onset current from the conductance points. The tail is the coil's
+   common-mode current less the tail capacitor's, averaged over a carrier
+   period.
 
 .. figure:: onset_conductance.png
 
@@ -982,25 +984,25 @@ runs at the fast slope. The following table gives the figures of the bench
      - ff_cold
    * - Dual-slope gain (dB, model)
      - ≥ 8
-     - 13.28
-     - 15.21
-     - 13.36
-     - 10.18
+     - 12.82
+     - 14.13
+     - 13.37
+     - 9.74
    * - K_r, dual / single slope (dB, model)
      -
-     - 34.6 / 21.4
-     - 35.3 / 20.1
+     - 34.6 / 21.8
+     - 35.3 / 21.2
      - 40.2 / 26.8
-     - 29.9 / 19.7
+     - 29.9 / 20.1
    * - Window σ (ns, model)
      -
-     - 15.64
-     - 14.69
-     - 26.17
+     - 15.61
+     - 14.74
+     - 26.27
      - 10.11
    * - Rise time error, model against transistors (%)
      - ≤ 15 at tt
-     - 3.22
+     - 0.41
      -
      -
      -
@@ -1014,12 +1016,12 @@ runs at the fast slope. The following table gives the figures of the bench
      - ≤ -95 (stretch)
      - -90.29
      - -91.92
-     - -91.95
+     - -91.96
      - -89.65
 
 At ff_cold the breakpoint lies less than a milliampere above the ramp's
 start, so the fast slope is fitted on the ramp's soft start and the
-single-slope reference is slow, which makes the 10.18 dB low rather than
+single-slope reference is slow, which makes the 9.74 dB low rather than
 high. The sensitivity misses the stretch by 3 to 5 dB. Reaching -95 dBm at
 tt would need a noise figure near 2.9 dB with this window, or a window near
 43 ns with this noise figure (``doc/failures.rst`` 4.8). The burst bench
@@ -1040,7 +1042,7 @@ the coherent-burst rows see the macro's own noise.
    width σ.
 
 The figures and curves come from the model bench in the run of section 5
-(46 to 71 s a corner).
+(107 to 185 s a corner).
 
 5.8 Phase spread from noise
 ---------------------------

@@ -24,7 +24,7 @@ phase, without lowering the quench rate.
 ## Results
 
 The figures below come from the run of `.ci/run` on a clean clone of
-commit b245880, which exited 0 after 902 s. `signoff run
+commit cee716a, which exited 0 after 1,752 s. `signoff run
 signoff/rudquench.toml` ended SIGNOFF OPEN, with only the rows of
 `signoff/pending` open, and `signoff run signoff/rudquench_core.toml`
 ended SIGNOFF PASS. The corners of the specification are tt (1.80 V, 27 C),
@@ -38,53 +38,52 @@ netlist at the corner, and its noise figure is an estimate from `.noise`.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | View | Bench |
 |---|---|---|---|---|---|---|---|
-| Free-running frequency, trimmed code held (GHz) | 2.415 to 2.465 | 2.4453 | 2.4480 | 2.4379 | 2.4469 | extracted | trim |
+| Free-running frequency, trimmed code held (GHz) | 2.415 to 2.465 | 2.4363 | 2.4355 | 2.4337 | 2.4362 | extracted | trim |
 | Bank code found at 27 C, 1.8 V | | 14 | 8 | 8 | 22 | extracted | trim |
-| Bank span about its centre (%) | ≥ 10 | 11.69 | 12.45 | 12.31 | 11.00 | extracted | trim |
-| Code 0 / code 31 frequency (GHz) | ≥ 2.684 / ≤ 2.196 at tt | 2.7574 / 2.1802 | 2.6473 / 2.0611 | 2.6337 / 2.0562 | 2.8905 / 2.3177 | extracted | trim |
-| Least / largest phase step (deg) | 65 / 115 | 75.0 / 102.4 | 84.8 / 104.2 | 87.6 / 99.8 | 81.2 / 102.8 | extracted | burst |
-| Peak output power, last 20 ns (dBm) | ≥ 0 | 3.28 | 2.97 | 2.17 | 3.84 | extracted | burst |
-| First coherent burst after pd (µs) | ≤ 1.5 | 0.26 | 0.29 | 0.28 | 0.70 | extracted | burst |
+| Bank span about its centre (%) | ≥ 10 | 11.50 | 12.20 | 12.20 | 10.78 | extracted | trim |
+| Code 0 / code 31 frequency (GHz) | ≥ 2.684 / ≤ 2.196 at tt | 2.7414 / 2.1758 | 2.6289 / 2.0570 | 2.6268 / 2.0554 | 2.8680 / 2.3100 | extracted | trim |
+| Free-running frequency less the onset resonance (MHz) | | -1.4 | -0.3 | -1.7 | +1.4 | extracted | burst |
+| Least / largest phase step (deg) | 65 / 115 | 80.5 / 105.5 | 84.7 / 92.7 | 86.6 / 100.6 | 80.0 / 109.6 | extracted | burst |
+| Peak output power, last 20 ns (dBm) | ≥ 0 | 4.30 | 4.21 | 2.89 | 4.93 | extracted | burst |
+| First coherent burst after pd (µs) | ≤ 1.5 | 0.71 | 0.73 | 0.72 | 0.25 | extracted | burst |
 | Search cycles | ≤ 8 | 7 | 7 | 7 | 7 | extracted, RTL | burst |
 | Coherent bursts of 4 | 4 | 4 | 4 | 4 | 4 | extracted | burst |
-| Control on-times, output off the input step (deg) | ≤ 25 (own row) | 7.6 | 3.0 | 5.8 | 4.0 | extracted | burst |
-| Average power (mW) | ≤ 8 at tt | 5.92 | 4.76 | 5.70 | 6.36 | extracted | burst |
+| Control on-times, output off the input step (deg) | ≤ 25 (own row) | 12.0 | 7.2 | 7.9 | 5.6 | extracted | burst |
+| Average power (mW) | ≤ 8 at tt | 5.90 | 4.73 | 5.70 | 6.36 | extracted | burst |
 | Onset current (mA) | | 2.87 | 2.46 | 4.83 | 1.79 | extracted | onset |
-| Breakpoint below onset (%) | ≥ 0 | 21.7 | 19.7 | 10.0 | 48.9 | extracted | onset |
-| End of slow segment above onset (%) | ≥ 0 | 26.1 | 26.3 | 11.8 | 40.8 | extracted | onset |
-| Tail slope ratio | 20 to 30 (own row) | 26.3 | 35.6 | 25.9 | not read | extracted | onset |
-| Breakpoint below / end above onset, least of 20 samples at tt (%) | ≥ 0 | 15.3 / 26.1 | | | | extracted | onset |
-| Tail slope ratio, range of the 20 samples | 20 to 30 (own row) | 20.8 to 28.1 | | | | extracted | onset |
-| Dual-slope regenerative gain (dB) | ≥ 8 | 13.28 | 15.21 | 13.36 | 10.18 | model | model |
-| Envelope rise time, model against transistors (%) | ≤ 15 at tt | 3.22 | | | | model, extracted | model |
-| Sensitivity window σ (ns) | | 15.64 | 14.69 | 26.16 | 10.11 | model | model |
+| Breakpoint below onset (%) | ≥ 0 | 22.5 | 19.9 | 10.3 | 34.9 | extracted | onset |
+| End of slow segment above onset (%) | ≥ 0 | 25.0 | 35.2 | 11.9 | 60.2 | extracted | onset |
+| Tail slope ratio | 20 to 30 (own row) | 21.8 | 30.04 | 25.9 | 12.6 | extracted | onset |
+| Breakpoint below / end above onset, least of 20 samples at tt (%) | ≥ 0 | 18.1 / 18.3 | | | | extracted | onset |
+| Tail slope ratio, range of the 20 samples | 20 to 30 (own row) | 18.95 to 28.60 | | | | extracted | onset |
+| Dual-slope regenerative gain (dB) | ≥ 8 | 12.82 | 14.13 | 13.37 | 9.74 | model | model |
+| Envelope rise time, model against transistors (%) | ≤ 15 at tt | 0.41 | | | | model, extracted | model |
+| Sensitivity window σ (ns) | | 15.61 | 14.74 | 26.27 | 10.11 | model | model |
 | Noise figure at the onset bias (dB) | | 7.65 | 7.14 | 7.38 | 7.77 | estimate | model |
-| Sensitivity at 3 dB SNR (dBm) | ≤ -95 (stretch) | -90.29 | -91.92 | -91.95 | -89.65 | model, estimate | model |
+| Sensitivity at 3 dB SNR (dBm) | ≤ -95 (stretch) | -90.29 | -91.92 | -91.96 | -89.65 | model, estimate | model |
 | Failed checks of 30,563,220 | 0 | 0 | | | | RTL | logic |
 | Output bits unknown after reset | 0 | 0 | | | | RTL | logic |
 | Routing and antenna violations | 0 | 0 | | | | routed | flow |
 | Setup / hold slack, slow corner (ns) | ≥ 0 | 2.94 / 0.22 | | | | routed | flow |
 | Setup / hold slack, fast corner (ns) | ≥ 0 | 3.57 / 0.19 | | | | routed | flow |
 
-The slope ratio is missed at ss_cold, and at ff_cold the searched
-breakpoint lies 0.91 mA above the ramp's start, less than the milliampere
-over which the ratio fits the fast slope, so it is not read there
-(`doc/failures.rst` 1.3 and 2.16). That row stays in `signoff/pending`
+The tail slope ratio misses at ss_cold and ff_cold and in three of the 20
+samples (`doc/failures.rst` 1.3 to 1.3.2), and stays in `signoff/pending`
 after three recorded attempts. The sensitivity is a stretch row, printed
 and missed by 3 to 5 dB (`doc/failures.rst` 4.8). The burst bench runs
-`rtl/rudq_ctrl.sv` in ngspice through d_cosim, and its searched codes (12,
-11, 31, 4) equal those of the onset bench. Its antenna carries seeded noise
+`rtl/rudq_ctrl.sv` in ngspice through d_cosim, and its searched codes (11,
+10, 31, 4) equal those of the onset bench. Its antenna carries seeded noise
 of 4kT·R·F with F from `.noise` at the onset bias, and its input sits on
 the free-running frequency that trim reads at the clamp. A 7.3 pF tail
 capacitor in the core keeps the tank's resonance at the onset bias, where
 the sensitivity window is centred, within 1.7 MHz of that frequency at
 every corner (`doc/failures.rst` 1.15). Ten noise seeds at ss_cold (`make
 phase-spread`) give phase steps of 80.2° to 102.0° with a standard
-deviation of 5.4°. The first coherent burst is judged after the
-later of two power-downs, the second of which lasts 2.1 µs and is released
-5 ns into an on-time (`doc/failures.rst` 2.24). At tt, ss_cold and ss_hot
-the burst of that on-time, which runs no slow segment, landed within 25° of
-the settled phase in this run, and at ff_cold the next one was the first.
+deviation of 5.4°. The first coherent burst is judged after the later of
+two power-downs, the second of which lasts 2.1 µs and is released 5 ns into
+an on-time (`doc/failures.rst` 2.24). At ff_cold the burst of that on-time,
+which runs no slow segment, landed within 25° of the settled phase in this
+run, and at the other corners the next one was the first.
 
 The drawn core alone (`signoff run signoff/rudquench_core.toml`) passes
 DRC (Magic and KLayout), LVS and the core_span row at every corner, with
@@ -114,24 +113,24 @@ Four planted faults are caught in the run of record:
 
 | Fault | Kind | Caught by |
 |---|---|---|
-| `tests/faults/bank_msb_weight.patch`, bit 4 drawn and netlisted with the units of bit 3 | circuit | bank_bottom: code 31 reads 2.3328 GHz at tt against at most 2.196 GHz |
+| `tests/faults/bank_msb_weight.patch`, bit 4 drawn and netlisted with the units of bit 3 | circuit | bank_bottom: code 31 reads 2.3261 GHz at tt against at most 2.196 GHz |
 | `tests/faults/slow_sink_units.patch`, the slow ramp sink given the fast one's unit count | circuit, model figure | dual_slope_gain: 0 dB at all four corners against at least 8 dB |
 | `tests/faults/pair_straps_swapped.patch`, the pair's gate straps swapped, so each unit takes its gate from its own drain | layout | LVS of the core (`signoff/rudquench_core.toml`) |
 | `tests/faults/pd_sampled_at_edges.patch`, pd clearing the search only at clk_ctrl edges | logic | logic_bench: 7,763,036 failed checks, and 28 unknown output bits after reset |
 
-In the run of record (8 cores, nothing else running) a trim run took 20 to
-35 s, an onset run 64 to 127 s (the longest at ff_cold), a burst run 513 to
-558 s (the longest at ff_cold), a model run 46 to 71 s, the logic bench
-28 s and the flow 99 s. `signoff run signoff/rudquench.toml` took 854 s of
-wall time and 5,294 s (88 CPU-minutes) of user and system time, faults
-included, and `signoff run signoff/rudquench_core.toml` 20 s and 52 s. The
-whole of `.ci/run` took 902 s. The budget of 40 minutes for the whole of
+In the run of record (8 cores, nothing else running) a trim run took 42 to
+56 s, an onset run 129 to 257 s (the longest a sample at tt), a burst run
+919 to 996 s (the longest at ff_cold), a model run 107 to 206 s (the
+longest the slow_sink_units fault's rerun at tt), the logic bench 50 s and
+the flow 207 s. `signoff run signoff/rudquench.toml` took 1,660 s of wall
+time and 10,081 s (168 CPU-minutes) of user and system time, faults
+included, and `signoff run signoff/rudquench_core.toml` 34 s and 80 s. The
+whole of `.ci/run` took 1,752 s. The budget of 40 minutes for the whole of
 `make test` on 8 cores and 210 CPU-minutes for all sign-off runs is met.
-The bench limits (trim 10, onset 20, burst 70, model 10, logic 5 and flow
-15 minutes) are at least three times the longest run of each. Two later clean-clone runs, of commits 0ef489f
-and 206b038, which add the burst-step study and its antenna noise switch
-and leave what CI runs unchanged, printed the same table and exited 0 in
-913 s and 826 s (the second beside two study runs). `make test` prints the wall and CPU time of each
+The bench limits (trim 10, onset 20, burst 70, model 12, logic 5 and flow
+15 minutes) are at least three times the longest run of each. The model's
+limit was raised from 10 to 12 minutes after that run, the only change to
+what CI runs since it. `make test` prints the wall and CPU time of each
 `signoff run`.
 
 ## Use
