@@ -246,7 +246,7 @@ that misses a limit is rejected.
        ``python/rudquench/trim.py`` asks for, and set the code it returns on
        bank[4:0]
      - four to seven reads; the held code reads 2.440 GHz within half a
-       code step (10.1 MHz near 2.44 GHz at tt), else the part is out of
+       code step (9.2 MHz near 2.44 GHz at tt), else the part is out of
        the bank's range
    * - 2a
      - Set the application's supply and temperature, run quench, pulse rst_n
@@ -686,10 +686,10 @@ those of the committed knee search.
 
    Free-running frequency of every bank code with the quench held high, at
    1.8 V and 27 C (``make tuning-curve``, extracted core, tt, commit
-   ac45ecc, 32 reads in 3 minutes). The frequency falls at every code, by
-   26.0 MHz from code 0 to 1 down to 12.8 MHz from code 30 to 31, from
-   2.7574 GHz at code 0 to 2.1802 GHz at code 31. Near 2.44 GHz a code
-   moves the frequency by 17.8 to 20.2 MHz.
+   dcdc469, 32 reads in 4 minutes). The frequency falls at every code, by
+   25.4 MHz from code 0 to 1 down to 12.6 MHz from code 30 to 31, from
+   2.7414 GHz at code 0 to 2.1758 GHz at code 31. Near 2.44 GHz a code
+   moves the frequency by 17.5 to 19.7 MHz.
 
 .. figure:: quench_tail.png
 
