@@ -402,8 +402,8 @@ With the input at the frequency that trim reads at the clamp, the phase rows
 failed at ss_cold (least step 63.5°, 3 coherent bursts of 4). The tank
 regenerates at its resonance at the onset bias, which lay 7.7, 12.1, 2.5
 and 12.1 MHz below the clamp frequency at tt, ss_cold, ss_hot and ff_cold.
-A split of the tank's admittance by device group showed the pair alone
-losing about 10 fF at the clamp, through the common-source node's swing at
+A split of the tank's admittance by device group (a scratch deck, not
+kept) showed the pair alone losing about 10 fF at the clamp, through the common-source node's swing at
 twice the carrier, not through its gate area (l = 0.15 left it unchanged).
 A 7.3 pF MIM on the tail node holds that node and brings the offset within
 1.7 MHz at every corner (extracted core). Every burst row is met. The

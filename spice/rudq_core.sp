@@ -96,7 +96,7 @@ xdiode2     vtg     vtg     vss     vss     sky130_fd_pr__nfet_01v8     w=4 l=0.
 * with the tank voltage. That lifts the free-running frequency 6 to 11 MHz
 * above the tank's resonance at the onset bias, where the sensitivity window
 * is centred. 7.3 pF holds the node at 2f (4.5 ohm at 4.9 GHz) and brings the
-* two within 2.5 MHz at every corner. It adds nothing in the differential
+* two within 1.7 MHz at every corner. It adds nothing in the differential
 * mode, so onset and the window are unchanged, and the clamp swing rises
 * about 1 dB. Bottom plates on vss.
 xctail1     tail    vss                     sky130_fd_pr__cap_mim_m3_1  w=30 l=30
