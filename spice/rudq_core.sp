@@ -93,7 +93,7 @@ xdiode2     vtg     vtg     vss     vss     sky130_fd_pr__nfet_01v8     w=4 l=0.
 * ----------------------------------------------------------------------------
 * At the clamp the common-source node swings at twice the carrier, and the
 * charge it takes each half-cycle passes through the on device in quadrature
-* with the tank voltage. That lifts the free-running frequency 6 to 11 MHz
+* with the tank voltage. That lifts the free-running frequency up to 12 MHz
 * above the tank's resonance at the onset bias, where the sensitivity window
 * is centred. 7.3 pF holds the node at 2f (4.5 ohm at 4.9 GHz) and brings the
 * two within 1.7 MHz at every corner. It adds nothing in the differential
