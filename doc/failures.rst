@@ -407,7 +407,9 @@ kept) showed the pair alone losing about 10 fF at the clamp, through the common-
 twice the carrier, not through its gate area (l = 0.15 left it unchanged).
 A 7.3 pF MIM on the tail node holds that node and brings the offset within
 1.7 MHz at every corner (extracted core). Every burst row is met. The
-benches now read the tail current without the capacitor's (1.3.2).
+benches now read the tail current without the capacitor's (1.3.2). The
+clamp swing rose about 1 dB, so the off bank switches see more of the tank
+swing than before; their voltages were not read.
 
 
 2. Benches
