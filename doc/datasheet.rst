@@ -1189,5 +1189,8 @@ Rows of the project's own stay open in ``signoff/pending``: the tail's
 slope ratio at the corners and in the 20 samples at tt, which read 18.95 to
 28.60 once the tail is read without the tail capacitor's current
 (``doc/failures.rst`` 1.3 to 1.3.2), and the port power at tt on the
-resistance-and-capacitance extraction of the core (section 5.5). The stretch sensitivity of -95 dBm is missed by 3 to 5 dB
+resistance-and-capacitance extraction of the core (section 5.5). An off
+bank switch sees up to 2.43 V from gate to switch node at ff_cold with the
+quench held high, above the kit's 1.95 V, and no bench reads it yet
+(``doc/failures.rst`` 1.15). The stretch sensitivity of -95 dBm is missed by 3 to 5 dB
 (section 5.7) and gates nothing.

@@ -408,8 +408,11 @@ twice the carrier, not through its gate area (l = 0.15 left it unchanged).
 A 7.3 pF MIM on the tail node holds that node and brings the offset within
 1.7 MHz at every corner (extracted core). Every burst row is met. The
 benches now read the tail current without the capacitor's (1.3.2). The
-clamp swing rose about 1 dB, so the off bank switches see more of the tank
-swing than before; their voltages were not read.
+clamp swing rose about 1 dB. With the quench held high (a scratch deck on
+the extracted core) an off bank switch sees up to 2.26 V from gate to
+switch node at tt and 2.43 V at ff_cold, above the kit's 1.95 V, as it did
+before at a lower swing. The pair stays within 1.75 V. Open in
+``signoff/pending``.
 
 
 2. Benches
@@ -1094,6 +1097,19 @@ which the specification does not allow, and the rows passed there. The
 input is back on the free-running frequency that trim reads, where the
 unchanged core read 63.5° and 3 coherent bursts of 4 at ss_cold (seed 1).
 The circuit was mended instead (section 1.15).
+
+2.27 Tail current read through the tail capacitor
+-------------------------------------------------
+
+With the tail capacitor the onset bench's knee finder put the break at 72 to
+100 ns at three corners, and the model read 0 dB of dual-slope gain at
+ss_cold and ff_cold. The coil's common-mode current, which the benches read
+as the tail, now also carried the capacitor's current at twice the carrier,
+and at the 60 ps on-time step that ripple read as steep slopes. A mean over
+a carrier period alone moved the knee threshold and with it the slope ratio
+(1.3.2). The benches now take the capacitor's own current out and average
+what is left over one carrier period.
+
 
 3. Layout
 =========

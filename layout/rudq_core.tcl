@@ -226,9 +226,10 @@ foreach x0 [list [expr {-$dummy_x}] $dummy_x] {
 # ----------------------------------------------------------------------------
 # Bottom plates on vss, joined into one metal3 sheet that meets the strap
 # along its lower edge. Top plates reach the tail drain plate through a
-# metal5 sheet and a metal4 pad over the row. The 2f current is about 20 mA
-# peak: sheet 2 sq of metal5 (0.06 ohm), via4 and via3 arrays well under
-# 0.1 ohm, against 4.5 ohm of reactance.
+# metal5 sheet and a metal4 pad over the row. The 2f current reads 6.3 mA
+# peak at ff_cold with the quench held high: sheet 2 sq of metal5
+# (0.06 ohm), via4 and via3 arrays well under 0.1 ohm, against 4.5 ohm of
+# reactance.
 set tail_cap_gap 1.5
 set tail_cap_row1 [expr {$tail_y - 6.0 - $tail_cap_gap - $tail_mim / 2.0 - 0.3}]
 set tail_cap_row2 [expr {$tail_cap_row1 - $tail_mim - 0.6 - 2 * $tail_cap_gap}]
