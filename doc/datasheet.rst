@@ -205,9 +205,9 @@ the application.
    runs 11 ns from a kicked start at a fixed 20 ps step and counts the
    periods of its last 6 ns. The trapezoidal rule runs the tank slow at that
    step, so the read f_n is corrected to f = tan(π f_n h)/(π h), which agrees
-   with a 2.5 ps reference within 0.61 MHz at codes 0, 15 and 31
-   (``make freq-step``, extracted core, tt, netlists and layout of commit
-   8fe2e56).
+   with a 2.5 ps reference within 0.18 MHz at codes 0, 15 and 31
+   (``make freq-step``, extracted core, tt, 135 s, the core of commit
+   17e3dea with its tail capacitor).
 2. The tester raises start. The search logic holds the tail at the trial
    breakpoint (hold high) and tries DAC bits from the MSB, one per quench
    period. A set onset flag clears the bit under test. The last decision
