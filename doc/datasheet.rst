@@ -1148,30 +1148,31 @@ only the step moves the figures. The table compares them.
      - 20 ps
      - 5 ps
    * - Phase against the input, bursts 8 to 12 and 17 to 19 (deg)
-     - 117.42 to 117.54
-     - 117.65 to 117.77
+     - 134.98 to 135.09
+     - 135.46 to 135.54
    * - Least / largest phase step (deg)
-     - 89.98 / 89.99
-     - 89.99 / 90.08
+     - 89.90 / 90.11
+     - 89.97 / 90.06
    * - Control error (deg)
-     - 0.06
-     - 0.09
+     - 0.00
+     - 0.01
    * - Peak output power (dBm)
-     - 3.278
-     - 3.270
+     - 4.296
+     - 4.302
    * - First coherent burst after pd (µs)
-     - 0.709
-     - 0.709
+     - 0.706
+     - 0.706
 
 Without noise every burst keeps the input's phase within 0.1°, and the
-quarter step moves a phase by at most 0.3° and the power by 0.01 dB. The
-steps of section 5 and 5.8 are therefore set by the noise alone. With the
-noise of seed 1 on, the same comparison moved single burst phases by up to
-21° and the least step from 75.0° to 80.0°, because the tank's simulated
+quarter step moves a phase by at most 0.6° and the power by 0.01 dB, so the
+steps of section 5 and 5.8 are set by the noise alone. The runs took
+1,847 s of wall time, two at a time, on the core of commit 17e3dea with its
+tail capacitor (extracted core, other blocks schematic). An earlier run
+with the noise of seed 1 on, before the tail capacitor (commit 206b038),
+moved single burst phases by up to 21°, because the tank's simulated
 frequency rises by 18 MHz at the finer step and the same draw reaches the
 window differently. That is a change of draw rather than an error of the
-step. The runs took 1,103 s of wall time, two at a time, on commit
-206b038 (extracted core, other blocks schematic).
+step.
 
 6. Verification status
 ======================
