@@ -106,8 +106,10 @@ whole of `.ci/run` 1,752 s, within the budget of 40 minutes and 210
 CPU-minutes. Every bench limit (trim 10, onset 20, burst 70, model 12,
 logic 5 and flow 15 minutes) is at least three times its longest run. The
 model's limit was raised from 10 minutes after that run, the only change to
-what CI runs since it. A second clean-clone run, of commit 96848e1, printed
-the same figures and exited 0 after 1,393 s.
+what CI runs since it. Two later clean-clone runs, of commits 96848e1 and
+703afeb, printed the same figures and exited 0 after 1,393 s and 1,897 s.
+The second took 190 CPU-minutes on the macro, with its longest burst run at
+1,207 s, so the CPU budget has little headroom left.
 
 ## Use
 
